@@ -1,0 +1,1 @@
+"""Dowsa: design scripts, measurements and decimator arithmetic."""
