@@ -1,0 +1,36 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER ?= tt_1v80_27C
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all setup tables convert test check signoff pending clean
+
+all: tables
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+
+build/tables/gm_id.csv build/tables/inverter_delay.csv: dowsa/tables.py dowsa/spice.py | setup
+	$(PYTHON) -m dowsa.tables build/tables
+
+tables: build/tables/gm_id.csv
+
+# Whole converter on transistors at one corner: prints the three DC codes
+convert: setup
+	signoff sim signoff/dowsa.toml convert --corner $(CORNER)
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+check: setup all test pending signoff
+
+clean:
+	rm -rf build

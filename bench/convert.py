@@ -1,0 +1,79 @@
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+from dowsa import adc, decim, spice, state
+
+FULL_SCALE = 1.0
+INPUTS = (-0.5, 0.0, 0.5)
+SETTLE_CLOCKS = 40
+WARM_UP_CLOCKS = 30
+RECORD_CLOCKS = 120
+STEP = "20p"
+
+
+def settle(where, folder, trim_vco, trim_lc):
+    stop = SETTLE_CLOCKS * adc.PERIOD
+    deck = adc.preamble("Dowsa settling run", where) + adc.sources(where, 0.0, trim_vco, trim_lc) + adc.instance()
+    deck += adc.start_conditions(where["vdd"])
+    deck += ".control\n"
+    deck += f"tran {STEP} {stop:.6e} {stop - 0.2e-9:.6e}\n"
+    deck += "\n".join(state.dump_lines()) + "\n.endc\n.end\n"
+    spice.run(deck, folder, "settle")
+    return state.read_state(folder / "state.raw")
+
+
+def convert(where, folder, share, trim_vco, trim_lc, settled):
+    stop = adc.CLOCK_DELAY + (WARM_UP_CLOCKS + RECORD_CLOCKS + 0.5) * adc.PERIOD
+    saved = ["v(clk)"] + [f"v(q{k})" for k in range(30)] + ["i(vdda)", "i(vddd)", "v(xadc.ctlp)"]
+    deck = adc.preamble(f"Dowsa DC conversion at {share:+.0%} of full scale", where)
+    deck += adc.sources(where, share * FULL_SCALE / 2, trim_vco, trim_lc) + adc.instance()
+    deck += "\n".join(state.ic_lines(settled)) + "\n"
+    deck += ".control\n"
+    deck += "save " + " ".join(saved) + "\n"
+    deck += f"tran {STEP} {stop:.6e}\n"
+    deck += "wrdata convert.txt " + " ".join(saved) + "\n.endc\n.end\n"
+    began = time.process_time()
+    spice.run(deck, folder, "convert")
+    columns = spice.read_table(folder / "convert.txt", len(saved))
+    moment, clock, taps = columns[0], columns[1], columns[2:32]
+    states_p, states_n = adc.sampled_states(moment, clock, taps, where["vddd"])
+    keep = slice(-(decim.SPAN + 1), None)
+    codes = decim.output_codes(states_p[keep], states_n[keep])
+    window = moment > adc.CLOCK_DELAY + WARM_UP_CLOCKS * adc.PERIOD
+    supply = -numpy.mean(columns[32][window]) * where["vdd"] - numpy.mean(columns[33][window]) * where["vddd"]
+    return {"code": int(codes[-1]), "power_mw": supply * 1e3, "advance_p": numpy.mean(decim.advance(states_p[keep])),
+            "advance_n": numpy.mean(decim.advance(states_n[keep]))}
+
+
+def main():
+    where = adc.corner()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/convert"))
+    trim_vco = int(os.environ.get("DOWSA_TRIM_VCO", adc.TYPICAL_CODE))
+    trim_lc = int(os.environ.get("DOWSA_TRIM_LC", adc.TYPICAL_CODE))
+    print(f"trim_vco_code = {trim_vco}\ntrim_lc_code = {trim_lc}")
+
+    settled = settle(where, folder / "settle", trim_vco, trim_lc)
+
+    with ThreadPoolExecutor(len(INPUTS)) as pool:
+        runs = list(pool.map(lambda share: convert(where, folder / f"dc{share:+.0%}".replace("%", ""), share, trim_vco, trim_lc, settled),
+                             INPUTS))
+
+    for share, run in zip(INPUTS, runs):
+        tag = {-0.5: "minus50", 0.0: "zero", 0.5: "plus50"}[share]
+        print(f"code_{tag} = {run['code']}")
+        print(f"advance_p_{tag} = {run['advance_p']:.4f}\nadvance_n_{tag} = {run['advance_n']:.4f}")
+    print(f"code_step_min = {decim.code_steps([run['code'] for run in runs])}")
+    print(f"power_mw = {runs[INPUTS.index(0.0)]['power_mw']:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, FileNotFoundError) as error:
+        print(f"convert bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

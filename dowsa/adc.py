@@ -1,0 +1,92 @@
+import os
+from pathlib import Path
+
+import numpy
+
+from dowsa import decim, loop, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 1 / loop.FCLK
+CLOCK_DELAY = 1e-9
+EDGE = 100e-12
+TYPICAL_CODE = 11
+PARENTS = ("dowsa_frontend", "dowsa_sampler", "dowsa_adc")
+STD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def corner():
+    """Supply and temperature of the corner that signoff set, typical when run by hand."""
+    return {
+        "name": os.environ.get("SIGNOFF_CORNER", "tt_1v80_27C"),
+        "process": os.environ.get("SIGNOFF_PROCESS", "tt"),
+        "vdd": float(os.environ.get("SIGNOFF_VDD", 1.8)),
+        "vddd": float(os.environ.get("SIGNOFF_VDDD", os.environ.get("SIGNOFF_VDD", 1.8))),
+        "temp": float(os.environ.get("SIGNOFF_TEMP", 27)),
+    }
+
+
+def bits(code, width=5):
+    if not 0 <= code < 2 ** width:
+        raise ValueError(f"trim code {code} is outside 0 to {2 ** width - 1}")
+    return [(code >> k) & 1 for k in range(width - 1, -1, -1)]
+
+
+def preamble(title, where, parents=PARENTS, std_cells=True):
+    """Title, models, leaf cells, the parents that the deck needs and the kit's standard cells."""
+    text = f"* {title}\n" + spice.header(where["process"], where["temp"], where["vdd"])
+    text += spice.cells()
+    text += "".join(f'.include "{ROOT / "cir" / (name + ".sp")}"\n' for name in parents)
+    if std_cells:
+        text += f'.include "{Path(os.environ["PDK_ROOT"], STD_CELLS)}"\n'
+    return text
+
+
+def trim_sources(prefix, code, vdd):
+    return "".join(f"v{prefix}{4 - k} {prefix}{4 - k} 0 {bit * vdd}\n" for k, bit in enumerate(bits(code)))
+
+
+def sources(where, input_volts, trim_vco, trim_lc):
+    """Supplies, the differential input through 1 kOhm a side, the clock through 50 Ohm, and the trim codes."""
+    vdd, vddd = where["vdd"], where["vddd"]
+    middle = vdd / 2
+    text = f"vdda vdda 0 {vdd}\nvddd vddd 0 {vddd}\n"
+    text += f"vsrcp srcp 0 {middle + input_volts / 2:.6f}\nvsrcn srcn 0 {middle - input_volts / 2:.6f}\n"
+    text += "rsrcp srcp vinp 1k\nrsrcn srcn vinn 1k\n"
+    text += (f"vclock clocksrc 0 pulse(0 {vddd} {CLOCK_DELAY} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})\n"
+             "rclock clocksrc clk 50\n")
+    text += trim_sources("trim_vco", trim_vco, vdd) + trim_sources("trim_lc", trim_lc, vdd)
+    return text
+
+
+def instance():
+    taps = " ".join(f"q{k}" for k in range(29, -1, -1))
+    lc = " ".join(f"trim_lc{k}" for k in range(4, -1, -1))
+    vco = " ".join(f"trim_vco{k}" for k in range(4, -1, -1))
+    return f"xadc vinp vinn clk {lc} {vco} pwm {taps} vdda 0 vddd 0 dowsa_adc\n"
+
+
+def start_conditions(vdd):
+    """A valid ring state with one defect in each ring, the comparator latched high: the small asymmetry that starts the loop."""
+    cards = []
+    for ring in ("p", "n"):
+        levels = [(k % 2) * vdd for k in range(15)]
+        levels[14] = levels[13]
+        cards += [f"v(xadc.tap{ring}{k})={level:g}" for k, level in enumerate(levels)]
+    cards += [f"v(xadc.ctlp)={vdd:g}", "v(xadc.ctln)=0"]
+    return "".join(".ic " + " ".join(cards[i:i + 8]) + "\n" for i in range(0, len(cards), 8))
+
+
+def sampled_states(time, clock, taps, vddd):
+    """Phase states of both rings, read half a clock after each sampling edge as the decimator registers would.
+
+    Ring P is sampled on the rising edge and read on the falling one; ring N the other way round.
+    """
+    rises = loop.crossings(time, clock, vddd / 2, +1)
+    falls = loop.crossings(time, clock, vddd / 2, -1)
+    falls = falls[falls > rises[0]]
+    count = min(len(rises), len(falls)) - 1
+    words = []
+    for reads, columns in ((falls[:count], taps[:15]), (rises[1:count + 1], taps[15:])):
+        bits = numpy.array([numpy.interp(reads, time, column) > vddd / 2 for column in columns], dtype=int).T
+        words.append(decim.decode(bits))
+    return words[0], words[1]
