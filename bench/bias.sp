@@ -13,7 +13,7 @@ xstarven vbn 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xstarvep vbp vdda sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 .control
-save i(vmeter) v(vcm) v(vbn) v(vbp) i(vsupply)
+save i(vmeter) v(vcm) v(vbn) v(vbp) v(vdda) i(vsupply)
 tran 5n 15u
 meas tran ifinal find i(vmeter) at=15u
 let error = abs(i(vmeter) / ifinal - 1)
@@ -24,7 +24,8 @@ meas tran vcm_final find v(vcm) at=15u
 meas tran vbn_final find v(vbn) at=15u
 meas tran vbp_final find v(vbp) at=15u
 meas tran isupply avg i(vsupply) from=14u to=15u
-let power_uw = -isupply * {vdd} * 1e6
+meas tran vsupply_final find v(vdda) at=15u
+let power_uw = -isupply * vsupply_final * 1e6
 print start_us ibop_ua vcm_final vbn_final vbp_final power_uw
 .endc
 .end

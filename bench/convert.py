@@ -13,7 +13,7 @@ INPUTS = (-0.5, 0.0, 0.5)
 SETTLE_CLOCKS = 40
 WARM_UP_CLOCKS = 30
 RECORD_CLOCKS = 120
-STEP = "20p"
+STEP = "50p"
 
 
 def settle(where, folder, trim_vco, trim_lc):
@@ -21,7 +21,7 @@ def settle(where, folder, trim_vco, trim_lc):
     deck = adc.preamble("Dowsa settling run", where) + adc.sources(where, 0.0, trim_vco, trim_lc) + adc.instance()
     deck += adc.start_conditions(where["vdd"])
     deck += ".control\n"
-    deck += f"tran {STEP} {stop:.6e} {stop - 0.2e-9:.6e}\n"
+    deck += f"option klu\ntran {STEP} {stop:.6e} {stop - 0.2e-9:.6e}\n"
     deck += "\n".join(state.dump_lines()) + "\n.endc\n.end\n"
     spice.run(deck, folder, "settle")
     return state.read_state(folder / "state.raw")
@@ -35,7 +35,7 @@ def convert(where, folder, share, trim_vco, trim_lc, settled):
     deck += "\n".join(state.ic_lines(settled)) + "\n"
     deck += ".control\n"
     deck += "save " + " ".join(saved) + "\n"
-    deck += f"tran {STEP} {stop:.6e}\n"
+    deck += f"option klu\ntran {STEP} {stop:.6e}\n"
     deck += "wrdata convert.txt " + " ".join(saved) + "\n.endc\n.end\n"
     began = time.process_time()
     spice.run(deck, folder, "convert")

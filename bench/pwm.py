@@ -9,7 +9,7 @@ from dowsa import adc, loop, spice
 
 STOP = 320e-9
 SKIP = 80e-9
-STEP = "20p"
+STEP = "50p"
 SEARCH_CODES = (0, 11, 31)
 TARGET_RATIO = 3.5
 
@@ -31,7 +31,7 @@ def deck(where, trim_lc, trim_vco=adc.TYPICAL_CODE):
     text += "cwctlp ctlp 0 30f\ncwctln ctln 0 30f\ncwvm vm 0 25f\ncwvbp vbp 0 20f\ncwvbn vbn 0 20f\n"
     text += adc.start_conditions(vdd).replace("xadc.", "")
     saved = "v(ctlp) v(ctln) v(tapp0) v(tapn0) v(vm)"
-    text += f".control\nsave {saved}\ntran {STEP} {STOP}\nwrdata pwm.txt {saved}\n.endc\n.end\n"
+    text += f".control\nsave {saved}\noption klu\ntran {STEP} {STOP}\nwrdata pwm.txt {saved}\n.endc\n.end\n"
     return text
 
 
@@ -72,12 +72,17 @@ def main():
     if code not in found:
         found[code] = measure(where, folder / f"code{code}", code)
     chosen = found[code]
+    away = adc.drifted(where)
+    with ThreadPoolExecutor(len(away)) as pool:
+        drift = list(pool.map(lambda point: measure(point, folder / point["name"], code), away))
     print(f"lc_freq_untrimmed_mhz = {found[adc.TYPICAL_CODE]['f_lc'] / 1e6:.4f}")
     print(f"trim_lc_code = {code}")
     print(f"lc_freq_mhz = {chosen['f_lc'] / 1e6:.4f}")
     print(f"lc_ratio_distance = {loop.ratio_distance(chosen['f_lc']):.4f}")
     print(f"pwm_duty = {chosen['duty']:.4f}")
     print(f"offset_mv = {chosen['offset'] * 1e3:.4f}")
+    print(f"lc_freq_drift_mhz = {loop.worst([run['f_lc'] for run in drift]) / 1e6:.4f}")
+    print(f"lc_ratio_distance_drift = {loop.worst([loop.ratio_distance(run['f_lc']) for run in drift]):.4f}")
 
 
 if __name__ == "__main__":

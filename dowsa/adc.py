@@ -25,6 +25,17 @@ def corner():
     }
 
 
+EXTREMES = ({"vdd": 1.71, "temp": -40.0}, {"vdd": 1.89, "temp": 85.0})
+
+
+def drifted(where):
+    """The supply and temperature extremes away from this corner, with the same process: where a code found
+    here must still hold after the supply and temperature have moved."""
+    away = [point for point in EXTREMES if (point["vdd"], point["temp"]) != (where["vdd"], where["temp"])]
+    return [dict(where, name=f"{where['name']}_at_{point['vdd']:.2f}v_{point['temp']:g}c", vddd=point["vdd"], **point)
+            for point in away]
+
+
 def bits(code, width=5):
     if not 0 <= code < 2 ** width:
         raise ValueError(f"trim code {code} is outside 0 to {2 ** width - 1}")
@@ -34,6 +45,7 @@ def bits(code, width=5):
 def preamble(title, where, parents=PARENTS, std_cells=True):
     """Title, models, leaf cells, the parents that the deck needs and the kit's standard cells."""
     text = f"* {title}\n" + spice.header(where["process"], where["temp"], where["vdd"])
+    text += f".temp {where['temp']}\n"
     text += spice.cells()
     text += "".join(f'.include "{ROOT / "cir" / (name + ".sp")}"\n' for name in parents)
     if std_cells:

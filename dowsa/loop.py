@@ -70,6 +70,8 @@ def ring_levels(ring_edges, control_rises, control_falls):
     Each period k holds one cycle: f_low (T_k - H_k) + f_high H_k = 1, with H_k the control's high time in it.
     """
     ring_edges = numpy.asarray(ring_edges, float)
+    first = min(min(control_rises, default=numpy.inf), min(control_falls, default=numpy.inf))
+    ring_edges = ring_edges[ring_edges >= first]
     if len(ring_edges) < 9:
         raise ValueError(f"{len(ring_edges) - 1} ring periods found, 8 needed")
     highs, lows = [], []

@@ -1,0 +1,28 @@
+# Design notes
+
+Design failures met on the way, with their cause and fix. Figures are from schematic runs at the corner named.
+
+## Bias
+
+- **Narrow-width mirror error.** The ring unit legs (W = 1 um) mirrored from a W = 5 um core PMOS gave 1.7 times the intended ratio, because the narrow-width effect shifts Vth. Every PMOS in dowsa_bias is now a multiple of one W = 1, L = 2 um unit.
+- **Start-up stuck at zero current.** The first start-up (a leaky LVT pull-down with a MIM cap on its sense node) started from a supply ramp, but held the core at zero current for 20 us at every corner when the sense node began high. An inverter on vn supplied from vpb now drives the kick device, and it cuts itself off once the core runs.
+
+## Op-amp
+
+- **Gain at short PMOS length.** PMOS loads at L = 0.35 um had ro of only about 5 kOhm, giving 44 dB and a 25 % load-current error. LVT PMOS at L = 0.5 um and higher-resistance loads give 52 to 55 dB.
+- **pfet_01v8 headroom.** A plain PMOS load needs 1.34 V of Vsg at 100 uA at ss -40 C, which would leave the first-stage output at 0.37 V. The loads and the output stage are LVT.
+- **Unstable common-mode loop.** With CMFB on the output NMOS the loop had about 10 dB of gain. Above a few MHz the summing nodes follow the outputs through C_int and, through the input pair's tail, closed a positive loop that took the ss margin to -18 deg. CMFB now steers a share of the first-stage loads.
+- **Output common mode off by 75 mV.** The error amplifier had to supply the mismatch between tail and load currents. A replica input device now sets the fixed loads, and the output common mode is within 2 mV.
+- **Sense-resistor capacitance.** The w = 1 um sense resistors (306 um long) put a common-mode pole just under the bypass zero and cost 8 deg of margin. res_high_po_0p35 at l = 99.5 um has about a ninth of the area.
+- **Differential margin at ff.** A 0.7 kOhm nulling resistor left 58 deg at ff; 1 kOhm gives 66.8 deg.
+- **Integrator testbench operating point.** A 100 MOhm resistor across C_int cannot carry the 29 uA that each feedback driver pushes into its summing node, so the outputs railed. A choke in its place let ff fall into an all-ground state. The testbench closes the DC loop with a differential servo with a 0.16 Hz pole.
+
+## Comparator
+
+- **Slow escape of the hysteresis latch.** The first cut (loads at L = 0.5 um, 40 uA tail) had 3.9 ns of delay because the latch nodes carried large gate capacitance and flipped 2.6 ns after the threshold. L = 0.15 um, 1 um diodes and an 80 uA tail give 1.3 ns at tt.
+- **Weak feedback drivers.** N 3 / P 8 um drivers gave 407 Ohm pulling up. N 3.5 / P 14 um give 206 to 267 Ohm both ways.
+- **Thresholds from a DC sweep.** An ngspice DC sweep jumped branches inside the hysteresis window and reported +-42 mV. Thresholds are taken from a slow transient ramp instead.
+
+## Sampler
+
+- **Reference impedance.** With ref from a 10 kOhm divider, clock kickback of the SAFFs gave more than 20 mV of offset. vm must be low impedance or decoupled for 30 SAFFs.
