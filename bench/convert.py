@@ -10,10 +10,10 @@ from dowsa import adc, decim, spice, state
 
 FULL_SCALE = 1.0
 INPUTS = (-0.5, 0.0, 0.5)
-SETTLE_CLOCKS = 40
-WARM_UP_CLOCKS = 30
+SETTLE_CLOCKS = 24
+WARM_UP_CLOCKS = 10
 RECORD_CLOCKS = 120
-STEP = "50p"
+STEP = "100p"
 
 
 def settle(where, folder, trim_vco, trim_lc):
@@ -21,7 +21,8 @@ def settle(where, folder, trim_vco, trim_lc):
     deck = adc.preamble("Dowsa settling run", where) + adc.sources(where, 0.0, trim_vco, trim_lc) + adc.instance()
     deck += adc.start_conditions(where["vdd"])
     deck += ".control\n"
-    deck += f"option klu\ntran {STEP} {stop:.6e} {stop - 0.2e-9:.6e}\n"
+    # An explicit step limit, because a late start time would otherwise shrink it to a fiftieth of the saved span
+    deck += f"option klu\ntran {STEP} {stop:.6e} {stop - 0.2e-9:.6e} {STEP}\n"
     deck += "\n".join(state.dump_lines()) + "\n.endc\n.end\n"
     spice.run(deck, folder, "settle")
     return state.read_state(folder / "state.raw")
@@ -46,8 +47,9 @@ def convert(where, folder, share, trim_vco, trim_lc, settled):
     codes = decim.output_codes(states_p[keep], states_n[keep])
     window = moment > adc.CLOCK_DELAY + WARM_UP_CLOCKS * adc.PERIOD
     supply = -numpy.mean(columns[32][window]) * where["vdd"] - numpy.mean(columns[33][window]) * where["vddd"]
+    delays = adc.output_delays(moment[window], clock[window], [tap[window] for tap in taps], where["vddd"])
     return {"code": int(codes[-1]), "power_mw": supply * 1e3, "advance_p": numpy.mean(decim.advance(states_p[keep])),
-            "advance_n": numpy.mean(decim.advance(states_n[keep]))}
+            "advance_n": numpy.mean(decim.advance(states_n[keep])), "delay_min": delays.min(), "delay_max": delays.max()}
 
 
 def main():
@@ -69,6 +71,8 @@ def main():
         print(f"advance_p_{tag} = {run['advance_p']:.4f}\nadvance_n_{tag} = {run['advance_n']:.4f}")
     print(f"code_step_min = {decim.code_steps([run['code'] for run in runs])}")
     print(f"power_mw = {runs[INPUTS.index(0.0)]['power_mw']:.4f}")
+    print(f"tapq_delay_min_ns = {min(run['delay_min'] for run in runs) * 1e9:.4f}")
+    print(f"tapq_delay_max_ns = {max(run['delay_max'] for run in runs) * 1e9:.4f}")
 
 
 if __name__ == "__main__":

@@ -7,11 +7,10 @@ import numpy
 
 from dowsa import adc, loop, spice
 
-STOP = 320e-9
-SKIP = 80e-9
-STEP = "50p"
+STOP = 270e-9
+SKIP = 50e-9
+STEP = "100p"
 SEARCH_CODES = (0, 11, 31)
-TARGET_RATIO = 3.5
 
 
 def deck(where, trim_lc, trim_vco=adc.TYPICAL_CODE):
@@ -43,6 +42,9 @@ def measure(where, folder, trim_lc):
     half, reference = where["vdd"] / 2, numpy.mean(vm[keep])
     rises_p, falls_p = loop.crossings(moment, ctlp, half, +1), loop.crossings(moment, ctlp, half, -1)
     rises_n, falls_n = loop.crossings(moment, ctln, half, +1), loop.crossings(moment, ctln, half, -1)
+    if len(rises_p) < 9:
+        # Fewer than 8 periods: the loop is stuck or far too slow, so only a count of its edges is reported
+        return {"f_lc": len(rises_p) / (moment[-1] - moment[0]), "duty": None, "offset": None}
     f_lc = loop.frequency(rises_p)
     edges_p, edges_n = loop.crossings(moment, tapp, reference, +1), loop.crossings(moment, tapn, reference, +1)
     low_p, high_p = loop.ring_levels(edges_p, rises_p, falls_p)
@@ -51,38 +53,41 @@ def measure(where, folder, trim_lc):
     return {"f_lc": f_lc, "duty": loop.duty(rises_p, falls_p, rises_p[0], rises_p[-1]), "offset": offset}
 
 
-def pick_code(periods):
-    """TRIM_LC code whose predicted limit cycle is nearest fclk / 3.5, from periods at a few codes.
-
-    The period is linear in C_int, which scales as 16 + code.
-    """
-    codes = numpy.array(sorted(periods))
-    slope, intercept = numpy.polyfit(16 + codes, [periods[code] for code in codes], 1)
-    target = TARGET_RATIO / loop.FCLK
-    candidates = numpy.arange(32)
-    return int(candidates[numpy.argmin(numpy.abs(intercept + slope * (16 + candidates) - target))])
-
-
 def main():
     where = adc.corner()
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/pwm"))
-    with ThreadPoolExecutor(len(SEARCH_CODES)) as pool:
+
+    # A mismatch sample only needs the untrimmed offset, which TRIM_LC does not move
+    if os.environ.get("SIGNOFF_SEED"):
+        run = measure(where, folder / "sample", adc.TYPICAL_CODE)
+        print(f"lc_freq_mhz = {run['f_lc'] / 1e6:.4f}")
+        if run["offset"] is not None:
+            print(f"offset_mv = {run['offset'] * 1e3:.4f}")
+        return
+
+    with ThreadPoolExecutor(3) as pool:
         found = dict(zip(SEARCH_CODES, pool.map(lambda code: measure(where, folder / f"code{code}", code), SEARCH_CODES)))
-    code = pick_code({code: 1 / run["f_lc"] for code, run in found.items()})
-    if code not in found:
-        found[code] = measure(where, folder / f"code{code}", code)
+        running = {code: 1 / run["f_lc"] for code, run in found.items() if run["duty"] is not None}
+        code = loop.pick_lc_code(running) if len(running) >= 2 else adc.TYPICAL_CODE
+        away = adc.drifted(where)
+        later = [pool.submit(measure, point, folder / point["name"], code) for point in away]
+        if code not in found:
+            found[code] = measure(where, folder / f"code{code}", code)
+        drift = [job.result() for job in later]
     chosen = found[code]
-    away = adc.drifted(where)
-    with ThreadPoolExecutor(len(away)) as pool:
-        drift = list(pool.map(lambda point: measure(point, folder / point["name"], code), away))
+
     print(f"lc_freq_untrimmed_mhz = {found[adc.TYPICAL_CODE]['f_lc'] / 1e6:.4f}")
     print(f"trim_lc_code = {code}")
     print(f"lc_freq_mhz = {chosen['f_lc'] / 1e6:.4f}")
+    print(f"lc_freq_drift_mhz = {loop.worst([run['f_lc'] for run in drift]) / 1e6:.4f}")
+    if chosen["duty"] is None:
+        # A stuck loop is a result, not a failed simulation: the figures below are left out, so their rows fail
+        print(f"note: the loop does not oscillate at code {code}; ratio, duty and offset are not measured")
+        return
     print(f"lc_ratio_distance = {loop.ratio_distance(chosen['f_lc']):.4f}")
     print(f"pwm_duty = {chosen['duty']:.4f}")
     print(f"offset_mv = {chosen['offset'] * 1e3:.4f}")
-    print(f"lc_freq_drift_mhz = {loop.worst([run['f_lc'] for run in drift]) / 1e6:.4f}")
-    print(f"lc_ratio_distance_drift = {loop.worst([loop.ratio_distance(run['f_lc']) for run in drift]):.4f}")
+    print(f"lc_ratio_distance_drift = {loop.worst([loop.ratio_distance(run['f_lc']) for run in drift if run['f_lc'] > 0]):.4f}")
 
 
 if __name__ == "__main__":

@@ -102,3 +102,22 @@ def sampled_states(time, clock, taps, vddd):
         bits = numpy.array([numpy.interp(reads, time, column) > vddd / 2 for column in columns], dtype=int).T
         words.append(decim.decode(bits))
     return words[0], words[1]
+
+
+def output_delays(time, clock, taps, vddd):
+    """Delay from the sampling edge at the clock pin to each change of a sampled tap, in seconds.
+
+    Ring P's taps are timed from the rising edge before the change, ring N's from the falling one.
+    """
+    rises = loop.crossings(time, clock, vddd / 2, +1)
+    falls = loop.crossings(time, clock, vddd / 2, -1)
+    delays = []
+    for index, column in enumerate(taps):
+        edges = numpy.concatenate([loop.crossings(time, column, vddd / 2, +1), loop.crossings(time, column, vddd / 2, -1)])
+        launches = rises if index < 15 else falls
+        before = numpy.searchsorted(launches, edges) - 1
+        valid = before >= 0
+        delays.extend(edges[valid] - launches[before[valid]])
+    if not delays:
+        raise ValueError("no sampled tap changed during the run")
+    return numpy.array(delays)

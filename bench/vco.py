@@ -1,0 +1,254 @@
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from dowsa import adc, loop, ring, spice
+
+FCLK = loop.FCLK
+STEP = "0.1n"  # keeps the frequency within 0.2 % of a 20 ps run
+SETTLE_STEP = "20p"  # the averaging window holds 25 points or more
+SAMPLE_STEP = "50p"
+SEARCH_CODES = (11, 19, 27)
+WARM_UP = 10e-9
+CYCLES = 9.3
+SETTLE_WARM_UP = 10e-9
+SETTLE_SPAN = 25e-9
+SLOWEST_LOW = 34e6  # f_low expected at code 11, sets the length of the first runs
+SAMPLE_CLOCKS = 10
+SAMPLE_MARGIN = 50e-12
+# A decision is late when q settles more than 2 ns after its sampling edge: the decimator registers read q on the
+# opposite clock edge, 3.1 ns after it, and the rest covers their wire and setup.
+LATE_AFTER = 2e-9
+DIFFERENTIAL = 0.3
+EDGE = 0.5e-9
+PROCESSES = 3
+
+TAPS_P = [f"tapp{k}" for k in range(15)]
+TAPS_N = [f"tapn{k}" for k in range(15)]
+
+
+def netlist(where, code, saff):
+    """Bias, comparator, ring pair and the loads of each, with the comparator input held or stepped."""
+    taps = " ".join(f"tapp{k}" for k in range(14, -1, -1)) + " " + " ".join(f"tapn{k}" for k in range(14, -1, -1))
+    trims = " ".join(f"trim_vco{k}" for k in range(4, -1, -1))
+    text = adc.preamble("Dowsa ring pair", where, parents=("dowsa_sampler",) if saff else (), std_cells=saff)
+    if "away" in where:
+        text += f".temp {where['temp']}\n.param vdd={where['vdd']}\n"
+    text += "vdda vdda 0 {vdd}\n"
+    text += adc.trim_sources("trim_vco", code, where["vdd"])
+    text += f"xbias vdda 0 ibop ibcmp vbp vbn vcm {trims} dowsa_bias\n"
+    text += f"xcmp inp inn ctlp ctln fbp fbn ibcmp vdda 0 dowsa_cmp\n"
+    text += f"xrings ctlp ctln vbp vbn vm {taps} vdda 0 dowsa_vco_pair\n"
+
+    # LOADS
+    # The op-amp's bias input takes ibop through its own diode.
+    text += "xopdiode ibop ibop 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
+    text += "xrfbp fbp sump 0 sky130_fd_pr__res_high_po w=1 l=93.6\nxrfbn fbn sumn 0 sky130_fd_pr__res_high_po w=1 l=93.6\n"
+    text += "vsump sump 0 {vdd/2}\nvsumn sumn 0 {vdd/2}\n"
+    text += "cwctlp ctlp 0 30f\ncwctln ctln 0 30f\ncwvbp vbp 0 20f\ncwvbn vbn 0 20f\ncwvm vm 0 25f\ncwvcm vcm 0 15f\n"
+    text += "".join(f"cwt{name} {name} 0 15f\n" for name in TAPS_P + TAPS_N)
+    if saff:
+        text += "vddd vddd 0 {vddd}\n" if "away" not in where else f"vddd vddd 0 {where['vdd']}\n"
+        text += (f"vclock clocksrc 0 pulse(0 {{vddd}} {adc.CLOCK_DELAY} {adc.EDGE} {adc.EDGE} "
+                 f"{adc.PERIOD / 2 - adc.EDGE:.6e} {adc.PERIOD:.6e})\nrclock clocksrc clk 50\n")
+        text += f"xsample {taps} vm clk " + " ".join(f"q{k}" for k in range(29, -1, -1)) + " vddd 0 dowsa_sampler\n"
+        text += "".join(f"cwq{k} q{k} 0 12f\n" for k in range(30))
+    else:
+        # A clocked SAFF loads its tap like 0.7 fF, found from the ring frequency with and without the sampler.
+        text += "".join(f"csaff{name} {name} 0 0.7f\n" for name in TAPS_P + TAPS_N)
+    return text
+
+
+def comparator_input(where, edges, start_high):
+    """Differential input through 1 kOhm a side, flipping at each edge time with a real ramp."""
+    middle, level = where["vdd"] / 2, 1 if start_high else -1
+    half = DIFFERENTIAL / 2
+    points_p, points_n = ["0", f"{middle + level * half:.4f}"], ["0", f"{middle - level * half:.4f}"]
+    for moment in edges:
+        points_p += [f"{moment:.6e}", f"{middle + level * half:.4f}"]
+        points_n += [f"{moment:.6e}", f"{middle - level * half:.4f}"]
+        level = -level
+        points_p += [f"{moment + EDGE:.6e}", f"{middle + level * half:.4f}"]
+        points_n += [f"{moment + EDGE:.6e}", f"{middle - level * half:.4f}"]
+    return (f"vsrcp srcp 0 pwl({' '.join(points_p)})\nvsrcn srcn 0 pwl({' '.join(points_n)})\n"
+            "rsrcp srcp inp 1k\nrsrcn srcn inn 1k\n")
+
+
+def starve_currents(name):
+    """Drain currents of ring name's pfet starve devices: together they are the ring's supply current."""
+    return [f"@m.xrings.xring{name}.xs{k}.{device}.msky130_fd_pr__pfet_01v8[id]" for k in range(15) for device in ("xpf", "xps")]
+
+
+def tap_levels(vdd):
+    """A valid ring state with one defect, the small asymmetry that starts each ring."""
+    levels = [(k % 2) * vdd for k in range(15)]
+    levels[14] = levels[13]
+    return levels
+
+
+def start_conditions(vdd, high):
+    """Both rings one defect away from a valid state, the comparator output already at its level."""
+    cards = [f"v(tap{name}{k})={level:g}" for name in "pn" for k, level in enumerate(tap_levels(vdd))]
+    cards += [f"v(ctlp)={vdd if high else 0:g}", f"v(ctln)={0 if high else vdd:g}"]
+    return "".join(".ic " + " ".join(cards[i:i + 8]) + "\n" for i in range(0, len(cards), 8))
+
+
+def sampler_conditions(vdd, vddd):
+    """Ring P's SAFFs precharged with their latch reset; ring N's clock starts high, so its SAFFs start decided
+    on their taps. Without these the operating point spends minutes in gmin stepping."""
+    cards = [f"v(q{k})=0" for k in range(15)] + [f"v(xsample.qbp{k})={vddd:g}" for k in range(15)]
+    for k, level in enumerate(tap_levels(vdd)):
+        high = level > vdd / 2
+        cards += [f"v(xsample.xsn{k}.outn)={0 if high else vddd:g}", f"v(xsample.xsn{k}.outp)={vddd if high else 0:g}",
+                  f"v(q{15 + k})={vddd if high else 0:g}", f"v(xsample.qbn{k})={0 if high else vddd:g}"]
+    return "".join(".ic " + " ".join(cards[i:i + 8]) + "\n" for i in range(0, len(cards), 8))
+
+
+def run_deck(text, saved, folder, name, stop, step=STEP):
+    text += ".control\nsave " + " ".join(saved) + "\n"
+    text += f"tran {step} {stop:.6e}\n"
+    text += f"wrdata {name}.txt " + " ".join(saved) + "\n.endc\n.end\n"
+    spice.run(text, folder, name)
+    return spice.read_table(Path(folder) / f"{name}.txt", len(saved))
+
+
+def held(where, folder, code, low_guess, high=True):
+    """Comparator held at one level: ring P at it and ring N at the other, both frequencies from one run.
+
+    A run too short for 8 periods of the slow ring is repeated once, long enough for the rate that it showed.
+    """
+    text = netlist(where, code, saff=False) + comparator_input(where, [], high) + start_conditions(where["vdd"], high)
+    name = f"held{code}{'high' if high else 'low'}"
+    for _ in range(2):
+        stop = WARM_UP + CYCLES / low_guess
+        moment, tapp, tapn, vm = run_deck(text, ["v(tapp0)", "v(tapn0)", "v(vm)"], folder, name, stop)
+        slow = ring.edges(moment, tapn if high else tapp, vm, start=WARM_UP)
+        if len(slow) >= 9 or len(slow) < 3:
+            break
+        low_guess = 0.95 * (len(slow) - 1) / (slow[-1] - slow[0])
+    found_p = ring.frequency(moment, tapp, vm, start=WARM_UP)
+    found_n = ring.frequency(moment, tapn, vm, start=WARM_UP)
+    high_frequency, low_frequency = (found_p, found_n) if high else (found_n, found_p)
+    levels = {("p", "high" if high else "low"): found_p, ("n", "low" if high else "high"): found_n}
+    return {"high": high_frequency, "low": low_frequency, "sum": (high_frequency + low_frequency) / FCLK, "levels": levels}
+
+
+def control_edges(moment, ctlp, vdd):
+    rise = ring.edges(moment, ctlp, vdd / 2, start=SETTLE_WARM_UP / 2)
+    fall = loop.crossings(moment, ctlp, vdd / 2, -1)
+    fall = fall[fall > SETTLE_WARM_UP / 2]
+    if len(rise) != 1 or len(fall) != 1:
+        raise spice.SimulationError(f"the comparator gave {len(rise)} rising and {len(fall)} falling edges, one each expected")
+    return rise[0], fall[0]
+
+
+def settle(where, folder, code, levels):
+    """Comparator low, high, low: each ring's supply current through both step directions.
+
+    The SAFFs are left out of this run: their clock kicks the taps at 160 MHz, which no window over the ring's own
+    stage interval removes, and it would hide the response to the level step.
+    """
+    up = SETTLE_WARM_UP
+    down = up + SETTLE_SPAN
+    stop = down + SETTLE_SPAN
+    text = netlist(where, code, saff=False) + comparator_input(where, [up, down], False)
+    text += start_conditions(where["vdd"], False)
+    saved = ["v(ctlp)"] + starve_currents("p") + starve_currents("n")
+    text += ".control\nsave " + " ".join(saved) + f"\ntran {SETTLE_STEP} {stop:.6e}\n"
+    text += "wrdata settle.txt " + " ".join(saved) + "\n.endc\n.end\n"
+    spice.run(text, folder, "settle")
+    columns = spice.read_table(Path(folder) / "settle.txt", len(saved))
+    moment = columns[0]
+    rise, fall = control_edges(moment, columns[1], where["vdd"])
+    settles, currents = {}, {}
+    for k, name in enumerate("pn"):
+        supply = sum(columns[2 + 30 * k:32 + 30 * k])
+        after_rise, after_fall = ("high", "low") if name == "p" else ("low", "high")
+        settles[(name, "up" if name == "p" else "down")] = ring.settling_time(
+            moment, supply, rise, levels[(name, after_rise)], stop=fall)
+        settles[(name, "down" if name == "p" else "up")] = ring.settling_time(
+            moment, supply, fall, levels[(name, after_fall)], stop=stop)
+        currents[(name, after_rise)] = ring.window_average(moment, supply, 10e-9, [fall - 5e-9])[0]
+        currents[(name, after_fall)] = ring.window_average(moment, supply, 10e-9, [stop - 5e-9])[0]
+    return {"settles": settles, "currents": currents}
+
+
+def sampling(where, folder, code):
+    """The SAFFs clocked at fclk on the loaded rings, with a level step halfway so both levels are read."""
+    stop = adc.CLOCK_DELAY + SAMPLE_CLOCKS * adc.PERIOD
+    text = netlist(where, code, saff=True) + comparator_input(where, [stop / 2], False)
+    text += start_conditions(where["vdd"], False) + sampler_conditions(where["vdd"], where["vddd"])
+    saved = ["v(vm)"] + [f"v({name})" for name in TAPS_P + TAPS_N]
+    saved += ["v(xsample.clkp)", "v(xsample.clkn)"] + [f"v(q{k})" for k in range(30)]
+    columns = run_deck(text, saved, folder, "sampling", stop, SAMPLE_STEP)
+    moment, vm, taps = columns[0], columns[1], columns[2:32]
+    clocks, outputs = columns[32:34], columns[34:64]
+    channels = [(taps[k], clocks[k // 15], outputs[k]) for k in range(30)]
+    return ring.sampler_errors(moment, channels, vm, where["vddd"], adc.PERIOD, SAMPLE_MARGIN, LATE_AFTER,
+                               start=adc.CLOCK_DELAY)
+
+
+def search(where, folder, pool):
+    """TRIM_VCO by the calibration rule, from held runs at a few codes and confirmed at the chosen code."""
+    runs = dict(zip(SEARCH_CODES, pool.map(
+        lambda code: held(where, folder / f"code{code}", code, SLOWEST_LOW * (16 + code) / 27), SEARCH_CODES)))
+    for _ in range(4):
+        sums = {code: run["sum"] for code, run in runs.items()}
+        code = ring.pick_code(sums)
+        if code is not None:
+            return code, runs
+        guess = ring.pick_code(ring.predicted_sums(sums))
+        wanted = [c for c in (guess - 1, guess, guess + 1) if 0 <= c <= 31 and c not in runs]
+        nearest = min(runs, key=lambda c: abs(c - guess))
+        lows = {c: 0.9 * runs[nearest]["low"] * (16 + c) / (16 + nearest) for c in wanted}
+        runs.update(zip(wanted, pool.map(lambda c: held(where, folder / f"code{c}", c, lows[c]), wanted)))
+    raise spice.SimulationError(f"the trim search did not close: {sums}")
+
+
+def main():
+    began = time.time()
+    where = adc.corner()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/vco"))
+    with ThreadPoolExecutor(PROCESSES) as pool:
+        code, runs = search(where, folder, pool)
+        low_guess = 0.9 * runs[code]["low"]
+        saff_job = pool.submit(sampling, where, folder / "sampling", code)
+        low_job = pool.submit(held, where, folder / f"code{code}", code, low_guess, False)
+        drift_jobs = [pool.submit(held, dict(point, away=True), folder / f"drift{k}", code, 0.6 * low_guess)
+                      for k, point in enumerate(adc.drifted(where))]
+        levels = {**runs[code]["levels"], **low_job.result()["levels"]}
+        settled = settle(where, folder / "settle", code, levels)
+        saff = saff_job.result()
+        drifted = [job.result() for job in drift_jobs]
+
+    low, high = ring.worst_levels(levels)
+    drift_low = loop.worst([low] + [run["low"] for run in drifted], lowest=True)
+    drift_high = loop.worst([high] + [run["high"] for run in drifted], lowest=False)
+    typical = runs[adc.TYPICAL_CODE]
+
+    print(f"trim_vco_code = {code}")
+    print(f"f_low_ratio = {low / FCLK:.4f}")
+    print(f"f_high_ratio = {high / FCLK:.4f}")
+    print(f"f_sum_ratio = {runs[code]['sum']:.4f}")
+    print(f"f_low_untrimmed_ratio = {typical['low'] / FCLK:.4f}")
+    print(f"f_high_untrimmed_ratio = {typical['high'] / FCLK:.4f}")
+    print(f"settle_ns = {loop.worst(settled['settles'].values(), lowest=False) * 1e9:.4f}")
+    for (name, direction), value in sorted(settled["settles"].items()):
+        print(f"settle_{name}_{direction}_ns = {value * 1e9:.4f}")
+    for (name, level), value in sorted(settled["currents"].items()):
+        print(f"ring_{name}_{level}_current_ua = {value * 1e6:.3f}")
+    print(f"f_low_drift_ratio = {drift_low / FCLK:.4f}")
+    print(f"f_high_drift_ratio = {drift_high / FCLK:.4f}")
+    for kind in ("missed_rising", "missed_falling", "late_rising", "late_falling", "decisions"):
+        print(f"saff_{kind} = {saff[kind]}")
+    print(f"vco bench took {time.time() - began:.1f} s", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"vco bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,114 @@
+* RING STAGE
+* The starve devices mirror the bias masters (nfet W=4 L=1, pfet W=12 L=1) at the same L,
+* so the ring current is a fixed multiple of I_ring_ref. Each switch sits between its starve
+* device and the core, which keeps the starve source at the rail and its mirror ratio exact.
+.subckt dowsa_vco_stage in out swn swp vbp vbn vdda vssa
+xpf sp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=15.6 l=1 ad=4.52 as=4.52 pd=31.78 ps=31.78 $ 1.3x pfet master, low level 0.3 fclk, L 1 um for flicker
+xps pa vbp vdda vdda sky130_fd_pr__pfet_01v8 w=31.2 l=1 ad=9.05 as=9.05 pd=62.98 ps=62.98 $ 2.6x pfet master, adds the high level 0.8 fclk
+xpw sp swp pa vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short L, drops under 50 mV at ss -40 C
+xp out in sp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small core, wider ones add crowbar current
+xn out in sn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small core, wider ones add crowbar current
+xnw sn swn na vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, drops under 50 mV at ss -40 C
+xns na vbn vssa vssa sky130_fd_pr__nfet_01v8 w=10.4 l=1 ad=3.02 as=3.02 pd=21.38 ps=21.38 $ 2.6x nfet master, adds the high level 0.8 fclk
+xnf sn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=5.2 l=1 ad=1.51 as=1.51 pd=10.98 ps=10.98 $ 1.3x nfet master, low level 0.3 fclk, L 1 um for flicker
+
+* wire load
+csp sp vssa 1.5f
+cpa pa vssa 1f
+csn sn vssa 1.5f
+cna na vssa 1f
+.ends
+
+* SWITCH DRIVER
+* swp (pfet switch gates) is one inverter from ctl and swn two, so the pfet legs switch
+* one inverter delay ahead of the nfet legs in both directions.
+.subckt dowsa_vco_driver ctl swn swp vdda vssa
+xp1 swp ctl vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives 15 pfet switch gates
+xn1 swp ctl vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2 swn swp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 15 nfet switch gates
+xn2 swn swp vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire load, about 150 um along the ring
+cswp swp vssa 16f
+cswn swn vssa 16f
+.ends
+
+* RING
+.subckt dowsa_vco_ring ctl vbp vbn t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 vdda vssa
+xdrv ctl swn swp vdda vssa dowsa_vco_driver
+xs0 t14 t0 swn swp vbp vbn vdda vssa dowsa_vco_stage
+xs1 t0 t1 swn swp vbp vbn vdda vssa dowsa_vco_stage
+xs2 t1 t2 swn swp vbp vbn vdda vssa dowsa_vco_stage
+xs3 t2 t3 swn swp vbp vbn vdda vssa dowsa_vco_stage
+xs4 t3 t4 swn swp vbp vbn vdda vssa dowsa_vco_stage
+xs5 t4 t5 swn swp vbp vbn vdda vssa dowsa_vco_stage
+xs6 t5 t6 swn swp vbp vbn vdda vssa dowsa_vco_stage
+xs7 t6 t7 swn swp vbp vbn vdda vssa dowsa_vco_stage
+xs8 t7 t8 swn swp vbp vbn vdda vssa dowsa_vco_stage
+xs9 t8 t9 swn swp vbp vbn vdda vssa dowsa_vco_stage
+xs10 t9 t10 swn swp vbp vbn vdda vssa dowsa_vco_stage
+xs11 t10 t11 swn swp vbp vbn vdda vssa dowsa_vco_stage
+xs12 t11 t12 swn swp vbp vbn vdda vssa dowsa_vco_stage
+xs13 t12 t13 swn swp vbp vbn vdda vssa dowsa_vco_stage
+xs14 t13 t14 swn swp vbp vbn vdda vssa dowsa_vco_stage
+
+* tap capacitors
+* With the 15 fF of wire to each sampler they set the stage delay, and so the ring
+* current for a given frequency, near 0.2 mW a ring.
+xc0 t0 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1 t1 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2 t2 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc3 t3 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc4 t4 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc5 t5 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc6 t6 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc7 t7 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc8 t8 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc9 t9 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc10 t10 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc11 t11 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc12 t12 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc13 t13 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc14 t14 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* wire load inside the ring (stage drains, next gates, tap pin)
+c0 t0 vssa 2.5f
+c1 t1 vssa 2.5f
+c2 t2 vssa 2.5f
+c3 t3 vssa 2.5f
+c4 t4 vssa 2.5f
+c5 t5 vssa 2.5f
+c6 t6 vssa 2.5f
+c7 t7 vssa 2.5f
+c8 t8 vssa 2.5f
+c9 t9 vssa 2.5f
+c10 t10 vssa 2.5f
+c11 t11 vssa 2.5f
+c12 t12 vssa 2.5f
+c13 t13 vssa 2.5f
+c14 t14 vssa 2.5f
+.ends
+
+* RING PAIR
+.subckt dowsa_vco_pair ctlp ctln vbp vbn vm
++ tapp14 tapp13 tapp12 tapp11 tapp10 tapp9 tapp8 tapp7 tapp6 tapp5 tapp4 tapp3 tapp2 tapp1 tapp0
++ tapn14 tapn13 tapn12 tapn11 tapn10 tapn9 tapn8 tapn7 tapn6 tapn5 tapn4 tapn3 tapn2 tapn1 tapn0
++ vdda vssa
+xringp ctlp vbp vbn
++ tapp14 tapp13 tapp12 tapp11 tapp10 tapp9 tapp8 tapp7 tapp6 tapp5 tapp4 tapp3 tapp2 tapp1 tapp0
++ vdda vssa dowsa_vco_ring
+xringn ctln vbp vbn
++ tapn14 tapn13 tapn12 tapn11 tapn10 tapn9 tapn8 tapn7 tapn6 tapn5 tapn4 tapn3 tapn2 tapn1 tapn0
++ vdda vssa dowsa_vco_ring
+
+* SWITCHING POINT REPLICA
+* A ring stage at the fixed level only, with its input tied to its output. The slowest tap
+* slope is at the low level, so a threshold error costs the most time there.
+xrep vm vm vssa vdda vbp vbn vdda vssa dowsa_vco_stage
+xcm vm vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, holds vm against SAFF kickback
+
+* wire load
+cvm vm vssa 6f
+cvbp vbp vssa 4f
+cvbn vbn vssa 4f
+.ends

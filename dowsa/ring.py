@@ -1,0 +1,157 @@
+import numpy
+
+from dowsa import loop
+
+STAGES = 15
+SUM_TARGET = 1.1  # f_low + f_high over fclk, 33 states a clock
+CODES = range(32)
+
+
+def _vectors(time, *signals):
+    time = numpy.asarray(time, float)
+    signals = [numpy.asarray(signal, float) for signal in signals]
+    if time.ndim != 1 or len(time) < 2:
+        raise ValueError("a waveform needs a time vector of two points or more")
+    for signal in signals:
+        if signal.shape != time.shape:
+            raise ValueError(f"a waveform of {signal.shape} points does not match {time.shape} time points")
+        if not numpy.all(numpy.isfinite(signal)):
+            raise ValueError("a waveform holds a non-finite value")
+    if not numpy.all(numpy.isfinite(time)) or numpy.any(numpy.diff(time) <= 0):
+        raise ValueError("time must be finite and rising")
+    return time, signals
+
+
+def edges(time, tap, reference, start=-numpy.inf, stop=numpy.inf):
+    """Rising crossings of a tap through the reference (a level or a waveform) within [start, stop]."""
+    time, (tap,) = _vectors(time, tap)
+    difference = tap - numpy.broadcast_to(numpy.asarray(reference, float), tap.shape)
+    found = loop.crossings(time, difference, 0.0, +1)
+    return found[(found >= start) & (found <= stop)]
+
+
+def frequency(time, tap, reference, start=-numpy.inf, stop=numpy.inf, least_cycles=8):
+    """Mean ring frequency over the whole periods between the first and last rising crossing in the window."""
+    return loop.frequency(edges(time, tap, reference, start, stop), least_cycles)
+
+
+def window_average(time, signal, width, instants):
+    """Boxcar mean of the signal over width, centred on each instant, from its running integral."""
+    time, (signal,) = _vectors(time, signal)
+    if not width > 0:
+        raise ValueError("the averaging window must be positive")
+    instants = numpy.asarray(instants, float)
+    if numpy.any(instants - width / 2 < time[0]) or numpy.any(instants + width / 2 > time[-1]):
+        raise ValueError("an averaging window runs past the waveform")
+    integral = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(time) * (signal[1:] + signal[:-1]) / 2)))
+    return (numpy.interp(instants + width / 2, time, integral) - numpy.interp(instants - width / 2, time, integral)) / width
+
+
+def settling_time(time, current, edge, new_frequency, stop=None, tolerance=0.01, tail_windows=10):
+    """Time from the control edge to the last exit of the averaged ring current from tolerance of its final value.
+
+    The current is averaged over 1 / (15 f), two stage intervals of the new level, centred on each instant, which
+    removes the ripple of the 15 rising transitions a period. The final value is the mean over the last tail_windows
+    such windows before stop.
+    """
+    time, (current,) = _vectors(time, current)
+    if not new_frequency > 0:
+        raise ValueError("the ring frequency after the step must be positive")
+    stop = time[-1] if stop is None else min(stop, time[-1])
+    width = 1 / (STAGES * new_frequency)
+    tail = tail_windows * width
+    if not time[0] + width / 2 <= edge < stop - tail - width:
+        raise ValueError(f"the record ends {(stop - edge) * 1e9:.3g} ns after the edge, too short to settle and average")
+    final = window_average(time, current, tail, [stop - tail / 2])[0]
+    if final == 0:
+        raise ValueError("the final ring current is zero")
+    instants = numpy.arange(edge, stop - width / 2, width / 50)
+    averaged = window_average(time, current, width, instants)
+    outside = numpy.nonzero(numpy.abs(averaged - final) > tolerance * abs(final))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(instants):
+        return instants[-1] - edge
+    return instants[last + 1] - edge
+
+
+def predicted_sums(measured):
+    """Sum of both rings' frequencies over fclk at every code, by a fit of the measured sums against 16 + code.
+
+    The ring current scales as 16 + code, and the frequency follows it nearly in proportion, so a line through
+    the measured codes in log-log is close enough to choose where to confirm.
+    """
+    codes = sorted(measured)
+    if len(codes) < 2 or any(not measured[code] > 0 for code in codes):
+        raise ValueError(f"two positive sums or more needed to predict the trim, got {measured}")
+    slope, intercept = numpy.polyfit(numpy.log([16 + code for code in codes]), numpy.log([measured[code] for code in codes]), 1)
+    return {code: float(numpy.exp(intercept + slope * numpy.log(16 + code))) for code in CODES}
+
+
+def pick_code(sums, target=SUM_TARGET):
+    """The TRIM_VCO code that the calibration keeps: searching upward from code 0, the first code whose sum reaches
+    the target or the one below it, whichever is nearer. Returns None when the codes given do not decide it."""
+    for code in sums:
+        if code not in CODES:
+            raise ValueError(f"trim code {code} is outside 0 to 31")
+        if not numpy.isfinite(sums[code]):
+            raise ValueError(f"the sum at code {code} is not a number")
+    if 0 in sums and sums[0] >= target:
+        return 0
+    if 31 in sums and sums[31] < target:
+        return 31
+    for code in sorted(sums):
+        below = code - 1
+        if code > 0 and below in sums and sums[below] < target <= sums[code]:
+            return below if target - sums[below] < sums[code] - target else code
+    return None
+
+
+def worst_levels(frequencies):
+    """The lowest low and the highest high frequency over both rings, from {(ring, level): frequency}."""
+    lows = [value for (ring, level), value in frequencies.items() if level == "low"]
+    highs = [value for (ring, level), value in frequencies.items() if level == "high"]
+    if not lows or not highs:
+        raise ValueError(f"both levels are needed, got {sorted(frequencies)}")
+    return loop.worst(lows, lowest=True), loop.worst(highs, lowest=False)
+
+
+def sampler_errors(time, channels, reference, vddd, period, margin, late_after, start=-numpy.inf):
+    """Missed and late SAFF decisions, each sorted by the direction of the tap crossing nearest the sampling edge.
+
+    channels holds (tap, clock, q) for each flip-flop. A decision is read half a period after the rising clock edge
+    and compared with the tap against the reference at that edge. A decision within margin of a tap crossing may go
+    either way and is not judged. A right decision is late when q last crosses mid-rail more than late_after after
+    the edge.
+    """
+    time, (reference,) = _vectors(time, reference)
+    counts = {"decisions": 0, "missed_rising": 0, "missed_falling": 0, "late_rising": 0, "late_falling": 0}
+    if not channels:
+        raise ValueError("no flip-flop to judge")
+    for tap, clock, output in channels:
+        time, (tap, clock, output) = _vectors(time, tap, clock, output)
+        sampling = loop.crossings(time, clock, vddd / 2, +1)
+        sampling = sampling[(sampling > start) & (sampling + period / 2 <= time[-1])]
+        rising = loop.crossings(time, tap - reference, 0.0, +1)
+        falling = loop.crossings(time, tap - reference, 0.0, -1)
+        crossings = numpy.concatenate((rising, falling))
+        directions = numpy.concatenate((numpy.ones(len(rising)), -numpy.ones(len(falling))))
+        if len(crossings) == 0:
+            raise ValueError("a tap never crosses the reference")
+        output_edges = numpy.concatenate((loop.crossings(time, output, vddd / 2, +1), loop.crossings(time, output, vddd / 2, -1)))
+        for edge in sampling:
+            nearest = numpy.argmin(numpy.abs(crossings - edge))
+            if abs(crossings[nearest] - edge) < margin:
+                continue
+            kind = "rising" if directions[nearest] > 0 else "falling"
+            counts["decisions"] += 1
+            expected = numpy.interp(edge, time, tap) > numpy.interp(edge, time, reference)
+            read = numpy.interp(edge + period / 2, time, output) > vddd / 2
+            if read != expected:
+                counts[f"missed_{kind}"] += 1
+                continue
+            changes = output_edges[(output_edges > edge) & (output_edges <= edge + period / 2)]
+            if len(changes) and changes.max() > edge + late_after:
+                counts[f"late_{kind}"] += 1
+    return counts

@@ -1,0 +1,212 @@
+import numpy
+import pytest
+
+from dowsa import ring, spice
+
+STEP = 2e-12
+
+
+def pulse_train(before, after, edge, level_before, level_after, tau, stop=60e-9):
+    """Ring supply current as 15 pulses a period whose mean moves from level_before to level_after with time
+    constant tau after the edge, the pulse rate jumping from 15 before to 15 after at the edge."""
+    time = numpy.arange(0, stop, STEP)
+    phase = numpy.where(time < edge, time * 15 * before, edge * 15 * before + (time - edge) * 15 * after)
+    shape = 1 + 0.9 * numpy.cos(2 * numpy.pi * phase)
+    mean = numpy.where(time < edge, level_before,
+                       level_after + (level_before - level_after) * numpy.exp(-numpy.clip(time - edge, 0, None) / tau))
+    return time, mean * shape
+
+
+def expected_settling(level_before, level_after, tau, width, tolerance=0.01):
+    """Last exit of the boxcar mean of an exponential step from the 1 % band, measured from the edge."""
+    gain = 2 * tau / width * numpy.sinh(width / (2 * tau))
+    excess = abs(level_before - level_after) * gain / (tolerance * level_after)
+    return max(tau * numpy.log(excess), width / 2)
+
+
+@pytest.mark.parametrize("before, after, level_before, level_after", [
+    (48e6, 128e6, 40e-6, 110e-6),
+    (128e6, 48e6, 110e-6, 40e-6),
+])
+def test_settling_of_a_known_step_in_both_directions(before, after, level_before, level_after):
+    tau, edge = 0.3e-9, 20e-9
+    time, current = pulse_train(before, after, edge, level_before, level_after, tau)
+    found = ring.settling_time(time, current, edge, after)
+    width = 1 / (15 * after)
+    assert found == pytest.approx(expected_settling(level_before, level_after, tau, width), abs=0.1e-9)
+
+
+def test_slower_step_reads_longer():
+    edge = 20e-9
+    fast = ring.settling_time(*pulse_train(48e6, 128e6, edge, 40e-6, 110e-6, 0.2e-9), edge, 128e6)
+    slow = ring.settling_time(*pulse_train(48e6, 128e6, edge, 40e-6, 110e-6, 0.4e-9), edge, 128e6)
+    assert slow > 1.6 * fast
+
+
+def test_instant_step_reads_half_a_window():
+    edge = 20e-9
+    time, current = pulse_train(48e6, 128e6, edge, 40e-6, 110e-6, 1e-15)
+    assert ring.settling_time(time, current, edge, 128e6) == pytest.approx(0.5 / (15 * 128e6), abs=0.035e-9)
+
+
+def test_window_average_removes_the_ripple():
+    time, current = pulse_train(128e6, 128e6, 10e-9, 110e-6, 110e-6, 1e-9)
+    averaged = ring.window_average(time, current, 1 / (15 * 128e6), numpy.linspace(20e-9, 40e-9, 77))
+    assert numpy.allclose(averaged, 110e-6, rtol=2e-3)
+
+
+def test_too_short_record_fails():
+    time, current = pulse_train(48e6, 128e6, 55e-9, 40e-6, 110e-6, 0.3e-9)
+    with pytest.raises(ValueError):
+        ring.settling_time(time, current, 55e-9, 128e6)
+
+
+def test_garbled_current_fails():
+    time, current = pulse_train(48e6, 128e6, 20e-9, 40e-6, 110e-6, 0.3e-9)
+    current[500] = numpy.nan
+    with pytest.raises(ValueError):
+        ring.settling_time(time, current, 20e-9, 128e6)
+    with pytest.raises(ValueError):
+        ring.settling_time(time, current[:-3], 20e-9, 128e6)
+
+
+def tap(frequency, stop=300e-9, delay=1.1e-9):
+    time = numpy.arange(0, stop, 10e-12)
+    return time, 0.9 + 0.9 * numpy.sin(2 * numpy.pi * frequency * (time - delay))
+
+
+def test_frequency_of_a_known_tap():
+    time, wave = tap(48e6)
+    assert ring.frequency(time, wave, 0.9) == pytest.approx(48e6, rel=1e-4)
+    vm = numpy.full_like(time, 0.9)
+    assert ring.frequency(time, wave, vm, start=20e-9) == pytest.approx(48e6, rel=1e-4)
+
+
+def test_frequency_needs_eight_cycles():
+    time, wave = tap(48e6, stop=150e-9)
+    with pytest.raises(ValueError):
+        ring.frequency(time, wave, 0.9)
+
+
+def test_frequency_rejects_garbled_input():
+    time, wave = tap(48e6)
+    with pytest.raises(ValueError):
+        ring.frequency(time[::-1], wave, 0.9)
+    with pytest.raises(ValueError):
+        ring.frequency(time, wave[:-1], 0.9)
+
+
+def test_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(tmp_path / "absent.txt", 3)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1 0 2\n1e-9 x 1e-9 3\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(garbled, 2)
+
+
+def linear_sums(per_code=0.04, at_zero=0.66):
+    return {code: at_zero + per_code * code for code in range(32)}
+
+
+def test_pick_keeps_the_first_code_past_the_target_when_nearer():
+    sums = linear_sums()
+    # 0.66 + 0.04 k reaches 1.1 at k = 11 exactly; move 11 just past and 10 further below
+    sums[10], sums[11] = 1.05, 1.11
+    assert ring.pick_code(sums) == 11
+
+
+def test_pick_keeps_the_code_below_when_nearer():
+    sums = linear_sums()
+    sums[10], sums[11] = 1.09, 1.15
+    assert ring.pick_code(sums) == 10
+
+
+def test_pick_searches_upward():
+    sums = {4: 1.0, 5: 1.12, 6: 1.2, 20: 1.09, 21: 1.101}
+    assert ring.pick_code(sums) == 5
+
+
+def test_pick_ends_of_the_range():
+    assert ring.pick_code({0: 1.3, 1: 1.4}) == 0
+    assert ring.pick_code({30: 0.9, 31: 1.0}) == 31
+
+
+def test_pick_waits_for_a_bracket():
+    assert ring.pick_code({11: 1.0, 19: 1.3}) is None
+
+
+def test_pick_rejects_bad_codes():
+    with pytest.raises(ValueError):
+        ring.pick_code({32: 1.1, 31: 1.0})
+    with pytest.raises(ValueError):
+        ring.pick_code({3: float("nan"), 4: 1.2})
+
+
+def test_prediction_follows_the_current():
+    measured = {11: 1.1, 27: 1.1 * 43 / 27}
+    predicted = ring.predicted_sums(measured)
+    assert predicted[0] == pytest.approx(1.1 * 16 / 27, rel=1e-6)
+    assert ring.pick_code(predicted) == 11
+    with pytest.raises(ValueError):
+        ring.predicted_sums({11: 1.1})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_levels_in_both_orders(order):
+    rings = list(zip("pn", (0.31, 0.29)))[::order]
+    highs = list(zip("pn", (0.79, 0.82)))[::order]
+    found = {(name, "low"): value for name, value in rings}
+    found.update({(name, "high"): value for name, value in highs})
+    assert ring.worst_levels(found) == (0.29, 0.82)
+
+
+def test_worst_levels_need_both_levels():
+    with pytest.raises(ValueError):
+        ring.worst_levels({("p", "low"): 0.3, ("n", "low"): 0.31})
+
+
+def sampled(delay_after_edge, decided, tap_shift=0.0):
+    """One flip-flop on a tap rising through 0.9 V at 5 ns plus tap_shift and falling at 15 ns, clocked every 4 ns
+    from 2 ns, its q moving delay_after_edge after the edge at 6 ns to decided."""
+    time = numpy.arange(0, 20e-9, 5e-12)
+    crossing = 5e-9 + tap_shift
+    tap_wave = numpy.clip(0.9 + (time - crossing) * 1e9, 0, 1.8) * (time < 12e-9)
+    tap_wave += numpy.clip(0.9 - (time - 15e-9) * 1e9, 0, 1.8) * (time >= 12e-9)
+    clock = numpy.where(((time - 2e-9) % 4e-9) < 2e-9, 1.8, 0.0) * (time >= 2e-9)
+    output = numpy.where(time > 6e-9 + delay_after_edge, decided, 0.0)
+    output = numpy.where(time > 10e-9 + 0.2e-9, 1.8, output)
+    return time, tap_wave, clock, output, numpy.full_like(time, 0.9)
+
+
+def count(delay, decided, tap_shift=0.0):
+    time, tap_wave, clock, output, vm = sampled(delay, decided, tap_shift)
+    return ring.sampler_errors(time, [(tap_wave, clock, output)], vm, 1.8, 4e-9, 50e-12, 1e-9, start=1e-9)
+
+
+def test_sampler_right_and_timely():
+    found = count(0.3e-9, 1.8)
+    assert found["missed_rising"] == found["missed_falling"] == found["late_rising"] == 0
+    assert found["decisions"] == 4
+
+
+def test_sampler_missed_rising():
+    found = count(0.3e-9, 0.0)
+    assert found["missed_rising"] == 1 and found["missed_falling"] == 0
+
+
+def test_sampler_late_rising():
+    found = count(1.5e-9, 1.8)
+    assert found["late_rising"] == 1 and found["missed_rising"] == 0
+
+
+def test_sampler_ignores_a_tap_crossing_at_the_edge():
+    assert count(0.3e-9, 0.0, tap_shift=1.02e-9)["decisions"] == 3
+
+
+def test_sampler_needs_channels():
+    time, tap_wave, clock, output, vm = sampled(0.3e-9, 1.8)
+    with pytest.raises(ValueError):
+        ring.sampler_errors(time, [], vm, 1.8, 4e-9, 50e-12, 1e-9)
+    with pytest.raises(ValueError):
+        ring.sampler_errors(time, [(tap_wave[:-1], clock, output)], vm, 1.8, 4e-9, 50e-12, 1e-9)
