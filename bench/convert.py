@@ -1,12 +1,15 @@
 import os
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
 
 from dowsa import adc, decim, spice, state
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pwm  # noqa: E402
+import vco  # noqa: E402
 
 FULL_SCALE = 1.0
 INPUTS = (-0.5, 0.0, 0.5)
@@ -38,7 +41,6 @@ def convert(where, folder, share, trim_vco, trim_lc, settled):
     deck += "save " + " ".join(saved) + "\n"
     deck += f"option klu\ntran {STEP} {stop:.6e}\n"
     deck += "wrdata convert.txt " + " ".join(saved) + "\n.endc\n.end\n"
-    began = time.process_time()
     spice.run(deck, folder, "convert")
     columns = spice.read_table(folder / "convert.txt", len(saved))
     moment, clock, taps = columns[0], columns[1], columns[2:32]
@@ -55,8 +57,10 @@ def convert(where, folder, share, trim_vco, trim_lc, settled):
 def main():
     where = adc.corner()
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/convert"))
-    trim_vco = int(os.environ.get("DOWSA_TRIM_VCO", adc.TYPICAL_CODE))
-    trim_lc = int(os.environ.get("DOWSA_TRIM_LC", adc.TYPICAL_CODE))
+    with ThreadPoolExecutor(3) as pool:
+        ring_search = pool.submit(vco.search, where, folder / "trim_vco", pool)
+        trim_lc, _ = pwm.search(where, folder / "trim_lc", pool)
+        trim_vco, _ = ring_search.result()
     print(f"trim_vco_code = {trim_vco}\ntrim_lc_code = {trim_lc}")
 
     settled = settle(where, folder / "settle", trim_vco, trim_lc)
@@ -73,6 +77,9 @@ def main():
     print(f"power_mw = {runs[INPUTS.index(0.0)]['power_mw']:.4f}")
     print(f"tapq_delay_min_ns = {min(run['delay_min'] for run in runs) * 1e9:.4f}")
     print(f"tapq_delay_max_ns = {max(run['delay_max'] for run in runs) * 1e9:.4f}")
+    dc_runs = [seconds for path, seconds in spice.CPU_SECONDS.items() if "/dc" in path]
+    print(f"cpu_settle_min = {sum(spice.CPU_SECONDS.values()) / 60 - sum(dc_runs) / 60:.2f}")
+    print(f"cpu_dc_run_max_min = {max(dc_runs) / 60:.2f}")
 
 
 if __name__ == "__main__":

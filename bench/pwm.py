@@ -25,8 +25,8 @@ def deck(where, trim_lc, trim_vco=adc.TYPICAL_CODE):
     text += f"xbias vdda 0 ibop ibcmp vbp vbn vcm {vco} dowsa_bias\n"
     text += f"xfront vinp vinn ctlp ctln {lc} ibop ibcmp vcm vdda 0 dowsa_frontend\n"
     text += f"xrings ctlp ctln vbp vbn vm {taps_p} {taps_n} vdda 0 dowsa_vco_pair\n"
-    # Each tap carries its sampler's input and the wire to it
-    text += "".join(f"cload{ring}{k} tap{ring}{k} 0 18f\n" for ring in "pn" for k in range(15))
+    # Each tap carries 15 fF of wire and the 0.7 fF that its sampler adds on average
+    text += "".join(f"cload{ring}{k} tap{ring}{k} 0 15.7f\n" for ring in "pn" for k in range(15))
     text += "cwctlp ctlp 0 30f\ncwctln ctln 0 30f\ncwvm vm 0 25f\ncwvbp vbp 0 20f\ncwvbn vbn 0 20f\n"
     text += adc.start_conditions(vdd).replace("xadc.", "")
     saved = "v(ctlp) v(ctln) v(tapp0) v(tapn0) v(vm)"
@@ -53,6 +53,13 @@ def measure(where, folder, trim_lc):
     return {"f_lc": f_lc, "duty": loop.duty(rises_p, falls_p, rises_p[0], rises_p[-1]), "offset": offset}
 
 
+def search(where, folder, pool):
+    """TRIM_LC by the calibration rule from runs at a few codes; the typical code where the loop does not run."""
+    found = dict(zip(SEARCH_CODES, pool.map(lambda code: measure(where, folder / f"code{code}", code), SEARCH_CODES)))
+    running = {code: 1 / run["f_lc"] for code, run in found.items() if run["duty"] is not None}
+    return (loop.pick_lc_code(running) if len(running) >= 2 else adc.TYPICAL_CODE), found
+
+
 def main():
     where = adc.corner()
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/pwm"))
@@ -66,9 +73,7 @@ def main():
         return
 
     with ThreadPoolExecutor(3) as pool:
-        found = dict(zip(SEARCH_CODES, pool.map(lambda code: measure(where, folder / f"code{code}", code), SEARCH_CODES)))
-        running = {code: 1 / run["f_lc"] for code, run in found.items() if run["duty"] is not None}
-        code = loop.pick_lc_code(running) if len(running) >= 2 else adc.TYPICAL_CODE
+        code, found = search(where, folder, pool)
         away = adc.drifted(where)
         later = [pool.submit(measure, point, folder / point["name"], code) for point in away]
         if code not in found:

@@ -17,6 +17,9 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\) abo
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(-?[\d.]+(?:[eE][-+]?\d+)?)\b", re.M)
 
 
+CPU_SECONDS = {}
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -56,13 +59,17 @@ def run(deck, folder, name="run", check=True):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
-                          stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    text = done.stdout
+    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
+                               stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    text = process.stdout.read()
+    process.stdout.close()
+    _, status, usage = os.wait4(process.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[str(path)] = usage.ru_utime + usage.ru_stime
     (folder / f"{name}.log").write_text(text)
-    if check and (done.returncode or ERROR.search(text)):
+    if check and (returncode or ERROR.search(text)):
         found = ERROR.search(text)
-        line = text[found.start():text.find("\n", found.start())] if found else f"exit code {done.returncode}"
+        line = text[found.start():text.find("\n", found.start())] if found else f"exit code {returncode}"
         raise SimulationError(f"ngspice failed in {path}: {line.strip()}")
     return text
 

@@ -25,7 +25,7 @@ def read_state(path):
     last = numbers[width * (int(count[1]) - 1):width * int(count[1])]
     state = {}
     for (name, kind), value in zip(names, last[1:]):
-        match = re.fullmatch(r"v\((.+)\)", name) or (re.fullmatch(r"[^()#]+", name) and kind == "voltage" and re.match(r"(.+)", name))
+        match = re.fullmatch(r"v\((.+)\)", name)
         if match and kind == "voltage" and "#" not in name:
             state[match[1]] = float(value)
     return state
