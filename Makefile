@@ -1,7 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-CORNER ?= tt_1v80_27C
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: all setup tables convert test check signoff pending clean
@@ -9,7 +8,7 @@ export PYTHONPATH := $(CURDIR)
 all: tables
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir --root-user-action=ignore -r requirements.txt
 	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 
 build/tables/gm_id.csv build/tables/inverter_delay.csv: dowsa/tables.py dowsa/spice.py | setup
@@ -17,9 +16,9 @@ build/tables/gm_id.csv build/tables/inverter_delay.csv: dowsa/tables.py dowsa/sp
 
 tables: build/tables/gm_id.csv
 
-# Whole converter on transistors at one corner: prints the three DC codes
+# Whole converter on transistors at the typical corner: prints the trims and the three DC codes
 convert: setup
-	signoff sim signoff/dowsa.toml convert --corner $(CORNER)
+	SIGNOFF_DIR=build/convert $(PYTHON) bench/convert.py
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -31,7 +31,7 @@ make convert        # whole converter on transistors at tt: trims, settling run,
 bash .ci/run        # the tests: pytest, the pending list, then signoff run on every configuration
 ```
 
-`make convert CORNER=ss_1v71_m40C` runs another corner. `make tables` writes the gm/ID and inverter
+`signoff sim signoff/dowsa.toml convert --corner ss_1v71_m40C` runs another corner through signoff. `make tables` writes the gm/ID and inverter
 delay tables (build/tables) that the size comments in `cir/` cite.
 
 ## Blocks

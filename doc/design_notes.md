@@ -26,3 +26,7 @@ Design failures met on the way, with their cause and fix. Figures are from schem
 ## Sampler
 
 - **Reference impedance.** With ref from a 10 kOhm divider, clock kickback of the SAFFs gave more than 20 mV of offset. vm must be low impedance or decoupled for 30 SAFFs.
+- **SAFF kickback set an offset.** The shared tail of the first SAFF fell at the clock edge and pulled the tap down by about 14 mV through the input gate, and vm moved by up to 19 mV with 15 SAFFs firing, so small inputs went the wrong way. The input devices now have their sources on vssd with the clocked switch stacked above them (kick under 3 mV on vm).
+- **Slow q-falling path.** The NAND latch needed the other output to rise first, then a series NMOS pair pulled q down. Both outputs are now driven directly from the sense nodes, with weak keepers.
+- **Slow reference-only discharge at ss.** With the tap low, only the reference device discharges its node, and minimum-width inputs took 1.6 ns at ss -40 C. 0.84 um LVT inputs with 1.26 um switches resolve 10 mV in 1.1 ns at ss.
+- **Rising crossings sampled late at ss.** The sense amplifier reads the tap until it commits, so at ss a tap that rises up to about 200 ps after the edge can still overturn the decision (first cut 300 ps or more). This is reduced, not removed. It is a fixed shift of the sampling instant rather than an error, as long as every tap sees the same aperture.
