@@ -23,14 +23,19 @@ SAMPLE_MARGIN = 50e-12
 LATE_AFTER = 2e-9
 DIFFERENTIAL = 0.3
 EDGE = 0.5e-9
-PROCESSES = 3
+PROCESSES = 2
 
+STARVE_DEVICES = ("xpf", "xps", "xpc")
 TAPS_P = [f"tapp{k}" for k in range(15)]
 TAPS_N = [f"tapn{k}" for k in range(15)]
 
 
-def netlist(where, code, saff):
-    """Bias, comparator, ring pair and the loads of each, with the comparator input held or stepped."""
+def netlist(where, code, load):
+    """Bias, comparator, ring pair and the loads of each, with the comparator input held or stepped.
+
+    load is "clocked" (the sampler at fclk), "static" (30 SAFFs with their clock held low) or "average" (stand-ins).
+    """
+    saff = load == "clocked"
     taps = " ".join(f"tapp{k}" for k in range(14, -1, -1)) + " " + " ".join(f"tapn{k}" for k in range(14, -1, -1))
     trims = " ".join(f"trim_vco{k}" for k in range(4, -1, -1))
     text = adc.preamble("Dowsa ring pair", where, parents=("dowsa_sampler",) if saff else (), std_cells=saff)
@@ -55,6 +60,12 @@ def netlist(where, code, saff):
                  f"{adc.PERIOD / 2 - adc.EDGE:.6e} {adc.PERIOD:.6e})\nrclock clocksrc clk 50\n")
         text += f"xsample {taps} vm clk " + " ".join(f"q{k}" for k in range(29, -1, -1)) + " vddd 0 dowsa_sampler\n"
         text += "".join(f"cwq{k} q{k} 0 12f\n" for k in range(30))
+    elif load == "static":
+        # The clock stays low, so every SAFF sits in precharge and loads its tap with its idle input
+        text += "vddd vddd 0 {vddd}\n" if "away" not in where else f"vddd vddd 0 {where['vdd']}\n"
+        text += "vclock clocksrc 0 0\nrclock clocksrc clk 50\n"
+        text += "".join(f"xsaff{name} {name} vm clk q{name} qb{name} vddd 0 dowsa_saff\n" for name in TAPS_P + TAPS_N)
+        text += "".join(f"cwq{name} q{name} 0 12f\n" for name in TAPS_P + TAPS_N)
     else:
         # A clocked SAFF loads its tap like 0.7 fF, found from the ring frequency with and without the sampler.
         text += "".join(f"csaff{name} {name} 0 0.7f\n" for name in TAPS_P + TAPS_N)
@@ -77,8 +88,8 @@ def comparator_input(where, edges, start_high):
 
 
 def starve_currents(name):
-    """Drain currents of ring name's pfet starve devices: together they are the ring's supply current."""
-    return [f"@m.xrings.xring{name}.xs{k}.{device}.msky130_fd_pr__pfet_01v8[id]" for k in range(15) for device in ("xpf", "xps")]
+    """Drain currents of ring name's pfet starve devices and clamps: together they are the ring's supply current."""
+    return [f"@m.xrings.xring{name}.xs{k}.{device}.msky130_fd_pr__pfet_01v8[id]" for k in range(15) for device in STARVE_DEVICES]
 
 
 def tap_levels(vdd):
@@ -106,6 +117,12 @@ def sampler_conditions(vdd, vddd):
     return "".join(".ic " + " ".join(cards[i:i + 8]) + "\n" for i in range(0, len(cards), 8))
 
 
+def static_conditions(vddd):
+    """Every idle SAFF latch reset, so the operating point does not search for its balanced state."""
+    cards = [card for name in TAPS_P + TAPS_N for card in (f"v(q{name})=0", f"v(qb{name})={vddd:g}")]
+    return "".join(".ic " + " ".join(cards[i:i + 8]) + "\n" for i in range(0, len(cards), 8))
+
+
 def run_deck(text, saved, folder, name, stop, step=STEP):
     text += ".control\nsave " + " ".join(saved) + "\n"
     text += f"tran {step} {stop:.6e}\n"
@@ -119,7 +136,7 @@ def held(where, folder, code, low_guess, high=True):
 
     A run too short for 8 periods of the slow ring is repeated once, long enough for the rate that it showed.
     """
-    text = netlist(where, code, saff=False) + comparator_input(where, [], high) + start_conditions(where["vdd"], high)
+    text = netlist(where, code, "average") + comparator_input(where, [], high) + start_conditions(where["vdd"], high)
     name = f"held{code}{'high' if high else 'low'}"
     for _ in range(2):
         stop = WARM_UP + CYCLES / low_guess
@@ -144,41 +161,47 @@ def control_edges(moment, ctlp, vdd):
     return rise[0], fall[0]
 
 
-def settle(where, folder, code, levels):
+def settle(where, folder, code):
     """Comparator low, high, low: each ring's supply current through both step directions.
 
-    The SAFFs are left out of this run: their clock kicks the taps at 160 MHz, which no window over the ring's own
-    stage interval removes, and it would hide the response to the level step.
+    The taps carry the real SAFFs, but their clock is held low. A running clock kicks the taps at 160 MHz, which no
+    window over the ring's own stage interval removes, and the row judges the response to the level step. The
+    averaging window comes from each ring's own frequency after the step in this run, because the SAFFs load the
+    taps a little differently from the held runs.
     """
     up = SETTLE_WARM_UP
     down = up + SETTLE_SPAN
     stop = down + SETTLE_SPAN
-    text = netlist(where, code, saff=False) + comparator_input(where, [up, down], False)
-    text += start_conditions(where["vdd"], False)
-    saved = ["v(ctlp)"] + starve_currents("p") + starve_currents("n")
+    text = netlist(where, code, "static") + comparator_input(where, [up, down], False)
+    text += start_conditions(where["vdd"], False) + static_conditions(where["vddd"])
+    count = len(STARVE_DEVICES) * 15
+    saved = ["v(ctlp)", "v(vm)"] + starve_currents("p") + starve_currents("n")
+    saved += [f"v({name})" for name in TAPS_P + TAPS_N]
     text += ".control\nsave " + " ".join(saved) + f"\ntran {SETTLE_STEP} {stop:.6e}\n"
     text += "wrdata settle.txt " + " ".join(saved) + "\n.endc\n.end\n"
     spice.run(text, folder, "settle")
     columns = spice.read_table(Path(folder) / "settle.txt", len(saved))
-    moment = columns[0]
+    moment, vm = columns[0], columns[2]
     rise, fall = control_edges(moment, columns[1], where["vdd"])
+    taps = columns[3 + 2 * count:]
     settles, currents = {}, {}
     for k, name in enumerate("pn"):
-        supply = sum(columns[2 + 30 * k:32 + 30 * k])
-        after_rise, after_fall = ("high", "low") if name == "p" else ("low", "high")
-        settles[(name, "up" if name == "p" else "down")] = ring.settling_time(
-            moment, supply, rise, levels[(name, after_rise)], stop=fall)
-        settles[(name, "down" if name == "p" else "up")] = ring.settling_time(
-            moment, supply, fall, levels[(name, after_fall)], stop=stop)
-        currents[(name, after_rise)] = ring.window_average(moment, supply, 10e-9, [fall - 5e-9])[0]
-        currents[(name, after_fall)] = ring.window_average(moment, supply, 10e-9, [stop - 5e-9])[0]
+        supply = sum(columns[3 + count * k:3 + count * (k + 1)])
+        ring_taps = taps[15 * k:15 * (k + 1)]
+        after_rise = ring.tap_frequency(moment, ring_taps, vm, rise + SETTLE_SPAN / 3, fall)
+        after_fall = ring.tap_frequency(moment, ring_taps, vm, fall + SETTLE_SPAN / 3, stop)
+        levels = ("high", "low") if name == "p" else ("low", "high")
+        settles[(name, "up" if name == "p" else "down")] = ring.settling_time(moment, supply, rise, after_rise, stop=fall)
+        settles[(name, "down" if name == "p" else "up")] = ring.settling_time(moment, supply, fall, after_fall, stop=stop)
+        currents[(name, levels[0])] = ring.window_average(moment, supply, 10e-9, [fall - 5e-9])[0]
+        currents[(name, levels[1])] = ring.window_average(moment, supply, 10e-9, [stop - 5e-9])[0]
     return {"settles": settles, "currents": currents}
 
 
 def sampling(where, folder, code):
     """The SAFFs clocked at fclk on the loaded rings, with a level step halfway so both levels are read."""
     stop = adc.CLOCK_DELAY + SAMPLE_CLOCKS * adc.PERIOD
-    text = netlist(where, code, saff=True) + comparator_input(where, [stop / 2], False)
+    text = netlist(where, code, "clocked") + comparator_input(where, [stop / 2], False)
     text += start_conditions(where["vdd"], False) + sampler_conditions(where["vdd"], where["vddd"])
     saved = ["v(vm)"] + [f"v({name})" for name in TAPS_P + TAPS_N]
     saved += ["v(xsample.clkp)", "v(xsample.clkn)"] + [f"v(q{k})" for k in range(30)]
@@ -214,12 +237,13 @@ def main():
     with ThreadPoolExecutor(PROCESSES) as pool:
         code, runs = search(where, folder, pool)
         low_guess = 0.9 * runs[code]["low"]
+        settle_job = pool.submit(settle, where, folder / "settle", code)
         saff_job = pool.submit(sampling, where, folder / "sampling", code)
         low_job = pool.submit(held, where, folder / f"code{code}", code, low_guess, False)
         drift_jobs = [pool.submit(held, dict(point, away=True), folder / f"drift{k}", code, 0.6 * low_guess)
                       for k, point in enumerate(adc.drifted(where))]
         levels = {**runs[code]["levels"], **low_job.result()["levels"]}
-        settled = settle(where, folder / "settle", code, levels)
+        settled = settle_job.result()
         saff = saff_job.result()
         drifted = [job.result() for job in drift_jobs]
 

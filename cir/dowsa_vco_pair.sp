@@ -1,16 +1,19 @@
 * RING STAGE
-* The starve devices mirror the bias masters (nfet W=4 L=1, pfet W=12 L=1) at the same L,
-* so the ring current is a fixed multiple of I_ring_ref. Each switch sits between its starve
-* device and the core, which keeps the starve source at the rail and its mirror ratio exact.
+* The starve devices mirror the bias masters (nfet W=4 L=1, pfet W=12 L=1) at the same L.
+* Each switch sits between its starve device and the core, and a clamp ties the starve drain
+* to its rail while the leg is off. Without the clamp the starve device goes on recharging its
+* own drain in deep triode for many ns after the switch opens, and that charge is supply current.
 .subckt dowsa_vco_stage in out swn swp vbp vbn vdda vssa
-xpf sp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=15.6 l=1 ad=4.52 as=4.52 pd=31.78 ps=31.78 $ 1.3x pfet master, low level 0.3 fclk, L 1 um for flicker
-xps pa vbp vdda vdda sky130_fd_pr__pfet_01v8 w=31.2 l=1 ad=9.05 as=9.05 pd=62.98 ps=62.98 $ 2.6x pfet master, adds the high level 0.8 fclk
+xpf sp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=22.8 l=1 ad=6.612 as=6.612 pd=46.18 ps=46.18 $ 1.9x pfet master, sets the low level, L 1 um for flicker
+xps pa vbp vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 2x pfet master, adds the high level
 xpw sp swp pa vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short L, drops under 50 mV at ss -40 C
-xp out in sp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small core, wider ones add crowbar current
-xn out in sn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small core, wider ones add crowbar current
+xpc pa swn vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, pulls pa to vdda within 0.2 ns
+xp out in sp vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ regular vth keeps the crowbar overlap short, wide so the starve device limits
+xn out in sn vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide so the starve device limits
 xnw sn swn na vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, drops under 50 mV at ss -40 C
-xns na vbn vssa vssa sky130_fd_pr__nfet_01v8 w=10.4 l=1 ad=3.02 as=3.02 pd=21.38 ps=21.38 $ 2.6x nfet master, adds the high level 0.8 fclk
-xnf sn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=5.2 l=1 ad=1.51 as=1.51 pd=10.98 ps=10.98 $ 1.3x nfet master, low level 0.3 fclk, L 1 um for flicker
+xnc na swp vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ clamp, pulls na to vssa within 0.2 ns
+xns na vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x nfet master, adds the high level
+xnf sn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ 1.9x nfet master, sets the low level, L 1 um for flicker
 
 * wire load
 csp sp vssa 1.5f
@@ -20,12 +23,12 @@ cna na vssa 1f
 .ends
 
 * SWITCH DRIVER
-* swp (pfet switch gates) is one inverter from ctl and swn two, so the pfet legs switch
-* one inverter delay ahead of the nfet legs in both directions.
+* swp (pfet switches, nfet clamps) is one inverter from ctl and swn (nfet switches, pfet clamps)
+* two, so the pfet legs switch one inverter delay ahead of the nfet legs in both directions.
 .subckt dowsa_vco_driver ctl swn swp vdda vssa
-xp1 swp ctl vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives 15 pfet switch gates
+xp1 swp ctl vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives 15 pfet switch and nfet clamp gates
 xn1 swp ctl vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp2 swn swp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 15 nfet switch gates
+xp2 swn swp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 15 nfet switch and pfet clamp gates
 xn2 swn swp vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire load, about 150 um along the ring
@@ -54,7 +57,7 @@ xs14 t13 t14 swn swp vbp vbn vdda vssa dowsa_vco_stage
 
 * tap capacitors
 * With the 15 fF of wire to each sampler they set the stage delay, and so the ring
-* current for a given frequency, near 0.2 mW a ring.
+* current for a given frequency, near 0.24 mW a ring at tt.
 xc0 t0 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc1 t1 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc2 t2 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2

@@ -35,6 +35,18 @@ def frequency(time, tap, reference, start=-numpy.inf, stop=numpy.inf, least_cycl
     return loop.frequency(edges(time, tap, reference, start, stop), least_cycles)
 
 
+def tap_frequency(time, taps, reference, start, stop, least_edges=8):
+    """Ring frequency from the rising crossings of all its taps within [start, stop].
+
+    The taps of a ring rise one after another, 15 times a period, so a short record still holds enough edges.
+    """
+    found = numpy.sort(numpy.concatenate([edges(time, tap, reference, start, stop) for tap in taps]))
+    if len(found) < least_edges + 1:
+        raise ValueError(f"{len(found)} tap edges between {start * 1e9:.3g} and {stop * 1e9:.3g} ns, "
+                         f"{least_edges + 1} needed for a frequency")
+    return (len(found) - 1) / (found[-1] - found[0]) / len(taps)
+
+
 def window_average(time, signal, width, instants):
     """Boxcar mean of the signal over width, centred on each instant, from its running integral."""
     time, (signal,) = _vectors(time, signal)

@@ -82,6 +82,25 @@ def test_frequency_of_a_known_tap():
     assert ring.frequency(time, wave, vm, start=20e-9) == pytest.approx(48e6, rel=1e-4)
 
 
+def ring_taps(frequency, stop=30e-9):
+    time = numpy.arange(0, stop, 5e-12)
+    return time, [0.9 + 0.9 * numpy.sin(2 * numpy.pi * frequency * time - 2 * numpy.pi * k * 8 / 15) for k in range(15)]
+
+
+@pytest.mark.parametrize("frequency", [48e6, 128e6])
+def test_tap_frequency_of_a_known_ring(frequency):
+    time, taps = ring_taps(frequency)
+    assert ring.tap_frequency(time, taps, 0.9, 2e-9, 28e-9) == pytest.approx(frequency, rel=2e-3)
+
+
+def test_tap_frequency_needs_edges():
+    time, taps = ring_taps(48e6)
+    with pytest.raises(ValueError):
+        ring.tap_frequency(time, taps, 0.9, 2e-9, 4e-9)
+    with pytest.raises(ValueError):
+        ring.tap_frequency(time, [tap[:-1] for tap in taps], 0.9, 2e-9, 28e-9)
+
+
 def test_frequency_needs_eight_cycles():
     time, wave = tap(48e6, stop=150e-9)
     with pytest.raises(ValueError):

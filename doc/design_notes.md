@@ -17,6 +17,15 @@ Design failures met on the way, with their cause and fix. Figures are from schem
 - **Differential margin at ff.** A 0.7 kOhm nulling resistor left 58 deg at ff; 1 kOhm gives 66.8 deg.
 - **Integrator testbench operating point.** A 100 MOhm resistor across C_int cannot carry the 29 uA that each feedback driver pushes into its summing node, so the outputs railed. A choke in its place let ff fall into an all-ground state. The testbench closes the DC loop with a differential servo with a 0.16 Hz pole.
 
+## Ring pair
+
+- **No model bin for pfet_01v8_lvt at L = 0.15 um.** Its shortest length is 0.35 um. The first cut used the regular pfet for the core and the switch.
+- **Ring faster and hungrier than I/(N C V) predicts.** Slow starved edges let crowbar current flow through the core, about twice the starve current. A small core with MIM capacitors on the taps sets the delay.
+- **SAFF stand-in too heavy.** A 2 fF stand-in for the SAFF input made the rings 6 % slower than with the real sampler, because each fF on a tap moves the frequency by about 5 %. Runs without the sampler use the fitted 0.7 fF.
+- **Operating point of the clocked SAFFs.** Ring N's clock starts high, so its SAFFs start in evaluation, and ngspice spent about 100 s in gmin stepping. Initial conditions on their latch nodes that match the tap start levels bring the operating point down to 40 iterations.
+- **Settling read with 0.1 ns steps.** The windowed ring current rippled by 5 %. The settling run uses 20 ps steps.
+- **Short frequency runs at ss.** f_low at code 11 was lower than assumed, so a run caught fewer than 8 periods. The run now repeats once with a length set by the rate it saw.
+
 ## Comparator
 
 - **Slow escape of the hysteresis latch.** The first cut (loads at L = 0.5 um, 40 uA tail) had 3.9 ns of delay because the latch nodes carried large gate capacitance and flipped 2.6 ns after the threshold. L = 0.15 um, 1 um diodes and an 80 uA tail give 1.3 ns at tt.
