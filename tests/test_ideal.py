@@ -10,10 +10,12 @@ def amplitude(vdd, dbfs=-3.0):
     return 0.5 * 10 ** (dbfs / 20) * loop.modulation_per_volt(vdd)
 
 
+@pytest.mark.parametrize("near", [0.67e6, 0.3e6])
 @pytest.mark.parametrize("vdd, td", [(1.71, 1.3e-9), (1.8, 1.0e-9), (1.89, 0.7e-9)])
-def test_ideal_loop_reaches_the_planned_figures(vdd, td):
-    # Quantization, carrier comb and stagger alone give about 64 dB SNDR at -3 dBFS in 2 MHz
-    tone = ideal.coherent_tone(0.67e6, SAMPLES)
+def test_ideal_loop_reaches_the_planned_figures(vdd, td, near):
+    # Quantization, carrier comb and stagger alone give about 64 dB SNDR at -3 dBFS in 2 MHz.
+    # The 0.3 MHz tone keeps the low harmonics in band, where the sinc2 droop cannot hide them.
+    tone = ideal.coherent_tone(near, SAMPLES)
     sndr, sfdr = ideal.spectrum_figures(ideal.convert(amplitude(vdd), tone, SAMPLES, vdd=vdd, td=td), tone)
     assert 63.0 <= sndr <= 65.5
     assert sfdr >= 72

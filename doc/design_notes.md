@@ -23,6 +23,10 @@ Design failures met on the way, with their cause and fix. Figures are from schem
 - **Ring faster and hungrier than I/(N C V) predicts.** Slow starved edges let crowbar current flow through the core, about twice the starve current. A small core with MIM capacitors on the taps sets the delay.
 - **SAFF stand-in too heavy.** A 2 fF stand-in for the SAFF input made the rings 6 % slower than with the real sampler, because each fF on a tap moves the frequency by about 5 %. Runs without the sampler use the fitted 0.7 fF.
 - **Operating point of the clocked SAFFs.** Ring N's clock starts high, so its SAFFs start in evaluation, and ngspice spent about 100 s in gmin stepping. Initial conditions on their latch nodes that match the tap start levels bring the operating point down to 40 iterations.
+- **Frequency rising only as the square root of the current.** With the regular-Vth core at W = 2 / 1 um the input slope, not the starve current, set the edges, so TRIM_VCO's 0.59 to 1.74 times of current moved the frequency by only 0.76 to 1.29 times and ss and ff ran out of trim. A wider core (W = 6 / 3 um) lets the starve devices set the speed (frequency as current to the 0.75 to 1.0 power), and every corner now trims to 1.1 fclk. An LVT core (pfet_01v8_lvt, L = 0.35 um) was tried first and dropped: its crossbar current at ff cut f_high to 0.44 fclk at the top code.
+- **Switched leg recharging after it opens.** When a switch opened, its starve device kept conducting in deep triode to recharge its own drain node (about 30 fF), which counted as supply current and stretched settling to 21 ns at ss. A small clamp now ties each switched starve drain to its rail while the leg is off.
+- **Rail-side switches.** Switches between the rail and the starve devices were tried twice. On a shared switched rail the off leg never turned off (low level at 0.75 fclk). With one switch a stage, the switched starve device conducted backwards into its floating source and acted as a charge reservoir (low level at 0.68 fclk). The switches stay between the starve devices and the core.
+- **Starve devices between core and output.** Recharging the node between core and starve device made the ring 2 to 4 times slower than C V / I. Dropped.
 - **Settling read with 0.1 ns steps.** The windowed ring current rippled by 5 %. The settling run uses 20 ps steps.
 - **Short frequency runs at ss.** f_low at code 11 was lower than assumed, so a run caught fewer than 8 periods. The run now repeats once with a length set by the rate it saw.
 
