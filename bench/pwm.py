@@ -92,7 +92,11 @@ def main():
     print(f"lc_ratio_distance = {loop.ratio_distance(chosen['f_lc']):.4f}")
     print(f"pwm_duty = {chosen['duty']:.4f}")
     print(f"offset_mv = {chosen['offset'] * 1e3:.4f}")
-    print(f"lc_ratio_distance_drift = {loop.worst([loop.ratio_distance(run['f_lc']) for run in drift if run['f_lc'] > 0]):.4f}")
+    running = [loop.ratio_distance(run["f_lc"]) for run in drift if run["duty"] is not None]
+    if len(running) < len(drift):
+        print("note: the loop does not oscillate at a supply and temperature extreme, so its drift distance is not measured")
+        return
+    print(f"lc_ratio_distance_drift = {loop.worst(running):.4f}")
 
 
 if __name__ == "__main__":
