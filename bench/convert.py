@@ -78,8 +78,9 @@ def main():
     print(f"tapq_delay_min_ns = {min(run['delay_min'] for run in runs) * 1e9:.4f}")
     print(f"tapq_delay_max_ns = {max(run['delay_max'] for run in runs) * 1e9:.4f}")
     dc_runs = [seconds for path, seconds in spice.CPU_SECONDS.items() if "/dc" in path]
-    print(f"cpu_settle_min = {sum(spice.CPU_SECONDS.values()) / 60 - sum(dc_runs) / 60:.2f}")
+    print(f"cpu_trim_and_settle_min = {sum(spice.CPU_SECONDS.values()) / 60 - sum(dc_runs) / 60:.2f}")
     print(f"cpu_dc_run_max_min = {max(dc_runs) / 60:.2f}")
+    print(f"cpu_total_min = {sum(spice.CPU_SECONDS.values()) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -81,6 +81,7 @@ def main():
         drift = [job.result() for job in later]
     chosen = found[code]
 
+    print(f"cpu_total_min = {sum(spice.CPU_SECONDS.values()) / 60:.2f}")
     print(f"lc_freq_untrimmed_mhz = {found[adc.TYPICAL_CODE]['f_lc'] / 1e6:.4f}")
     print(f"trim_lc_code = {code}")
     print(f"lc_freq_mhz = {chosen['f_lc'] / 1e6:.4f}")
