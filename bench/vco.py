@@ -8,9 +8,10 @@ from dowsa import adc, loop, ring, spice
 
 FCLK = loop.FCLK
 STEP = "0.1n"  # keeps the frequency within 0.2 % of a 20 ps run
-SETTLE_STEP = "20p"  # the averaging window holds 25 points or more
+PROBE_STEP = "0.2n"  # within 0.5 %, only to predict where the code lies
+SETTLE_STEP = "30p"  # reads within 0.03 ns of a 20 ps step
 SAMPLE_STEP = "50p"
-SEARCH_CODES = (11, 19, 27)
+SEARCH_CODES = (11, 27)
 WARM_UP = 10e-9
 CYCLES = 9.3
 SETTLE_WARM_UP = 10e-9
@@ -131,7 +132,7 @@ def run_deck(text, saved, folder, name, stop, step=STEP):
     return spice.read_table(Path(folder) / f"{name}.txt", len(saved))
 
 
-def held(where, folder, code, low_guess, high=True):
+def held(where, folder, code, low_guess, high=True, step=STEP):
     """Comparator held at one level: ring P at it and ring N at the other, both frequencies from one run.
 
     A run too short for 8 periods of the slow ring is repeated once, long enough for the rate that it showed.
@@ -140,7 +141,7 @@ def held(where, folder, code, low_guess, high=True):
     name = f"held{code}{'high' if high else 'low'}"
     for _ in range(2):
         stop = WARM_UP + CYCLES / low_guess
-        moment, tapp, tapn, vm = run_deck(text, ["v(tapp0)", "v(tapn0)", "v(vm)"], folder, name, stop)
+        moment, tapp, tapn, vm = run_deck(text, ["v(tapp0)", "v(tapn0)", "v(vm)"], folder, name, stop, step)
         slow = ring.edges(moment, tapn if high else tapp, vm, start=WARM_UP)
         if len(slow) >= 9 or len(slow) < 3:
             break
@@ -214,18 +215,21 @@ def sampling(where, folder, code):
 
 
 def search(where, folder, pool):
-    """TRIM_VCO by the calibration rule, from held runs at a few codes and confirmed at the chosen code."""
-    runs = dict(zip(SEARCH_CODES, pool.map(
-        lambda code: held(where, folder / f"code{code}", code, SLOWEST_LOW * (16 + code) / 27), SEARCH_CODES)))
+    """TRIM_VCO by the calibration rule. Coarse runs at a few codes predict where it lies, and held runs at the
+    full step on each side of the target pick it. The runs returned are the full-step ones where a code has both."""
+    probes = dict(zip(SEARCH_CODES, pool.map(
+        lambda code: held(where, folder / f"probe{code}", code, SLOWEST_LOW * (16 + code) / 27, step=PROBE_STEP),
+        SEARCH_CODES)))
+    runs = {}
     for _ in range(4):
         sums = {code: run["sum"] for code, run in runs.items()}
         code = ring.pick_code(sums)
         if code is not None:
-            return code, runs
-        guess = ring.pick_code(ring.predicted_sums(sums))
-        wanted = [c for c in (guess - 1, guess, guess + 1) if 0 <= c <= 31 and c not in runs]
-        nearest = min(runs, key=lambda c: abs(c - guess))
-        lows = {c: 0.9 * runs[nearest]["low"] * (16 + c) / (16 + nearest) for c in wanted}
+            return code, {**probes, **runs}
+        measured = {**probes, **runs}
+        wanted = ring.next_codes({code: run["sum"] for code, run in measured.items()}, decided=sums)
+        nearest = {c: min(measured, key=lambda known: abs(known - c)) for c in wanted}
+        lows = {c: 0.9 * measured[nearest[c]]["low"] * (16 + c) / (16 + nearest[c]) for c in wanted}
         runs.update(zip(wanted, pool.map(lambda c: held(where, folder / f"code{c}", c, lows[c]), wanted)))
     raise spice.SimulationError(f"the trim search did not close: {sums}")
 
@@ -239,9 +243,9 @@ def main():
         low_guess = 0.9 * runs[code]["low"]
         settle_job = pool.submit(settle, where, folder / "settle", code)
         saff_job = pool.submit(sampling, where, folder / "sampling", code)
-        low_job = pool.submit(held, where, folder / f"code{code}", code, low_guess, False)
-        drift_jobs = [pool.submit(held, dict(point, away=True), folder / f"drift{k}", code, 0.6 * low_guess)
+        drift_jobs = [pool.submit(held, dict(point, away=True), folder / f"drift{k}", code, 0.75 * low_guess)
                       for k, point in enumerate(adc.drifted(where))]
+        low_job = pool.submit(held, where, folder / f"code{code}", code, low_guess, False)
         levels = {**runs[code]["levels"], **low_job.result()["levels"]}
         settled = settle_job.result()
         saff = saff_job.result()

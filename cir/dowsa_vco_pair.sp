@@ -23,13 +23,13 @@ cna na vssa 1f
 .ends
 
 * SWITCH DRIVER
-* swp (pfet switches, nfet clamps) is one inverter from ctl and swn (nfet switches, pfet clamps)
-* two, so the pfet legs switch one inverter delay ahead of the nfet legs in both directions.
-.subckt dowsa_vco_driver ctl swn swp vdda vssa
+* Each switch net is one inverter from its own comparator output, so both sets of legs follow the
+* control edge after a single gate delay.
+.subckt dowsa_vco_driver ctl ctlb swn swp vdda vssa
 xp1 swp ctl vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives 15 pfet switch and nfet clamp gates
 xn1 swp ctl vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp2 swn swp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 15 nfet switch and pfet clamp gates
-xn2 swn swp vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2 swn ctlb vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives 15 nfet switch and pfet clamp gates
+xn2 swn ctlb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire load, about 150 um along the ring
 cswp swp vssa 16f
@@ -37,8 +37,8 @@ cswn swn vssa 16f
 .ends
 
 * RING
-.subckt dowsa_vco_ring ctl vbp vbn t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 vdda vssa
-xdrv ctl swn swp vdda vssa dowsa_vco_driver
+.subckt dowsa_vco_ring ctl ctlb vbp vbn t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 vdda vssa
+xdrv ctl ctlb swn swp vdda vssa dowsa_vco_driver
 xs0 t14 t0 swn swp vbp vbn vdda vssa dowsa_vco_stage
 xs1 t0 t1 swn swp vbp vbn vdda vssa dowsa_vco_stage
 xs2 t1 t2 swn swp vbp vbn vdda vssa dowsa_vco_stage
@@ -97,12 +97,19 @@ c14 t14 vssa 2.5f
 + tapp14 tapp13 tapp12 tapp11 tapp10 tapp9 tapp8 tapp7 tapp6 tapp5 tapp4 tapp3 tapp2 tapp1 tapp0
 + tapn14 tapn13 tapn12 tapn11 tapn10 tapn9 tapn8 tapn7 tapn6 tapn5 tapn4 tapn3 tapn2 tapn1 tapn0
 + vdda vssa
-xringp ctlp vbp vbn
+xringp ctlp ctln vbp vbn
 + tapp14 tapp13 tapp12 tapp11 tapp10 tapp9 tapp8 tapp7 tapp6 tapp5 tapp4 tapp3 tapp2 tapp1 tapp0
 + vdda vssa dowsa_vco_ring
-xringn ctln vbp vbn
+xringn ctln ctlp vbp vbn
 + tapn14 tapn13 tapn12 tapn11 tapn10 tapn9 tapn8 tapn7 tapn6 tapn5 tapn4 tapn3 tapn2 tapn1 tapn0
 + vdda vssa dowsa_vco_ring
+
+* BIAS DECOUPLING
+* Both rings share vbn and vbp, so each ring's transitions ripple the other's starve current at the
+* difference of their stage rates, which no window tuned to one ring removes. Separate bias lines are
+* worse, because the two rings' switching kicks on the bias then no longer cancel.
+xcbn vbn vssa sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, nearly doubles the starve gate load on vbn
+xcbp vbp vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF to vdda, the pfet gate reference
 
 * SWITCHING POINT REPLICA
 * A ring stage at the fixed level only, with its input tied to its output. The slowest tap
@@ -111,6 +118,8 @@ xrep vm vm vssa vdda vbp vbn vdda vssa dowsa_vco_stage
 xcm vm vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, holds vm against SAFF kickback
 
 * wire load
+cctlp ctlp vssa 2.5f
+cctln ctln vssa 2.5f
 cvm vm vssa 6f
 cvbp vbp vssa 4f
 cvbn vbn vssa 4f

@@ -120,6 +120,28 @@ def pick_code(sums, target=SUM_TARGET):
     return None
 
 
+def next_codes(sums, target=SUM_TARGET, decided=None):
+    """The codes to run next: the adjacent pair that the prediction from sums puts around the target, less the codes
+    in decided (the sums that pick the code, all of sums unless given). Where the decided pair disagrees with the
+    prediction, the next code outward."""
+    decided = sums if decided is None else decided
+    predicted = predicted_sums(sums)
+    guess = pick_code(predicted, target)
+    if predicted[guess] >= target:
+        pair = [code for code in (guess - 1, guess) if code in CODES]
+    else:
+        pair = [code for code in (guess, guess + 1) if code in CODES]
+    wanted = [code for code in pair if code not in decided]
+    if not wanted:
+        if decided[pair[-1]] < target and pair[-1] + 1 in CODES:
+            wanted = [pair[-1] + 1]
+        elif decided[pair[0]] >= target and pair[0] - 1 in CODES:
+            wanted = [pair[0] - 1]
+    if not wanted:
+        raise ValueError(f"no further code to measure from {sums}")
+    return wanted
+
+
 def worst_levels(frequencies):
     """The lowest low and the highest high frequency over both rings, from {(ring, level): frequency}."""
     lows = [value for (ring, level), value in frequencies.items() if level == "low"]

@@ -27,6 +27,10 @@ Design failures met on the way, with their cause and fix. Figures are from schem
 - **Switched leg recharging after it opens.** When a switch opened, its starve device kept conducting in deep triode to recharge its own drain node (about 30 fF), which counted as supply current and stretched settling to 21 ns at ss. A small clamp now ties each switched starve drain to its rail while the leg is off.
 - **Rail-side switches.** Switches between the rail and the starve devices were tried twice. On a shared switched rail the off leg never turned off (low level at 0.75 fclk). With one switch a stage, the switched starve device conducted backwards into its floating source and acted as a charge reservoir (low level at 0.68 fclk). The switches stay between the starve devices and the core.
 - **Starve devices between core and output.** Recharging the node between core and starve device made the ring 2 to 4 times slower than C V / I. Dropped.
+- **Shared bias lines mixing the two rings.** One ring's transitions rippled vbn by 0.6 mV at 15 times its frequency, which mixed with the other ring's current pulses into products near 350 MHz that no window tuned to one ring removes (9.5 ns settling at tt). MIM decoupling on vbn (3.2 pF) and vbp (1.8 pF) brought the n-ring down step at tt from 12 to 1.7 ns.
+- **A separate bias line per ring.** A 3 kOhm poly resistor into each ring's own line made settling worse (5.8 to 8.9 ns at tt): each ring's switching kick decays on its own line over tens of ns, while on the shared line the two rings step in opposite directions and their kicks cancel. The lines stay shared and decoupled.
+- **Switch drivers.** swn came through two inverters and lagged swp. Each switch net is now one inverter from its own comparator output (ring N takes the outputs the other way round), and the tt down step went from 3.2 to 1.7 ns. Doubling the inverters gave nothing, because their gates load ctlp and ctln more.
+- **Settling time still over 1 ns.** Three attempts are recorded in the vco bench: 2.2, 21.4 and 3.3 ns (first cut, tt, ss, ff), 9.5, 2.1 and 8.6 ns (clamped legs, wider core), 1.75, 1.87 and 2.69 ns (decoupled bias lines, direct switch drivers). On a down step about 98 fC of extra charge (one transition at the high level) arrives over the first 0.75 ns, from the clamp burst and the last stages' starve source nodes recharging through the fixed leg alone. The centred window reaches back 0.66 ns at the low level, so for a 1 ns reading all of that charge must arrive within 0.34 ns of the control edge, of which the drivers take 0.15 to 0.3 ns. Two-finger starve devices and a narrower core were tried and not kept.
 - **Settling read with 0.1 ns steps.** The windowed ring current rippled by 5 %. The settling run uses 20 ps steps.
 - **Short frequency runs at ss.** f_low at code 11 was lower than assumed, so a run caught fewer than 8 periods. The run now repeats once with a length set by the rate it saw.
 
