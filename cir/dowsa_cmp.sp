@@ -7,8 +7,8 @@ xmtail tail ibias vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 
 * PREAMP WITH HYSTERESIS
 * The cross-coupled loads are 5.5 times the diodes, which puts the trip points
 * near plus and minus 100 mV differential.
-xmin1 a inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ LVT keeps the tail above 0.15 V at ss
-xmin2 b inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ LVT keeps the tail above 0.15 V at ss
+xmin1 a inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ LVT for headroom at VDD/2 input, tail still near 75 mV at ss -40 C
+xmin2 b inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ LVT for headroom at VDD/2 input, tail still near 75 mV at ss -40 C
 xmda a a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short L for low node capacitance
 xmdb b b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short L for low node capacitance
 xmxa a b vdda vdda sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.6 as=1.6 pd=11.58 ps=11.58 $ ratio to the diode sets Vh

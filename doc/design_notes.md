@@ -40,6 +40,9 @@ Design failures met on the way, with their cause and fix. Figures are from schem
 - **Weak feedback drivers.** N 3 / P 8 um drivers gave 407 Ohm pulling up. N 3.5 / P 14 um give 206 to 267 Ohm both ways.
 - **Thresholds from a DC sweep.** An ngspice DC sweep jumped branches inside the hysteresis window and reported +-42 mV. Thresholds are taken from a slow transient ramp instead.
 
+- **Limit cycle drifting with temperature.** With TRIM_LC found at 1.80 V 27 C (code 8, 45.7 MHz at tt), the same code gives 55.7 MHz at 1.71 V -40 C and 39.9 MHz at 1.89 V 85 C, which is fclk / 4.01. Vh follows the input pair's overdrive, and so the mobility and the bias current, while T0 = 4 Vh R_fb C_int / VDD + 4 td. One attempt is recorded: a half-size replica preamp with a divided fraction of vdda across its gates, servoing the tail until the replica splits 5.5 to 1, so Vh follows VDD, plus a small bias-pin current that tilts Vh down from cold to hot. It held f_lc within 1 % from 1.71 V -40 C to 1.89 V 85 C at every process (the cell as built moves by 30 %), but two tt mismatch samples stalled in ngspice's transient operating point, and at ss the higher Vh left code 11 at 36.4 MHz with too few periods for the search. It is not in the cell yet.
+- **Comparator tail headroom.** The preamp tail sits near 75 mV at ss -40 C, below the 0.15 V planned, so the tail device is in triode there.
+
 ## Sampler
 
 - **Reference impedance.** With ref from a 10 kOhm divider, clock kickback of the SAFFs gave more than 20 mV of offset. vm must be low impedance or decoupled for 30 SAFFs.
