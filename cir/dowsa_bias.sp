@@ -20,19 +20,37 @@ xmnkick vpb kick vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd
 xmpop ibop vpb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 units, saturated up to 1.1 V at ss
 xmpcmp ibcmp vpb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 units
 
+* RING REFERENCE CORE
+* vr holds the Vgs of xmnr1 across xrr. xmnr1 runs in strong inversion on one unit of the core above, so
+* its Vgs drifts with temperature nearly as the poly resistor does and the current falls only about 9 % from
+* -40 to 85 C at every process. The small fall is kept on purpose because at a fixed current the high ring
+* still speeds up with temperature. The loop has no state at zero current, since xmpr3 lifts vg as soon as
+* the core runs, and xmnr1 sinks more than one unit once vr rises, so it cannot latch high either.
+xrr vr vssa vssa sky130_fd_pr__res_high_po_0p35 l=206 $ about 205 kOhm, 3.5 uA for four units at tt
+xmnr1 vg vr vssa vssa sky130_fd_pr__nfet_01v8 w=0.8 l=2.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ W/L 0.29 at one unit sets the temperature drift
+xmnr3 vpr vg vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ closes the loop, L 4 to match xmnr4
+xmpr1 vpr vpr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units
+xmpr2 vr vpr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four units into xrr
+xmpr3 vg vpb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one core unit, starts the loop and leaves it one path
+xcvg vg vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, dominant pole of the loop
+
+* RING REFERENCE OUTPUT
+xmnr4 vpo vg vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xmnr3, keeps the leg gates out of the loop
+xmpo vpo vpo vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, same density as xmpr1
+
 * RING REFERENCE LEGS
 * Every leg passes a switch, the fixed one too, so all unit drains sit alike.
-xmpbase leg16 vpb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 units always on
+xmpbase leg16 vpo vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 units always on
 xmsbase vbn vdda leg16 vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ LVT for vgs margin at ss, W scaled to the leg
-xmpb0 leg0 vpb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 unit
+xmpb0 leg0 vpo vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 unit
 xmsb0 vbn trim_vco0 leg0 vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest LVT bin
-xmpb1 leg1 vpb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 units
+xmpb1 leg1 vpo vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 units
 xmsb1 vbn trim_vco1 leg1 vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest LVT bin
-xmpb2 leg2 vpb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 units
+xmpb2 leg2 vpo vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 units
 xmsb2 vbn trim_vco2 leg2 vssa sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ drop under 20 mV
-xmpb3 leg3 vpb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 units
+xmpb3 leg3 vpo vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 units
 xmsb3 vbn trim_vco3 leg3 vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drop under 20 mV
-xmpb4 leg4 vpb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 units
+xmpb4 leg4 vpo vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 units
 xmsb4 vbn trim_vco4 leg4 vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drop under 20 mV
 
 * RING MASTERS
@@ -47,8 +65,12 @@ xrbot vcm vssa vssa sky130_fd_pr__res_high_po_0p35 l=400
 * WIRE LOADS
 cvn vn vssa 3f
 ckick kick vssa 1f
-cvpb vpb vssa 6f
+cvpb vpb vssa 4f
 cns ns vssa 1f
+cvr vr vssa 2.5f
+cvg vg vssa 3f
+cvpr vpr vssa 2.5f
+cvpo vpo vssa 4f
 cvbn vbn vssa 5f
 cvbp vbp vssa 1.5f
 cvcm vcm vssa 1f
