@@ -84,8 +84,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError, FileNotFoundError) as error:
-        print(f"convert bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "convert")

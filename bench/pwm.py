@@ -1,5 +1,4 @@
 import os
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -13,7 +12,7 @@ STEP = "100p"
 SEARCH_CODES = (0, 11, 31)
 
 
-def deck(where, trim_lc, trim_vco=adc.TYPICAL_CODE):
+def deck(where, trim_lc, trim_vco=adc.TYPICAL_CODE, stop=STOP):
     taps_p = " ".join(f"tapp{k}" for k in range(14, -1, -1))
     taps_n = " ".join(f"tapn{k}" for k in range(14, -1, -1))
     vco = " ".join(f"trim_vco{k}" for k in range(4, -1, -1))
@@ -30,18 +29,21 @@ def deck(where, trim_lc, trim_vco=adc.TYPICAL_CODE):
     text += "cwctlp ctlp 0 30f\ncwctln ctln 0 30f\ncwvm vm 0 25f\ncwvbp vbp 0 20f\ncwvbn vbn 0 20f\n"
     text += adc.start_conditions(vdd).replace("xadc.", "")
     saved = "v(ctlp) v(ctln) v(tapp0) v(tapn0) v(vm)"
-    text += f".control\nsave {saved}\noption klu\ntran {STEP} {STOP}\nwrdata pwm.txt {saved}\n.endc\n.end\n"
+    text += f".control\nsave {saved}\noption klu\ntran {STEP} {stop:.4e}\nwrdata pwm.txt {saved}\n.endc\n.end\n"
     return text
 
 
-def measure(where, folder, trim_lc):
-    spice.run(deck(where, trim_lc), folder, "pwm")
+def measure(where, folder, trim_lc, stop=STOP):
+    spice.run(deck(where, trim_lc, stop=stop), folder, "pwm")
     moment, ctlp, ctln, tapp, tapn, vm = spice.read_table(folder / "pwm.txt", 5)
     keep = moment > SKIP
     moment, ctlp, ctln, tapp, tapn = moment[keep], ctlp[keep], ctln[keep], tapp[keep], tapn[keep]
     half, reference = where["vdd"] / 2, numpy.mean(vm[keep])
     rises_p, falls_p = loop.crossings(moment, ctlp, half, +1), loop.crossings(moment, ctlp, half, -1)
     rises_n, falls_n = loop.crossings(moment, ctln, half, +1), loop.crossings(moment, ctln, half, -1)
+    if 3 <= len(rises_p) < 9 and stop == STOP:
+        # A slow loop gets one longer run, sized from the periods it showed
+        return measure(where, folder, trim_lc, SKIP + 10 / loop.frequency(rises_p, least_cycles=2))
     if len(rises_p) < 9:
         # Fewer than 8 periods: the loop is stuck or far too slow, so only a count of its edges is reported
         return {"f_lc": len(rises_p) / (moment[-1] - moment[0]), "duty": None, "offset": None}
@@ -101,8 +103,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"pwm bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "pwm")

@@ -45,7 +45,7 @@ def netlist(where, code, load):
     text += "vdda vdda 0 {vdd}\n"
     text += adc.trim_sources("trim_vco", code, where["vdd"])
     text += f"xbias vdda 0 ibop ibcmp vbp vbn vcm {trims} dowsa_bias\n"
-    text += f"xcmp inp inn ctlp ctln fbp fbn ibcmp vdda 0 dowsa_cmp\n"
+    text += "xcmp inp inn ctlp ctln fbp fbn ibcmp vdda 0 dowsa_cmp\n"
     text += f"xrings ctlp ctln vbp vbn vm {taps} vdda 0 dowsa_vco_pair\n"
 
     # LOADS
@@ -275,8 +275,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"vco bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "vco")

@@ -95,3 +95,14 @@ def read_table(path, columns):
     if not numpy.all(numpy.isfinite(data)) or numpy.any(numpy.diff(data[:, 0]) < 0):
         raise SimulationError(f"waveform file {path} holds a non-finite value or time running backwards")
     return [data[:, 0]] + [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def bench_main(main, name):
+    """Run a command bench: a failed simulation or an unreadable result exits non-zero with one line saying why."""
+    import sys
+
+    try:
+        main()
+    except (SimulationError, ValueError, FileNotFoundError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
