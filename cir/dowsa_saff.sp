@@ -1,50 +1,37 @@
 .subckt dowsa_saff in ref clk q qb vddd vssd
 
-* INPUT PAIR
-* The sources sit on vssd with the clock switch stacked above, so no tail node swings under the tap gate.
-xmin dn in vssd vssd sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ LVT for current at 0.85 V and ss, narrow because a fF on a tap moves the ring 5 %
-xmref dp ref vssd vssd sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches xmin
-
-* CLOCK SWITCHES
-xmsn mn clk dn vssd sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ 1.5 times the input, small drop in the stack
-xmsp mp clk dp vssd sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ matches xmsn
-
-* LATCH
-xmln outn outp mn vssd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ regeneration
-xmrn outp outn mp vssd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ regeneration
+* SENSE AMPLIFIER
+xmtail tail clk vssd vssd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ fast pull-down of the pair at ss
+xmin si in tail vssd sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ LVT for overdrive at 0.8 V common mode and ss, small input capacitance
+xmref sr ref tail vssd sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches xmin
+xmln outn outp si vssd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ regeneration
+xmrn outp outn sr vssd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ regeneration
 xmlp outn outp vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ regeneration
 xmrp outp outn vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ regeneration
 
 * PRECHARGE
-* mn and mp need no switch of their own: both latch devices are on during precharge and charge them alike.
 xmpon outn clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, half a cycle to precharge
 xmpop outp clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xmpsi si clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears the memory of the last decision
+xmpsr sr clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears the memory of the last decision
 
-* SET AND RESET
-xmsetn set outn vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum load on outn
-xmsetp set outn vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, trips low so a partial dip is ignored
-xmresn reset outp vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum load on outp
-xmresp reset outp vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, trips low
-
-* OUTPUT LATCH
-* Each output is pulled up straight from its own sense node and pulled down from the other side's inverter,
-* so q and qb change one gate after the decision and hold through precharge on the keepers.
-xmqp q outn vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives 12 fF at ss
-xmqn q reset vssd vssd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives 12 fF at ss
-xmqbp qb outp vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives 12 fF at ss
-xmqbn qb set vssd vssd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives 12 fF at ss
-xmkqn q qb vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L, the drivers overpower it
-xmkqp q qb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L keeper
-xmkqbn qb q vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L keeper
-xmkqbp qb q vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L keeper
+* SR LATCH
+* outn falls when in is above ref, which sets q.
+xmq1p q outn vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives 10 fF
+xmq2p q qb vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives 10 fF
+xmq1n q outn qs vssd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pair at twice the minimum
+xmq2n qs qb vssd vssd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pair at twice the minimum
+xmqb1p qb outp vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives 10 fF
+xmqb2p qb q vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives 10 fF
+xmqb1n qb outp qbs vssd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pair at twice the minimum
+xmqb2n qbs q vssd vssd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pair at twice the minimum
 
 * WIRE LOADS
-cdn dn vssd 1f
-cdp dp vssd 1f
-cmn mn vssd 1f
-cmp mp vssd 1f
-coutn outn vssd 4f
-coutp outp vssd 4f
-cset set vssd 1.5f
-creset reset vssd 1.5f
+ctail tail vssd 1f
+csi si vssd 1f
+csr sr vssd 1f
+coutn outn vssd 1.5f
+coutp outp vssd 1.5f
+cqs qs vssd 1f
+cqbs qbs vssd 1f
 .ends dowsa_saff

@@ -46,7 +46,7 @@ Design failures met on the way, with their cause and fix. Figures are from schem
 ## Sampler
 
 - **Reference impedance.** With ref from a 10 kOhm divider, clock kickback of the SAFFs gave more than 20 mV of offset. vm must be low impedance or decoupled for 30 SAFFs.
-- **SAFF kickback set an offset.** The shared tail of the first SAFF fell at the clock edge and pulled the tap down by about 14 mV through the input gate, and vm moved by up to 19 mV with 15 SAFFs firing, so small inputs went the wrong way. The input devices now have their sources on vssd with the clocked switch stacked above them (kick under 3 mV on vm).
-- **Slow q-falling path.** The NAND latch needed the other output to rise first, then a series NMOS pair pulled q down. Both outputs are now driven directly from the sense nodes, with weak keepers.
-- **Slow reference-only discharge at ss.** With the tap low, only the reference device discharges its node, and minimum-width inputs took 1.6 ns at ss -40 C. 0.84 um LVT inputs with 1.26 um switches resolve 10 mV in 1.1 ns at ss.
-- **Rising crossings sampled late at ss.** The sense amplifier reads the tap until it commits, so at ss a tap that rises up to about 200 ps after the edge can still overturn the decision (first cut 300 ps or more). This is reduced, not removed. It is a fixed shift of the sampling instant rather than an error, as long as every tap sees the same aperture.
+- **Second SAFF released its output at ss.** A second SAFF (input sources on vssd under stacked clock switches, outputs pulled up straight from the sense nodes and held by long-L keepers) cut the kick on vm from 19 to 3 mV and resolved 10 mV in 1.1 ns at ss in its own testbench. In the whole converter at ss -40 C its q fell back about 0.3 ns after every precharge began, because the keepers lost to the output stage as the sense nodes recharged, so every sampled word was garbled and the codes folded (convert bench, ss: -136000 LSB least step). The first SAFF is back in the sampler: it converts at every corner, with the kickback offset, the slow q-falling path and the late decisions below still open.
+- **SAFF kickback sets an offset.** The shared tail of the SAFF falls at the clock edge and pulls the tap down by about 14 mV through the input gate, and vm moves by up to 19 mV with 15 SAFFs firing, so inputs of a few mV can go the wrong way.
+- **Slow q-falling path.** The NAND latch needs the other output to rise first, then a series NMOS pair pulls q down, so the latest q change comes 3.6 ns after its sampling edge at ss, later than the half clock the decimator allows.
+- **Late reads of rising crossings at ss.** The sense amplifier reads the tap until it commits, so at ss a tap that rises up to about 300 ps after the edge can still overturn the decision.
