@@ -15,7 +15,43 @@ distortion. Sense-amplifier flip-flops sample the 30 ring taps, and a sinc2 deci
            +----------------- R_fb <-- fbp --------------------+           dowsa_bias (TRIM_VCO)  tree    decimator (sinc2 / 40)
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from the schematic (no layout is drawn yet), from one `bash .ci/run` on a clean
+clone of this version, which runs `signoff run signoff/dowsa.toml` at the three corners: tt 1.80 V 27 C,
+ss 1.71 V -40 C with high R and C, ff 1.89 V 85 C with low R and C. Each trim is found at its corner by
+the benches' short block runs (TRIM_VCO 11, 24 and 9, TRIM_LC 8, 8 and 12).
+
+| Row | Limit | tt | ss | ff | Bench | State |
+|---|---|---|---|---|---|---|
+| Convert: least code step, DC at -50 %, 0, +50 % | 1 LSB min | 192802 | 154286 | 214377 | convert | met |
+| Convert: codes at -50 %, 0, +50 % | | -193323, 597, 193399 | -169539, -197, 154089 | -214440, 174, 214551 | convert | |
+| Gain against the model | 3 % max | | | | convert | open, no model yet |
+| Limit cycle at zero input, trimmed | 24 MHz min | 45.71 | 45.97 | 45.62 | pwm | met |
+| Distance of fclk / f_lc from an integer | 0.1 min | 0.500 | 0.481 | 0.493 | pwm | met |
+| Low ring over fclk | 0.2 min | 0.315 | 0.358 | 0.279 | vco | met on the schematic |
+| High ring over fclk | 0.9 max | 0.784 | 0.746 | 0.834 | vco | met on the schematic |
+| Ring current within 1 % after a level step | 1 ns max | 1.77 | 1.73 | 2.56 | vco | open |
+| Phase margin, differential loop | 55 deg min | 77.1 | 89.9 | 66.8 | integ | met |
+| Phase margin, common-mode loop | 55 deg min | 68.5 | 70.6 | 65.7 | integ | met |
+| Bias start-up from a supply ramp | 5 us max | 1.90 | 2.48 | 1.55 | bias | met |
+| Power without the decimator | 4.5 mW max (tt) | 3.25 | 2.38 | 4.46 | convert | met |
+| Model SFDR and SNDR at -3 dBFS | 66 and 58 dB min | | | | model | open, not built |
+| Decimator bench, reset test, slack, routing | | | | | decim, flow | open, not built |
+| Input offset, sigma of 6 mismatch samples (stretch) | | 9.0 mV | | | pwm | printed |
+
+The project adds rows of its own, from the second review of the plan:
+
+| Row | Limit | tt | ss | ff | Bench | State |
+|---|---|---|---|---|---|---|
+| High ring at the other supply and temperature extreme, code kept | 0.9 max | 0.784 | 0.876 | 0.880 | vco | met |
+| Low ring at the other extreme, code kept | 0.2 min | 0.272 | 0.358 | 0.279 | vco | met |
+| Limit-cycle distance at the other extreme, code kept | 0.1 min | 0.011 | 0.018 | 0.426 | pwm | open |
+| Latest sampled-tap change after its sampling edge | 2.8 ns max | 2.73 | 3.61 | 2.49 | convert | open at ss |
+| Wrong SAFF decisions near rising and falling crossings (of about 280) | 0 | 2 and 1 | 33 and 5 | 1 and 1 | vco | open |
+
+What is open, and why, is listed in `signoff/pending`, which CI prints. The model, the decimator and
+calibration logic, their flow, the ring pair's layout and the datasheet are not built yet.
 
 Only the last line `SIGNOFF PASS` of `signoff run` means signed off. While any row or part stands in
 `signoff/pending`, the run ends with `SIGNOFF OPEN`.
@@ -38,7 +74,7 @@ delay tables (build/tables) that the size comments in `cir/` cite.
 
 | Cell | Ports | Design |
 |---|---|---|
-| dowsa_bias | vdda vssa ibop ibcmp vbp vbn vcm trim_vco[4:0] | Beta multiplier with start-up, 20 uA to op-amp and comparator, VDD/2 divider, ring mirror with 16 + code unit legs |
+| dowsa_bias | vdda vssa ibop ibcmp vbp vbn vcm trim_vco[4:0] | Beta multiplier with start-up for the 20 uA to op-amp and comparator, a Vgs/R loop for the ring reference with 16 + code unit legs, VDD/2 divider |
 | dowsa_opamp | inp inn outp outn vcm ibias vdda vssa | Fully differential two-stage Miller, LVT input pair, resistive-sense CMFB on a share of the first-stage loads |
 | dowsa_cmp | inp inn ctlp ctln fbp fbn ibias vdda vssa | Preamp with cross-coupled PMOS loads for the hysteresis, separate feedback and ring drivers |
 | dowsa_vco_pair | ctlp ctln vbp vbn vm tapp[14:0] tapn[14:0] vdda vssa | Two 15-stage current-starved rings with switched starve legs, and a shorted replica stage giving vm |
@@ -67,7 +103,23 @@ taken modulo 30, each ring passes a 4-tap and a 5-tap moving sum at 160 MHz, rin
 ring P, and sinc2 decimates by 40. The gain is 32000 LSB per state a clock, so full scale is near
 +-410000 LSB at 1.8 V.
 
-CPU_TABLE
+## CPU
+
+Times of each bench at the typical corner, from the same CI run, in CPU minutes of ngspice (one thread a
+run) and wall minutes with the bench's own parallel runs.
+
+| Bench | CPU at tt | Wall at tt |
+|---|---|---|
+| convert: trim searches and settling run | 6.7 min | |
+| convert: each DC run of 130 clocks (10 warm-up, 120 converted) | 9.2 min at most (limit 10) | |
+| convert: whole bench | 35.7 min | about 13 min, measured with other runs on the machine |
+| pwm: searches, trimmed run and two drift runs | 5.9 min | |
+| pwm with its 6 mismatch samples, as signoff runs it at tt | 10.9 min | 2.8 min |
+| vco: trim search, settling, sampling and drift runs | 7.3 min | 4.2 min, over the 3 minutes planned |
+| integ | 3 s | 3 s |
+| bias | 4 s | 3 s |
+
+The whole of `bash .ci/run` took 23 minutes of wall time and 173 CPU minutes on 8 cores.
 
 ## Folders
 

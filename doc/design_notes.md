@@ -7,6 +7,11 @@ Design failures met on the way, with their cause and fix. Figures are from schem
 - **Narrow-width mirror error.** The ring unit legs (W = 1 um) mirrored from a W = 5 um core PMOS gave 1.7 times the intended ratio, because the narrow-width effect shifts Vth. Every PMOS in dowsa_bias is now a multiple of one W = 1, L = 2 um unit.
 - **Start-up stuck at zero current.** The first start-up (a leaky LVT pull-down with a MIM cap on its sense node) started from a supply ramp, but held the core at zero current for 20 us at every corner when the sense node began high. An inverter on vn supplied from vpb now drives the kick device, and it cuts itself off once the core runs.
 
+- **Ring current rising with temperature.** The beta multiplier's current rises from 14.3 uA (ss -40 C) to 27.2 uA (ff 85 C), and once the rings followed the current nearly in proportion, the ss code kept from -40 C took the high ring to 1.12 fclk at 1.89 V 85 C, past the clock. The ring reference now has its own loop holding the Vgs of one long NMOS across a res_high_po resistor. It is set to fall by about 9 % from -40 to 85 C, because at a fixed current the high ring itself speeds up with temperature; the kept-code drift is now 0.876 fclk at worst.
+- **That loop oscillating.** With the trim legs mirrored straight from its own PMOS diode, the loop had three similar poles and oscillated with a 2 us period. The legs now take a separate diode fed by a copy of the loop device, and 1 pF on the gate sets the dominant pole.
+- **A high-current state.** While the Vgs device was loaded from the loop's own mirror, the loop had a second stable state near 75 uA, which the vco bench's operating point found (rings at 0.76 and 1.41 fclk). Loading it with one beta-multiplier unit removes the inner positive loop, the high state and the zero-current state, so the loop needs no start-up circuit of its own.
+- **Start-up kicks.** An inverter kick as in the beta multiplier could not charge the 1 pF quickly (6 us), and a kick pulling the mirror node down started a relaxation oscillation. Both are gone with the loading above.
+
 ## Op-amp
 
 - **Gain at short PMOS length.** PMOS loads at L = 0.35 um had ro of only about 5 kOhm, giving 44 dB and a 25 % load-current error. LVT PMOS at L = 0.5 um and higher-resistance loads give 52 to 55 dB.
