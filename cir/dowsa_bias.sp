@@ -54,7 +54,7 @@ xmpb4 leg4 vpo vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd
 xmsb4 vbn trim_vco4 leg4 vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drop under 20 mV
 
 * RING MASTERS
-xmnmaster vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the ring NMOS starve devices
+xmnmaster vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the ring NMOS starve devices, 6 uA/um at gm/ID 8.7 in the table
 xmncopy vbp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy, saturated down to vbp 0.35 V at ss
 xmpmaster vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ unit of the ring PMOS starve devices
 

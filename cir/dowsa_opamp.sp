@@ -16,7 +16,7 @@ xm2cp firstn errs vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.5 nf=1 ad=1.62
 xm2cn firstp errs vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.5 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78
 
 * OUTPUT STAGE
-xm3p outp firstn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=84 l=0.5 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.1 $ 300 uA, gm 2.5 mS for the second pole
+xm3p outp firstn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=84 l=0.5 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.1 $ 300 uA, gm 2.5 mS for the second pole (gm/ID 7 at 3.6 uA/um in the table)
 xm3n outn firstp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=84 l=0.5 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.1
 xm4p outp ibias vssa vssa sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ 300 uA, 15x reference
 xm4n outn ibias vssa vssa sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64

@@ -4,7 +4,7 @@
 * to its rail while the leg is off. Without the clamp the starve device goes on recharging its
 * own drain in deep triode for many ns after the switch opens, and that charge is supply current.
 .subckt dowsa_vco_stage in out swn swp vbp vbn vdda vssa
-xpf sp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=22.8 l=1 ad=6.612 as=6.612 pd=46.18 ps=46.18 $ 1.9x pfet master, sets the low level, L 1 um for flicker
+xpf sp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=22.8 l=1 ad=6.612 as=6.612 pd=46.18 ps=46.18 $ 1.9x pfet master, sets the low level, L 1 um for flicker, gm/ID 7.5 at 2.3 uA/um in the table
 xps pa vbp vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 2x pfet master, adds the high level
 xpw sp swp pa vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short L, drops under 50 mV at ss -40 C
 xpc pa swn vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, pulls pa to vdda within 0.2 ns
@@ -13,7 +13,7 @@ xn out in sn vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=
 xnw sn swn na vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, drops under 50 mV at ss -40 C
 xnc na swp vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ clamp, pulls na to vssa within 0.2 ns
 xns na vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x nfet master, adds the high level
-xnf sn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ 1.9x nfet master, sets the low level, L 1 um for flicker
+xnf sn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ 1.9x nfet master, sets the low level, L 1 um for flicker, gm/ID 8.7 at 6 uA/um in the table
 
 * wire load
 csp sp vssa 1.5f
