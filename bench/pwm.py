@@ -89,15 +89,15 @@ def main():
     print(f"lc_freq_mhz = {chosen['f_lc'] / 1e6:.4f}")
     print(f"lc_freq_drift_mhz = {loop.worst([run['f_lc'] for run in drift]) / 1e6:.4f}")
     if chosen["duty"] is None:
-        # A stuck loop is a result, not a failed simulation: the figures below are left out, so their rows fail
-        print(f"note: the loop does not oscillate at code {code}; ratio, duty and offset are not measured")
+        # A stuck or very slow loop is a result, not a failed simulation: the figures below are left out, so their rows fail
+        print(f"note: the loop gives fewer than 8 periods at code {code}; ratio, duty and offset are not measured")
         return
     print(f"lc_ratio_distance = {loop.ratio_distance(chosen['f_lc']):.4f}")
     print(f"pwm_duty = {chosen['duty']:.4f}")
     print(f"offset_mv = {chosen['offset'] * 1e3:.4f}")
     running = [loop.ratio_distance(run["f_lc"]) for run in drift if run["duty"] is not None]
     if len(running) < len(drift):
-        print("note: the loop does not oscillate at a supply and temperature extreme, so its drift distance is not measured")
+        print("note: the loop gives fewer than 8 periods at a supply and temperature extreme, so its drift distance is not measured")
         return
     print(f"lc_ratio_distance_drift = {loop.worst(running):.4f}")
 
