@@ -55,3 +55,8 @@ Design failures met on the way, with their cause and fix. Figures are from schem
 - **SAFF kickback sets an offset.** The shared tail of the SAFF falls at the clock edge and pulls the tap down by about 14 mV through the input gate, and vm moves by up to 19 mV with 15 SAFFs firing, so inputs of a few mV can go the wrong way.
 - **Slow q-falling path.** The NAND latch needs the other output to rise first, then a series NMOS pair pulls q down, so the latest q change comes 3.6 ns after its sampling edge at ss, later than the half clock the decimator allows.
 - **Late reads of rising crossings at ss.** The sense amplifier reads the tap until it commits, so at ss a tap that rises up to about 300 ps after the edge can still overturn the decision.
+
+## Benches
+
+- **Settling run forty times too slow.** A transient saved only over its last 0.2 ns shrinks ngspice's default step limit to a fiftieth of that span, 4 ps, so 24 clocks of the whole converter took over 9 CPU-minutes. The settling run now gives the step limit explicitly, and takes about 3 minutes.
+- **PWM bench stopped by a loop that runs slowly.** With the comparator fault planted, the ss drift runs gave too few periods, and picking the worst of no figures ended the bench with an error, which the fault check cannot count as a catch. The bench now reruns a slow loop long enough for 8 periods and leaves out a figure it cannot measure, so that figure's row fails.
