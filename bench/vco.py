@@ -46,7 +46,7 @@ def netlist(where, code, load):
     text += adc.trim_sources("trim_vco", code, where["vdd"])
     text += f"xbias vdda 0 ibop ibcmp vbp vbn vcm {trims} dowsa_bias\n"
     text += "xcmp inp inn ctlp ctln fbp fbn ibcmp vdda 0 dowsa_cmp\n"
-    text += f"xrings ctlp ctln vbp vbn vm {taps} vdda 0 dowsa_vco_pair\n"
+    text += f"xrings ctlp ctln vbp vbn vm {taps} vdda 0 vdda 0 vdda 0 dowsa_vco_pair\n"
 
     # LOADS
     # The op-amp's bias input takes ibop through its own diode.

@@ -3,7 +3,7 @@
 * ANALOG CORE
 xbias vdda vssa ibop ibcmp vbp vbn vcm trim_vco4 trim_vco3 trim_vco2 trim_vco1 trim_vco0 dowsa_bias
 xfront vinp vinn ctlp ctln trim_lc4 trim_lc3 trim_lc2 trim_lc1 trim_lc0 ibop ibcmp vcm vdda vssa dowsa_frontend
-xrings ctlp ctln vbp vbn vm tapp14 tapp13 tapp12 tapp11 tapp10 tapp9 tapp8 tapp7 tapp6 tapp5 tapp4 tapp3 tapp2 tapp1 tapp0 tapn14 tapn13 tapn12 tapn11 tapn10 tapn9 tapn8 tapn7 tapn6 tapn5 tapn4 tapn3 tapn2 tapn1 tapn0 vdda vssa dowsa_vco_pair
+xrings ctlp ctln vbp vbn vm tapp14 tapp13 tapp12 tapp11 tapp10 tapp9 tapp8 tapp7 tapp6 tapp5 tapp4 tapp3 tapp2 tapp1 tapp0 tapn14 tapn13 tapn12 tapn11 tapn10 tapn9 tapn8 tapn7 tapn6 tapn5 tapn4 tapn3 tapn2 tapn1 tapn0 vdda vssa vdda vssa vdda vssa dowsa_vco_pair
 
 * SAMPLERS
 xsample tapp14 tapp13 tapp12 tapp11 tapp10 tapp9 tapp8 tapp7 tapp6 tapp5 tapp4 tapp3 tapp2 tapp1 tapp0 tapn14 tapn13 tapn12 tapn11 tapn10 tapn9 tapn8 tapn7 tapn6 tapn5 tapn4 tapn3 tapn2 tapn1 tapn0 vm clk tapq29 tapq28 tapq27 tapq26 tapq25 tapq24 tapq23 tapq22 tapq21 tapq20 tapq19 tapq18 tapq17 tapq16 tapq15 tapq14 tapq13 tapq12 tapq11 tapq10 tapq9 tapq8 tapq7 tapq6 tapq5 tapq4 tapq3 tapq2 tapq1 tapq0 vddd vssd dowsa_sampler

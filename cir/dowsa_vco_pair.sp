@@ -3,17 +3,17 @@
 * Each switch sits between its starve device and the core, and a clamp ties the starve drain
 * to its rail while the leg is off. Without the clamp the starve device goes on recharging its
 * own drain in deep triode for many ns after the switch opens, and that charge is supply current.
-.subckt dowsa_vco_stage in out swn swp vbp vbn vdda vssa
-xpf sp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=22.8 l=1 ad=6.612 as=6.612 pd=46.18 ps=46.18 $ 1.9x pfet master, sets the low level, L 1 um for flicker, gm/ID 7.5 at 2.3 uA/um in the table
-xps pa vbp vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 2x pfet master, adds the high level
+.subckt dowsa_vco_stage in out swn swp vbp vbn vdds vsss vdda vssa
+xpf sp vbp vdds vdda sky130_fd_pr__pfet_01v8 w=22.8 l=1 ad=6.612 as=6.612 pd=46.18 ps=46.18 $ 1.9x pfet master, sets the low level, L 1 um for flicker, gm/ID 7.5 at 2.3 uA/um in the table
+xps pa vbp vdds vdda sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 2x pfet master, adds the high level
 xpw sp swp pa vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short L, drops under 50 mV at ss -40 C
-xpc pa swn vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, pulls pa to vdda within 0.2 ns
+xpc pa swn vdds vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, pulls pa to vdda within 0.2 ns
 xp out in sp vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ regular vth keeps the crowbar overlap short, wide so the starve device limits
 xn out in sn vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide so the starve device limits
 xnw sn swn na vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, drops under 50 mV at ss -40 C
-xnc na swp vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ clamp, pulls na to vssa within 0.2 ns
-xns na vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x nfet master, adds the high level
-xnf sn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ 1.9x nfet master, sets the low level, L 1 um for flicker, gm/ID 8.7 at 6 uA/um in the table
+xnc na swp vsss vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ clamp, pulls na to vssa within 0.2 ns
+xns na vbn vsss vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x nfet master, adds the high level
+xnf sn vbn vsss vssa sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ 1.9x nfet master, sets the low level, L 1 um for flicker, gm/ID 8.7 at 6 uA/um in the table
 
 * wire load
 csp sp vssa 1.5f
@@ -37,23 +37,23 @@ cswn swn vssa 16f
 .ends
 
 * RING
-.subckt dowsa_vco_ring ctl ctlb vbp vbn t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 vdda vssa
+.subckt dowsa_vco_ring ctl ctlb vbp vbn t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 vdds vsss vdda vssa
 xdrv ctl ctlb swn swp vdda vssa dowsa_vco_driver
-xs0 t14 t0 swn swp vbp vbn vdda vssa dowsa_vco_stage
-xs1 t0 t1 swn swp vbp vbn vdda vssa dowsa_vco_stage
-xs2 t1 t2 swn swp vbp vbn vdda vssa dowsa_vco_stage
-xs3 t2 t3 swn swp vbp vbn vdda vssa dowsa_vco_stage
-xs4 t3 t4 swn swp vbp vbn vdda vssa dowsa_vco_stage
-xs5 t4 t5 swn swp vbp vbn vdda vssa dowsa_vco_stage
-xs6 t5 t6 swn swp vbp vbn vdda vssa dowsa_vco_stage
-xs7 t6 t7 swn swp vbp vbn vdda vssa dowsa_vco_stage
-xs8 t7 t8 swn swp vbp vbn vdda vssa dowsa_vco_stage
-xs9 t8 t9 swn swp vbp vbn vdda vssa dowsa_vco_stage
-xs10 t9 t10 swn swp vbp vbn vdda vssa dowsa_vco_stage
-xs11 t10 t11 swn swp vbp vbn vdda vssa dowsa_vco_stage
-xs12 t11 t12 swn swp vbp vbn vdda vssa dowsa_vco_stage
-xs13 t12 t13 swn swp vbp vbn vdda vssa dowsa_vco_stage
-xs14 t13 t14 swn swp vbp vbn vdda vssa dowsa_vco_stage
+xs0 t14 t0 swn swp vbp vbn vdds vsss vdda vssa dowsa_vco_stage
+xs1 t0 t1 swn swp vbp vbn vdds vsss vdda vssa dowsa_vco_stage
+xs2 t1 t2 swn swp vbp vbn vdds vsss vdda vssa dowsa_vco_stage
+xs3 t2 t3 swn swp vbp vbn vdds vsss vdda vssa dowsa_vco_stage
+xs4 t3 t4 swn swp vbp vbn vdds vsss vdda vssa dowsa_vco_stage
+xs5 t4 t5 swn swp vbp vbn vdds vsss vdda vssa dowsa_vco_stage
+xs6 t5 t6 swn swp vbp vbn vdds vsss vdda vssa dowsa_vco_stage
+xs7 t6 t7 swn swp vbp vbn vdds vsss vdda vssa dowsa_vco_stage
+xs8 t7 t8 swn swp vbp vbn vdds vsss vdda vssa dowsa_vco_stage
+xs9 t8 t9 swn swp vbp vbn vdds vsss vdda vssa dowsa_vco_stage
+xs10 t9 t10 swn swp vbp vbn vdds vsss vdda vssa dowsa_vco_stage
+xs11 t10 t11 swn swp vbp vbn vdds vsss vdda vssa dowsa_vco_stage
+xs12 t11 t12 swn swp vbp vbn vdds vsss vdda vssa dowsa_vco_stage
+xs13 t12 t13 swn swp vbp vbn vdds vsss vdda vssa dowsa_vco_stage
+xs14 t13 t14 swn swp vbp vbn vdds vsss vdda vssa dowsa_vco_stage
 
 * tap capacitors
 * With the 15 fF of wire to each sampler they set the stage delay, and so the ring
@@ -93,16 +93,18 @@ c14 t14 vssa 2.5f
 .ends
 
 * RING PAIR
+* Each ring's starve devices and clamps have their own supply pins (vddp vssp, vddn vssn), tied to vdda and
+* vssa at the top, so a testbench can read each ring's current on the extracted pair. Bodies stay on vdda and vssa.
 .subckt dowsa_vco_pair ctlp ctln vbp vbn vm
 + tapp14 tapp13 tapp12 tapp11 tapp10 tapp9 tapp8 tapp7 tapp6 tapp5 tapp4 tapp3 tapp2 tapp1 tapp0
 + tapn14 tapn13 tapn12 tapn11 tapn10 tapn9 tapn8 tapn7 tapn6 tapn5 tapn4 tapn3 tapn2 tapn1 tapn0
-+ vdda vssa
++ vddp vssp vddn vssn vdda vssa
 xringp ctlp ctln vbp vbn
 + tapp14 tapp13 tapp12 tapp11 tapp10 tapp9 tapp8 tapp7 tapp6 tapp5 tapp4 tapp3 tapp2 tapp1 tapp0
-+ vdda vssa dowsa_vco_ring
++ vddp vssp vdda vssa dowsa_vco_ring
 xringn ctln ctlp vbp vbn
 + tapn14 tapn13 tapn12 tapn11 tapn10 tapn9 tapn8 tapn7 tapn6 tapn5 tapn4 tapn3 tapn2 tapn1 tapn0
-+ vdda vssa dowsa_vco_ring
++ vddn vssn vdda vssa dowsa_vco_ring
 
 * BIAS DECOUPLING
 * Both rings share vbn and vbp, so each ring's transitions ripple the other's starve current at the
@@ -114,7 +116,7 @@ xcbp vbp vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF to vdda, the pfet ga
 * SWITCHING POINT REPLICA
 * A ring stage at the fixed level only, with its input tied to its output. The slowest tap
 * slope is at the low level, so a threshold error costs the most time there.
-xrep vm vm vssa vdda vbp vbn vdda vssa dowsa_vco_stage
+xrep vm vm vssa vdda vbp vbn vdda vssa vdda vssa dowsa_vco_stage
 xcm vm vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, holds vm against SAFF kickback
 
 * wire load
