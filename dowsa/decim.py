@@ -22,6 +22,37 @@ def decode(words):
     return numpy.where(normal[:, 0] == 1, ones, STATES - ones) % STATES
 
 
+def edge_count(words):
+    """Travelling edges held in each 15-tap word: adjacent taps at the same level, tap 14 to tap 0 included."""
+    words = numpy.atleast_2d(numpy.asarray(words, dtype=int))
+    if words.shape[-1] != STAGES or not numpy.isin(words, (0, 1)).all():
+        raise ValueError(f"a tap word has {STAGES} bits of 0 or 1, not {words.shape[-1]} of {numpy.unique(words)}")
+    return (words == numpy.roll(words, -1, axis=-1)).sum(axis=-1)
+
+
+def valid(words):
+    """A word is valid when its ring holds exactly one edge."""
+    return edge_count(words) == 1
+
+
+def held_states(words):
+    """Phase states with each invalid word replaced by the last state plus the last advance, modulo 30.
+
+    Returns the states and the number of words replaced. The first word must be valid, so there is a state to hold.
+    """
+    states = decode(words)
+    good = valid(words)
+    if len(states) and not good[0]:
+        raise ValueError("the first word holds no single edge, so there is no state to continue from")
+    held, last_advance = states.copy(), 0
+    for k in range(1, len(held)):
+        if good[k]:
+            last_advance = (held[k] - held[k - 1]) % STATES
+        else:
+            held[k] = (held[k - 1] + last_advance) % STATES
+    return held, int((~good).sum())
+
+
 def advance(states):
     """Phase advance per clock, unwrapped modulo 30 (both rings stay below the clock)."""
     return numpy.diff(numpy.asarray(states, dtype=int)) % STATES

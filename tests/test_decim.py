@@ -27,6 +27,45 @@ def test_decode_rejects_garbled_word():
         decim.decode([[0, 1] * 7])
 
 
+def test_every_ideal_state_holds_one_edge():
+    assert list(decim.edge_count(ring_words(range(30)))) == [1] * 30
+    assert decim.valid(ring_words(range(30))).all()
+
+
+def test_three_edges_are_counted():
+    # Taps 2-3, 7-8 and 11-12 equal: three edges travel in the ring
+    word = [0, 1, 0, 0, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 1]
+    assert list(decim.edge_count([word])) == [3]
+    assert not decim.valid([word])[0]
+
+
+def test_edge_count_rejects_garbled_word():
+    with pytest.raises(ValueError):
+        decim.edge_count([[0, 1, 2] + [0] * 12])
+    with pytest.raises(ValueError):
+        decim.edge_count([[0, 1] * 7])
+
+
+def test_held_states_continue_at_the_last_advance():
+    words = ring_words([3, 12, 21, 0, 9])
+    bad = [0, 1, 0, 0, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 1]
+    words[2] = bad
+    words[3] = bad
+    states, replaced = decim.held_states(words)
+    assert list(states) == [3, 12, 21, 0, 9]
+    assert replaced == 2
+    # A different last advance gives a different continuation, so the hold is not a copy of the last state
+    words = ring_words([3, 5, 7, 0])
+    words[3] = bad
+    states, replaced = decim.held_states(words)
+    assert list(states) == [3, 5, 7, 9] and replaced == 1
+
+
+def test_held_states_need_a_valid_first_word():
+    with pytest.raises(ValueError):
+        decim.held_states([[0, 1, 0, 0, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 1]])
+
+
 def test_advance_unwraps_modulo_30():
     assert list(decim.advance([28, 7, 29, 0])) == [9, 22, 1]
 
