@@ -36,22 +36,37 @@ xcvg vg vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, dominant pole of
 
 * RING REFERENCE OUTPUT
 xmnr4 vpo vg vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xmnr3, keeps the leg gates out of the loop
-xmpo vpo vpo vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, same density as xmpr1
+xmso so vssa vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, the legs' switch drop at the same density
+xmpo vpo vpo so vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, same density as xmpr1
 
 * RING REFERENCE LEGS
-* Every leg passes a switch, the fixed one too, so all unit drains sit alike.
-xmpbase leg16 vpo vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 units always on
-xmsbase vbn vdda leg16 vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ LVT for vgs margin at ss, W scaled to the leg
-xmpb0 leg0 vpo vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 unit
-xmsb0 vbn trim_vco0 leg0 vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest LVT bin
-xmpb1 leg1 vpo vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 units
-xmsb1 vbn trim_vco1 leg1 vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest LVT bin
-xmpb2 leg2 vpo vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 units
-xmsb2 vbn trim_vco2 leg2 vssa sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ drop under 20 mV
-xmpb3 leg3 vpo vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 units
-xmsb3 vbn trim_vco3 leg3 vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drop under 20 mV
-xmpb4 leg4 vpo vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 units
-xmsb4 vbn trim_vco4 leg4 vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drop under 20 mV
+* Each leg is switched at its source by a PMOS of one 1/0.15 um unit per current unit, gate at vssa when on.
+* Every switch then drops the same few mV, the diode's included, so the ratio holds at ss -40 C where an
+* NMOS switch at vbn lost its overdrive to the body effect.
+xmsbase s16 vssa vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, 16 units
+xmpbase vbn vpo s16 vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 units always on
+xmsb0 s0 trimb0 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 unit
+xmpb0 vbn vpo s0 vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 unit
+xmsb1 s1 trimb1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 units
+xmpb1 vbn vpo s1 vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 units
+xmsb2 s2 trimb2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 units
+xmpb2 vbn vpo s2 vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 units
+xmsb3 s3 trimb3 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 units
+xmpb3 vbn vpo s3 vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 units
+xmsb4 s4 trimb4 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 units
+xmpb4 vbn vpo s4 vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 units
+
+* TRIM INVERTERS
+xmib0p trimb0 trim_vco0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum, static
+xmib0n trimb0 trim_vco0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static
+xmib1p trimb1 trim_vco1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum, static
+xmib1n trimb1 trim_vco1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static
+xmib2p trimb2 trim_vco2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum, static
+xmib2n trimb2 trim_vco2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static
+xmib3p trimb3 trim_vco3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum, static
+xmib3n trimb3 trim_vco3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static
+xmib4p trimb4 trim_vco4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum, static
+xmib4n trimb4 trim_vco4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static
 
 * RING MASTERS
 xmnmaster vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the ring NMOS starve devices, 6 uA/um at gm/ID 8.7 in the table
@@ -71,6 +86,13 @@ cvr vr vssa 2.5f
 cvg vg vssa 3f
 cvpr vpr vssa 2.5f
 cvpo vpo vssa 4f
+cso so vssa 1f
+cs16 s16 vssa 1.5f
+cs0 s0 vssa 1f
+cs1 s1 vssa 1f
+cs2 s2 vssa 1f
+cs3 s3 vssa 1.5f
+cs4 s4 vssa 1.5f
 cvbn vbn vssa 5f
 cvbp vbp vssa 1.5f
 cvcm vcm vssa 1f
