@@ -1,14 +1,4 @@
-.subckt dowsa_frontend vinp vinn ctlp ctln trim_lc4 trim_lc3 trim_lc2 trim_lc1 trim_lc0 ibop ibcmp vcm vdda vssa
-
-* INPUT AND FEEDBACK RESISTORS
-* R_in 9 kOhm on chip with the source's 1 kOhm and R_fb 30.8 kOhm set M = 0.855 at full scale and 1.8 V
-xrinp vinp sump vssa sky130_fd_pr__res_high_po w=1 l=26.52
-xrinn vinn sumn vssa sky130_fd_pr__res_high_po w=1 l=26.52
-xrfbp fbp sump vssa sky130_fd_pr__res_high_po w=1 l=93.6
-xrfbn fbn sumn vssa sky130_fd_pr__res_high_po w=1 l=93.6
-
-* INTEGRATOR
-xamp sump sumn outp outn vcm ibop vdda vssa dowsa_opamp
+.subckt dowsa_cint sump sumn outp outn trim_lc4 trim_lc3 trim_lc2 trim_lc1 trim_lc0 vdda vssa
 
 * C_int, 16 fixed units of 96.3 fF and binary groups switched by TRIM_LC
 xcfixp sump outn sky130_fd_pr__cap_mim_m3_1 w=27.61 l=27.61
@@ -59,6 +49,20 @@ xi3n trim_lcb3 trim_lc3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122
 xi3p trim_lcb3 trim_lc3 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi4n trim_lcb4 trim_lc4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xi4p trim_lcb4 trim_lc4 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends dowsa_cint
+
+.subckt dowsa_frontend vinp vinn ctlp ctln trim_lc4 trim_lc3 trim_lc2 trim_lc1 trim_lc0 ibop ibcmp vcm vdda vssa
+
+* INPUT AND FEEDBACK RESISTORS
+* R_in 9 kOhm on chip with the source's 1 kOhm and R_fb 30.8 kOhm set M = 0.855 at full scale and 1.8 V
+xrinp vinp sump vssa sky130_fd_pr__res_high_po w=1 l=26.52
+xrinn vinn sumn vssa sky130_fd_pr__res_high_po w=1 l=26.52
+xrfbp fbp sump vssa sky130_fd_pr__res_high_po w=1 l=93.6
+xrfbn fbn sumn vssa sky130_fd_pr__res_high_po w=1 l=93.6
+
+* INTEGRATOR
+xamp sump sumn outp outn vcm ibop vdda vssa dowsa_opamp
+xcint sump sumn outp outn trim_lc4 trim_lc3 trim_lc2 trim_lc1 trim_lc0 vdda vssa dowsa_cint
 
 * COMPARATOR
 xcmp outp outn ctlp ctln fbp fbn ibcmp vdda vssa dowsa_cmp
