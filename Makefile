@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup tables convert test check signoff pending clean
+.PHONY: all setup tables convert test check signoff pending clean crossed
 
 all: tables
 
@@ -20,6 +20,10 @@ tables: build/tables/gm_id.csv
 # Whole converter on transistors at the typical corner: prints the trims and the three DC codes
 convert: setup
 	SIGNOFF_DIR=build/convert $(PYTHON) bench/convert.py
+
+# Each block's shortest bench at the crossed corners, outside CI; writes doc/crossed_corners.md
+crossed: setup
+	$(PYTHON) bench/crossed.py
 
 test: setup
 	$(PYTHON) -m pytest -q tests
