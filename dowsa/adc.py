@@ -88,10 +88,9 @@ def start_conditions(vdd):
     return "".join(".ic " + " ".join(cards[i:i + 8]) + "\n" for i in range(0, len(cards), 8))
 
 
-def sampled_states(time, clock, taps, vddd):
-    """Phase states of both rings, read half a clock after each sampling edge as the decimator registers would.
-
-    Ring P is sampled on the rising edge and read on the falling one; ring N the other way round.
+def sampled_words(time, clock, taps, vddd):
+    """Tap words of both rings (tap 0 first), read half a clock after each sampling edge as the decimator registers
+    would. Ring P is sampled on the rising edge and read on the falling one; ring N the other way round.
     """
     rises = loop.crossings(time, clock, vddd / 2, +1)
     falls = loop.crossings(time, clock, vddd / 2, -1)
@@ -99,9 +98,14 @@ def sampled_states(time, clock, taps, vddd):
     count = min(len(rises), len(falls)) - 1
     words = []
     for reads, columns in ((falls[:count], taps[:15]), (rises[1:count + 1], taps[15:])):
-        bits = numpy.array([numpy.interp(reads, time, column) > vddd / 2 for column in columns], dtype=int).T
-        words.append(decim.decode(bits))
+        words.append(numpy.array([numpy.interp(reads, time, column) > vddd / 2 for column in columns], dtype=int).T)
     return words[0], words[1]
+
+
+def sampled_states(time, clock, taps, vddd):
+    """Phase states of both rings from the words that sampled_words reads."""
+    words_p, words_n = sampled_words(time, clock, taps, vddd)
+    return decim.decode(words_p), decim.decode(words_n)
 
 
 def output_delays(time, clock, taps, vddd):
