@@ -3,9 +3,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup tables convert test check signoff pending clean crossed
+.PHONY: all setup tables convert test check signoff pending clean crossed layout
 
-all: tables
+all: tables layout
 
 setup:
 	@command -v ngspice >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq ngspice; }
@@ -17,6 +17,10 @@ build/tables/gm_id.csv build/tables/inverter_delay.csv: dowsa/tables.py dowsa/sp
 
 tables: build/tables/gm_id.csv
 
+# Drawn ring pair, checked by signoff/dowsa_vco_pair.toml
+layout: setup
+	$(PYTHON) layout/dowsa_vco_pair.py build/layout/dowsa_vco_pair.gds
+
 # Whole converter on transistors at the typical corner: prints the trims and the three DC codes
 convert: setup
 	SIGNOFF_DIR=build/convert $(PYTHON) bench/convert.py
@@ -24,6 +28,11 @@ convert: setup
 # Each block's shortest bench at the crossed corners, outside CI; writes doc/crossed_corners.md
 crossed: setup
 	$(PYTHON) bench/crossed.py
+
+# Converter at ss from -75 % to +75 % of full scale: codes, even-order part and each ring's advance against the duty
+even-order: setup
+	SIGNOFF_PROCESS=ss SIGNOFF_VDD=1.71 SIGNOFF_VDDD=1.71 SIGNOFF_TEMP=-40 SIGNOFF_CORNER=ss_1v71_m40C \
+	SIGNOFF_DIR=build/even_order/sweep $(PYTHON) bench/even_order.py doc/even_order_ss.md
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,5 @@
 import argparse
+import json
 import subprocess
 import sys
 import time
@@ -46,7 +47,8 @@ def run(bench, corner):
     """One bench at one crossed corner through signoff; returns its printed line and signoff's table of rows."""
     path = configuration(*corner)
     began = time.time()
-    done = subprocess.run(["signoff", "sim", str(path.relative_to(ROOT)), bench, "--corner", corner[0]],
+    # Mismatch samples stay at the locked typical corner
+    done = subprocess.run(["signoff", "sim", str(path.relative_to(ROOT)), bench, "--corner", corner[0], "--samples", "0"],
                           cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     lines = [line for line in done.stdout.splitlines() if line.startswith(f"{bench} {corner[0]}:")]
     table = ROOT / "build" / "signoff" / f"crossed_{corner[0]}.sim.{bench}" / "spec" / "table.md"
@@ -92,7 +94,13 @@ def main():
         results = list(pool.map(lambda job: run(*job), jobs))
     for result in results:
         print(f"{result['bench']} {result['corner']}: {result['printed'][:200]}", flush=True)
-    Path(ROOT / arguments.output).write_text(report(results, arguments.benches))
+
+    # Each bench's results are kept under build/, so a bench rerun alone rewrites only its own section
+    for bench in arguments.benches:
+        (BUILD / f"{bench}.json").write_text(json.dumps([r for r in results if r["bench"] == bench], indent=1))
+    kept = [bench for bench in BENCHES if (BUILD / f"{bench}.json").exists()]
+    everything = [result for bench in kept for result in json.loads((BUILD / f"{bench}.json").read_text())]
+    Path(ROOT / arguments.output).write_text(report(everything, kept))
     failed = [r for r in results if r["printed"].startswith("failed")]
     if failed:
         print(f"{len(failed)} runs failed", file=sys.stderr)

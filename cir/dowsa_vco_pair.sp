@@ -14,12 +14,6 @@ xnw sn swn na vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xnc na swp vsss vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ clamp, pulls na to vssa within 0.2 ns
 xns na vbn vsss vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x nfet master, adds the high level
 xnf sn vbn vsss vssa sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ 1.9x nfet master, sets the low level, L 1 um for flicker, gm/ID 8.7 at 6 uA/um in the table
-
-* wire load
-csp sp vssa 1.5f
-cpa pa vssa 1f
-csn sn vssa 1.5f
-cna na vssa 1f
 .ends
 
 * SWITCH DRIVER
@@ -30,10 +24,6 @@ xp1 swp ctl vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.5
 xn1 swp ctl vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp2 swn ctlb vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives 15 nfet switch and pfet clamp gates
 xn2 swn ctlb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wire load, about 150 um along the ring
-cswp swp vssa 16f
-cswn swn vssa 16f
 .ends
 
 * RING
@@ -73,23 +63,6 @@ xc11 t11 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc12 t12 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc13 t13 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc14 t14 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-
-* wire load inside the ring (stage drains, next gates, tap pin)
-c0 t0 vssa 2.5f
-c1 t1 vssa 2.5f
-c2 t2 vssa 2.5f
-c3 t3 vssa 2.5f
-c4 t4 vssa 2.5f
-c5 t5 vssa 2.5f
-c6 t6 vssa 2.5f
-c7 t7 vssa 2.5f
-c8 t8 vssa 2.5f
-c9 t9 vssa 2.5f
-c10 t10 vssa 2.5f
-c11 t11 vssa 2.5f
-c12 t12 vssa 2.5f
-c13 t13 vssa 2.5f
-c14 t14 vssa 2.5f
 .ends
 
 * RING PAIR
@@ -110,19 +83,12 @@ xringn ctln ctlp vbp vbn
 * Both rings share vbn and vbp, so each ring's transitions ripple the other's starve current at the
 * difference of their stage rates, which no window tuned to one ring removes. Separate bias lines are
 * worse, because the two rings' switching kicks on the bias then no longer cancel.
-xcbn vbn vssa sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, nearly doubles the starve gate load on vbn
-xcbp vbp vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF to vdda, the pfet gate reference
+xcbn vbn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4 $ 7.2 pF, above the starve gate load, so the other ring's kicks reach each ring's rails at half the level
+xcbp vbp vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4 $ 7.2 pF to vdda, the pfet gate reference, for the same reason
 
 * SWITCHING POINT REPLICA
 * A ring stage at the fixed level only, with its input tied to its output. The slowest tap
 * slope is at the low level, so a threshold error costs the most time there.
 xrep vm vm vssa vdda vbp vbn vdda vssa vdda vssa dowsa_vco_stage
 xcm vm vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, holds vm against SAFF kickback
-
-* wire load
-cctlp ctlp vssa 2.5f
-cctln ctln vssa 2.5f
-cvm vm vssa 6f
-cvbp vbp vssa 4f
-cvbn vbn vssa 4f
 .ends
