@@ -55,9 +55,12 @@ def run(bench, corner):
     rows = []
     if table.exists():
         rows = [line for line in table.read_text().splitlines()[2:] if line.startswith("|")]
-    printed = lines[0].split(":", 1)[1].strip() if lines else ""
-    if done.returncode or not lines:
-        printed = f"failed (exit {done.returncode}): " + (done.stdout + done.stderr).strip().splitlines()[-1][:300]
+    # signoff sim exits 1 when a figure misses its row, which the table shows; no printed line is a failed run
+    if lines:
+        printed = lines[0].split(":", 1)[1].strip()
+    else:
+        output = (done.stdout + done.stderr).strip().splitlines() or ["no output"]
+        printed = f"failed (exit {done.returncode}): " + output[-1][:300]
     return {"bench": bench, "corner": corner[0], "printed": printed, "rows": rows, "minutes": (time.time() - began) / 60}
 
 

@@ -9,6 +9,7 @@ Design failures met on the way, with their cause and fix. Figures are from schem
 
 - **Ring current rising with temperature.** The beta multiplier's current rises from 14.3 uA (ss -40 C) to 27.2 uA (ff 85 C), and once the rings followed the current nearly in proportion, the ss code kept from -40 C took the high ring to 1.12 fclk at 1.89 V 85 C, past the clock. The ring reference now has its own loop holding the Vgs of one long NMOS across a res_high_po resistor. It is set to fall by about 9 % from -40 to 85 C, because at a fixed current the high ring itself speeds up with temperature; the kept-code drift is now 0.876 fclk at worst.
 - **That loop oscillating.** With the trim legs mirrored straight from its own PMOS diode, the loop had three similar poles and oscillated with a 2 us period. The legs now take a separate diode fed by a copy of the loop device, and 1 pF on the gate sets the dominant pole.
+- **TRIM_VCO legs starving at ss -40 C.** The legs' LVT NMOS switches had their sources at vbn (0.79 to 0.87 V), so the body effect took most of their overdrive at ss -40 C. The bias current fell from code 19 to 20 and from 27 to 28, and code 31 gave 2.47 times code 0 instead of 2.94 (trim bench, ss, 15.4 % worst deviation from the (16 + code) / 27 rule). Each leg is now switched at its source by a PMOS of one 1 / 0.15 um unit per current unit, gated from the complement, and the diode that sets the leg gates has an always-on switch of the same density, so every unit drops the same few mV. The worst deviation is 0.36, 0.53 and 0.82 % at ss, tt and ff and at most 0.82 % at the crossed corners, monotonic everywhere (trim bench).
 - **A high-current state.** While the Vgs device was loaded from the loop's own mirror, the loop had a second stable state near 75 uA, which the vco bench's operating point found (rings at 0.76 and 1.41 fclk). Loading it with one beta-multiplier unit removes the inner positive loop, the high state and the zero-current state, so the loop needs no start-up circuit of its own.
 - **Start-up kicks.** An inverter kick as in the beta multiplier could not charge the 1 pF quickly (6 us), and a kick pulling the mirror node down started a relaxation oscillation. Both are gone with the loading above.
 
@@ -38,6 +39,18 @@ Design failures met on the way, with their cause and fix. Figures are from schem
 - **Settling time still over 1 ns.** Three attempts are recorded in the vco bench: 2.2, 21.4 and 3.3 ns (first cut, tt, ss, ff), 9.5, 2.1 and 8.6 ns (clamped legs, wider core), 1.75, 1.87 and 2.69 ns (decoupled bias lines, direct switch drivers). On a down step about 98 fC of extra charge (one transition at the high level) arrives over the first 0.75 ns, from the clamp burst and the last stages' starve source nodes recharging through the fixed leg alone. The centred window reaches back 0.66 ns at the low level, so for a 1 ns reading all of that charge must arrive within 0.34 ns of the control edge, of which the drivers take 0.15 to 0.3 ns. Two-finger starve devices and a narrower core were tried and not kept.
 - **Settling read with 0.1 ns steps.** The windowed ring current rippled by 5 %. The settling run uses 20 ps steps.
 - **Short frequency runs at ss.** f_low at code 11 was lower than assumed, so a run caught fewer than 8 periods. The run now repeats once with a length set by the rate it saw.
+
+## Ring pair layout
+
+- **Poly contacts on two-finger short gates.** Magic flagged the poly contact sticking out past the gate bar. The bar was widened.
+- **Via2 enclosure at the bus ends.** The met2 around the via2 at the top of each bus was too short, and the bus ends were extended.
+- **Tap wiring of 19.8 fF.** Gate tracks ran the full cell width and the switch ties sat next to the input tie. Tracks now span only their contacts, the switch nets are tied once a row, and the inverter sits beside its input tie, which gives 8.4 fF a tap.
+- **Fold and wrap taps coupled between the rings.** With the fold and wrap wires 1 um apart, taps 7 and 14 of the two rings coupled by 4.9 fF. They are now 9 um apart and ring P has equal-length stubs, so the coupling is 0.3 fF and the two rings' end taps match within 1 fF. Taps 7 and 14 still carry 18 to 19 fF of wire against 8.4 fF on the others, alike in both rings.
+- **Slow extracted netlist.** The first extraction held 1116 MOSFETs and took 62 s for 200 ns. Fingers up to 8 um wide and NMOS-only dummy rows bring it to 536 devices and 26 s.
+- **Switch tracks coupled by 60 fF.** swp and swn ran side by side and swing in opposite directions. The bias tracks now run between them, and the buses are interleaved, which leaves 4.6 fF.
+- **MIM wider than 40 um.** The kit's KLayout deck rejects it (capm.6), so the vbn and vbp decoupling is drawn as four 30 x 30 um units each.
+- **Ring deck results lost between runs.** ngspice's control language dropped result vectors once the next run started, so every result vector is created before the first run.
+- **Extracted pair slower than the schematic.** The drawn pair needs about a third more ring current than the schematic for the same frequencies, because its wiring (3.3 pF in all, 123 to 132 fF on each switch net against 16 fF estimated) replaces the estimated loads. The ring deck keeps code 16 at tt against 8 on the schematic, and code 28 of 31 at ss -40 C. With a fixture base of 22 uA, ss saturated at code 31, so the deck's base is the bias block's own code-11 current, 25 uA.
 
 ## Comparator
 
