@@ -2,8 +2,8 @@ Dowsa ring pair alone, trimmed to 33 states a clock
 
 * BIAS FIXTURE
 * The bias block's ring masters as kit diodes. The current steps as TRIM_VCO steps the bias block's legs,
-* (16 + code) / 27 of base. base is the block's current at code 11 at tt, which is 24.5 to 27.2 uA over the corners.
-.param base=25u code=16 level=1
+* (16 + code) / 27 of base. base is near the block's current at code 11, which is 29.9 to 33.2 uA over the corners.
+.param base=30u code=11 level=1
 vsupply vdda 0 {vdd}
 ibias vdda vbn {base * (16 + code) / 27}
 xmaster vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -4,18 +4,21 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from dowsa import adc, loop, ring, spice
+import numpy
+
+from dowsa import adc, decim, loop, ring, spice
 
 FCLK = loop.FCLK
 STEP = "0.1n"  # keeps the frequency within 0.2 % of a 20 ps run
 PROBE_STEP = "0.2n"  # within 0.5 %, only to predict where the code lies
-SETTLE_STEP = "30p"  # reads within 0.03 ns of a 20 ps step
+SETTLE_STEP = "30p"  # reads within 0.07 ns of a 20 ps step, 50 ps moved a reading by 0.4 ns
 SAMPLE_STEP = "50p"
 SEARCH_CODES = (11, 27)
 WARM_UP = 10e-9
 CYCLES = 9.3
 SETTLE_WARM_UP = 10e-9
-SETTLE_SPAN = 25e-9
+SETTLE_HOLD = ring.HOLD + 5e-9  # the comparator takes up to 2 ns to answer
+FORMER_SPAN = 25e-9
 SLOWEST_LOW = 34e6  # f_low expected at code 11, sets the length of the first runs
 SAMPLE_CLOCKS = 10
 SAMPLE_MARGIN = 50e-12
@@ -25,8 +28,10 @@ LATE_AFTER = 2e-9
 DIFFERENTIAL = 0.3
 EDGE = 0.5e-9
 PROCESSES = 2
+MODE_CLOCKS = 170  # 100 clocks to become valid, 64 to stay so, and a few to spare
+MODE_TOGGLE = 11.1e-9  # the comparator flips at a 45 MHz limit cycle
 
-STARVE_DEVICES = ("xpf", "xps", "xpc")
+RAILS = ("vddp", "vssp", "vddn", "vssn")
 TAPS_P = [f"tapp{k}" for k in range(15)]
 TAPS_N = [f"tapn{k}" for k in range(15)]
 
@@ -46,7 +51,8 @@ def netlist(where, code, load):
     text += adc.trim_sources("trim_vco", code, where["vdd"])
     text += f"xbias vdda 0 ibop ibcmp vbp vbn vcm {trims} dowsa_bias\n"
     text += "xcmp inp inn ctlp ctln fbp fbn ibcmp vdda 0 dowsa_cmp\n"
-    text += f"xrings ctlp ctln vbp vbn vm {taps} vdda 0 vdda 0 vdda 0 dowsa_vco_pair\n"
+    text += f"xrings ctlp ctln vbp vbn vm {taps} vddp vssp vddn vssn vdda 0 dowsa_vco_pair\n"
+    text += "vivddp vdda vddp 0\nvivssp vssp 0 0\nvivddn vdda vddn 0\nvivssn vssn 0 0\n"
 
     # LOADS
     # The op-amp's bias input takes ibop through its own diode.
@@ -56,14 +62,14 @@ def netlist(where, code, load):
     text += "cwctlp ctlp 0 30f\ncwctln ctln 0 30f\ncwvbp vbp 0 20f\ncwvbn vbn 0 20f\ncwvm vm 0 25f\ncwvcm vcm 0 15f\n"
     text += "".join(f"cwt{name} {name} 0 15f\n" for name in TAPS_P + TAPS_N)
     if saff:
-        text += "vddd vddd 0 {vddd}\n" if "away" not in where else f"vddd vddd 0 {where['vdd']}\n"
-        text += (f"vclock clocksrc 0 pulse(0 {{vddd}} {adc.CLOCK_DELAY} {adc.EDGE} {adc.EDGE} "
+        text += f"vddd vddd 0 {where['vddd']}\n"
+        text += (f"vclock clocksrc 0 pulse(0 {where['vddd']} {adc.CLOCK_DELAY} {adc.EDGE} {adc.EDGE} "
                  f"{adc.PERIOD / 2 - adc.EDGE:.6e} {adc.PERIOD:.6e})\nrclock clocksrc clk 50\n")
         text += f"xsample {taps} vm clk " + " ".join(f"q{k}" for k in range(29, -1, -1)) + " vddd 0 dowsa_sampler\n"
         text += "".join(f"cwq{k} q{k} 0 12f\n" for k in range(30))
     elif load == "static":
         # The clock stays low, so every SAFF sits in precharge and loads its tap with its idle input
-        text += "vddd vddd 0 {vddd}\n" if "away" not in where else f"vddd vddd 0 {where['vdd']}\n"
+        text += f"vddd vddd 0 {where['vddd']}\n"
         text += "vclock clocksrc 0 0\nrclock clocksrc clk 50\n"
         text += "".join(f"xsaff{name} {name} vm clk q{name} qb{name} vddd 0 dowsa_saff\n" for name in TAPS_P + TAPS_N)
         text += "".join(f"cwq{name} q{name} 0 12f\n" for name in TAPS_P + TAPS_N)
@@ -88,9 +94,9 @@ def comparator_input(where, edges, start_high):
             "rsrcp srcp inp 1k\nrsrcn srcn inn 1k\n")
 
 
-def starve_currents(name):
-    """Drain currents of ring name's pfet starve devices and clamps: together they are the ring's supply current."""
-    return [f"@m.xrings.xring{name}.xs{k}.{device}.msky130_fd_pr__pfet_01v8[id]" for k in range(15) for device in STARVE_DEVICES]
+def rail_currents():
+    """Each ring's starve rails through their ammeters, flowing from vdda and to ground: vddp vssp vddn vssn."""
+    return [f"i(vi{rail})" for rail in RAILS]
 
 
 def tap_levels(vdd):
@@ -100,9 +106,17 @@ def tap_levels(vdd):
     return levels
 
 
-def start_conditions(vdd, high):
-    """Both rings one defect away from a valid state, the comparator output already at its level."""
-    cards = [f"v(tap{name}{k})={level:g}" for name in "pn" for k, level in enumerate(tap_levels(vdd))]
+def three_edges(vdd):
+    """The valid state with taps 5 to 9 inverted, which adds two edges to the one that the odd ring holds."""
+    levels = [(k % 2) * vdd for k in range(15)]
+    return levels[:5] + [vdd - level for level in levels[5:10]] + levels[10:]
+
+
+def start_conditions(vdd, high, levels=None):
+    """Both rings one defect away from a valid state, or at the given tap levels, the comparator output already at
+    its level."""
+    levels = tap_levels(vdd) if levels is None else levels
+    cards = [f"v(tap{name}{k})={level:g}" for name in "pn" for k, level in enumerate(levels)]
     cards += [f"v(ctlp)={vdd if high else 0:g}", f"v(ctln)={0 if high else vdd:g}"]
     return "".join(".ic " + " ".join(cards[i:i + 8]) + "\n" for i in range(0, len(cards), 8))
 
@@ -153,50 +167,52 @@ def held(where, folder, code, low_guess, high=True, step=STEP):
     return {"high": high_frequency, "low": low_frequency, "sum": (high_frequency + low_frequency) / FCLK, "levels": levels}
 
 
-def control_edges(moment, ctlp, vdd):
-    rise = ring.edges(moment, ctlp, vdd / 2, start=SETTLE_WARM_UP / 2)
+def control_edges(moment, ctlp, vdd, start):
+    """The falling and the rising edge of ctlp after start, one of each."""
+    rise = ring.edges(moment, ctlp, vdd / 2, start=start)
     fall = loop.crossings(moment, ctlp, vdd / 2, -1)
-    fall = fall[fall > SETTLE_WARM_UP / 2]
-    if len(rise) != 1 or len(fall) != 1:
-        raise spice.SimulationError(f"the comparator gave {len(rise)} rising and {len(fall)} falling edges, one each expected")
-    return rise[0], fall[0]
+    fall = fall[fall > start]
+    if len(rise) != 1 or len(fall) != 1 or not fall[0] < rise[0]:
+        raise spice.SimulationError(f"the comparator gave {len(fall)} falling and {len(rise)} rising edges, "
+                                    "one of each in that order expected")
+    return fall[0], rise[0]
 
 
 def settle(where, folder, code):
-    """Comparator low, high, low: each ring's supply current through both step directions.
+    """Comparator low, high, low, high, each level held 100 ns: each ring's current through both step directions.
 
-    The taps carry the real SAFFs, but their clock is held low. A running clock kicks the taps at 160 MHz, which no
-    window over the ring's own stage interval removes, and the row judges the response to the level step. The
-    averaging window comes from each ring's own frequency after the step in this run, because the SAFFs load the
-    taps a little differently from the held runs.
+    The first step only brings the bias lines to their running state, because the operating point with the taps
+    held leaves vbp a few mV off, which takes tens of ns to recover. The taps carry the real SAFFs, but their clock
+    is held low. A running clock kicks the taps at 160 MHz, which no window over the ring's own stage intervals
+    removes, and the row judges the response to the level step. The averaging window comes from each ring's own
+    frequency late in each level of this run, because the SAFFs load the taps a little differently from the held
+    runs.
     """
-    up = SETTLE_WARM_UP
-    down = up + SETTLE_SPAN
-    stop = down + SETTLE_SPAN
-    text = netlist(where, code, "static") + comparator_input(where, [up, down], False)
+    edges = [SETTLE_WARM_UP + k * SETTLE_HOLD for k in range(3)]
+    stop = edges[-1] + SETTLE_HOLD
+    text = netlist(where, code, "static") + comparator_input(where, edges, False)
     text += start_conditions(where["vdd"], False) + static_conditions(where["vddd"])
-    count = len(STARVE_DEVICES) * 15
-    saved = ["v(ctlp)", "v(vm)"] + starve_currents("p") + starve_currents("n")
-    saved += [f"v({name})" for name in TAPS_P + TAPS_N]
-    text += ".control\nsave " + " ".join(saved) + f"\ntran {SETTLE_STEP} {stop:.6e}\n"
-    text += "wrdata settle.txt " + " ".join(saved) + "\n.endc\n.end\n"
-    spice.run(text, folder, "settle")
-    columns = spice.read_table(Path(folder) / "settle.txt", len(saved))
+    saved = ["v(ctlp)", "v(vm)"] + rail_currents() + [f"v({name})" for name in TAPS_P + TAPS_N]
+    columns = run_deck(text, saved, folder, "settle", stop, SETTLE_STEP)
     moment, vm = columns[0], columns[2]
-    rise, fall = control_edges(moment, columns[1], where["vdd"])
-    taps = columns[3 + 2 * count:]
-    settles, currents = {}, {}
+    fall, rise = control_edges(moment, columns[1], where["vdd"], edges[1] - SETTLE_HOLD / 2)
+    taps = columns[7:]
+    settles, formers, currents = {}, {}, {}
     for k, name in enumerate("pn"):
-        supply = sum(columns[3 + count * k:3 + count * (k + 1)])
+        top, bottom = columns[3 + 2 * k], columns[4 + 2 * k]
+        supply = ring.supply_current(top, bottom)
         ring_taps = taps[15 * k:15 * (k + 1)]
-        after_rise = ring.tap_frequency(moment, ring_taps, vm, rise + SETTLE_SPAN / 3, fall)
-        after_fall = ring.tap_frequency(moment, ring_taps, vm, fall + SETTLE_SPAN / 3, stop)
-        levels = ("high", "low") if name == "p" else ("low", "high")
-        settles[(name, "up" if name == "p" else "down")] = ring.settling_time(moment, supply, rise, after_rise, stop=fall)
-        settles[(name, "down" if name == "p" else "up")] = ring.settling_time(moment, supply, fall, after_fall, stop=stop)
-        currents[(name, levels[0])] = ring.window_average(moment, supply, 10e-9, [fall - 5e-9])[0]
+        after_fall = ring.tap_frequency(moment, ring_taps, vm, edges[2] - 30e-9, edges[2])
+        after_rise = ring.tap_frequency(moment, ring_taps, vm, stop - 30e-9, stop)
+        levels = ("low", "high") if name == "p" else ("high", "low")
+        first, second = ("down", "up") if name == "p" else ("up", "down")
+        settles[(name, first)] = ring.settling_time(moment, supply, fall, after_fall, stop=edges[2])
+        settles[(name, second)] = ring.settling_time(moment, supply, rise, after_rise, stop=stop)
+        formers[(name, first)] = ring.former_settling_time(moment, top, fall, after_fall, stop=edges[1] + FORMER_SPAN)
+        formers[(name, second)] = ring.former_settling_time(moment, top, rise, after_rise, stop=edges[2] + FORMER_SPAN)
+        currents[(name, levels[0])] = ring.window_average(moment, supply, 10e-9, [edges[2] - 5e-9])[0]
         currents[(name, levels[1])] = ring.window_average(moment, supply, 10e-9, [stop - 5e-9])[0]
-    return {"settles": settles, "currents": currents}
+    return {"settles": settles, "formers": formers, "currents": currents}
 
 
 def sampling(where, folder, code):
@@ -212,6 +228,26 @@ def sampling(where, folder, code):
     channels = [(taps[k], clocks[k // 15], outputs[k]) for k in range(30)]
     return ring.sampler_errors(moment, channels, vm, where["vddd"], adc.PERIOD, SAMPLE_MARGIN, LATE_AFTER,
                                start=adc.CLOCK_DELAY)
+
+
+def modes(where, folder, code):
+    """Both rings started with three edges while the comparator flips: the clocks until the worse ring's words hold
+    a single edge for 64 clocks in a row."""
+    stop = adc.CLOCK_DELAY + MODE_CLOCKS * adc.PERIOD
+    flips = list(numpy.arange(MODE_TOGGLE / 2, stop, MODE_TOGGLE))
+    text = netlist(where, code, "average") + comparator_input(where, flips, False)
+    text += start_conditions(where["vdd"], False, three_edges(where["vdd"]))
+    saved = ["v(vm)"] + [f"v({name})" for name in TAPS_P + TAPS_N]
+    columns = run_deck(text, saved, folder, "modes", stop)
+    moment, vm = columns[0], columns[1]
+    instants = adc.CLOCK_DELAY + numpy.arange(MODE_CLOCKS) * adc.PERIOD
+    threshold = numpy.interp(instants, moment, vm)
+    clocks = []
+    for k in range(2):
+        taps = columns[2 + 15 * k:17 + 15 * k]
+        words = numpy.array([numpy.interp(instants, moment, tap) > threshold for tap in taps], dtype=int).T
+        clocks.append(ring.clocks_to_valid(decim.valid(words)))
+    return max(clocks)
 
 
 def search(where, folder, pool):
@@ -242,6 +278,7 @@ def main():
         code, runs = search(where, folder, pool)
         low_guess = 0.9 * runs[code]["low"]
         settle_job = pool.submit(settle, where, folder / "settle", code)
+        modes_job = pool.submit(modes, where, folder / "modes", code)
         saff_job = pool.submit(sampling, where, folder / "sampling", code)
         drift_jobs = [pool.submit(held, dict(point, away=True), folder / f"drift{k}", code, 0.75 * low_guess)
                       for k, point in enumerate(adc.drifted(where))]
@@ -250,6 +287,7 @@ def main():
         settled = settle_job.result()
         saff = saff_job.result()
         drifted = [job.result() for job in drift_jobs]
+        clocks = modes_job.result()
 
     low, high = ring.worst_levels(levels)
     drift_low = loop.worst([low] + [run["low"] for run in drifted], lowest=True)
@@ -262,11 +300,13 @@ def main():
     print(f"f_sum_ratio = {runs[code]['sum']:.4f}")
     print(f"f_low_untrimmed_ratio = {typical['low'] / FCLK:.4f}")
     print(f"f_high_untrimmed_ratio = {typical['high'] / FCLK:.4f}")
-    print(f"settle_ns = {loop.worst(settled['settles'].values(), lowest=False) * 1e9:.4f}")
+    print(f"settle_ns = {ring.worst_settling(settled['settles']) * 1e9:.4f}")
     for (name, direction), value in sorted(settled["settles"].items()):
         print(f"settle_{name}_{direction}_ns = {value * 1e9:.4f}")
+    print(f"settle_former_ns = {ring.worst_settling(settled['formers']) * 1e9:.4f}")
     for (name, level), value in sorted(settled["currents"].items()):
         print(f"ring_{name}_{level}_current_ua = {value * 1e6:.3f}")
+    print(f"clocks_to_valid = {clocks}")
     print(f"f_low_drift_ratio = {drift_low / FCLK:.4f}")
     print(f"f_high_drift_ratio = {drift_high / FCLK:.4f}")
     for kind in ("missed_rising", "missed_falling", "late_rising", "late_falling", "decisions"):

@@ -26,7 +26,7 @@ xmpcmp ibcmp vpb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=20 ad=0.29 as=0.29 
 * -40 to 85 C at every process. The small fall is kept on purpose because at a fixed current the high ring
 * still speeds up with temperature. The loop has no state at zero current, since xmpr3 lifts vg as soon as
 * the core runs, and xmnr1 sinks more than one unit once vr rises, so it cannot latch high either.
-xrr vr vssa vssa sky130_fd_pr__res_high_po_0p35 l=206 $ about 205 kOhm, 3.5 uA for four units at tt
+xrr vr vssa vssa sky130_fd_pr__res_high_po_0p35 l=168 $ about 167 kOhm, 4.2 uA for four units at tt, sized so the drawn pair trims near code 11
 xmnr1 vg vr vssa vssa sky130_fd_pr__nfet_01v8 w=0.8 l=2.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ W/L 0.29 at one unit sets the temperature drift
 xmnr3 vpr vg vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ closes the loop, L 4 to match xmnr4
 xmpr1 vpr vpr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units

@@ -47,22 +47,22 @@ xs14 t13 t14 swn swp vbp vbn vdds vsss vdda vssa dowsa_vco_stage
 
 * tap capacitors
 * With the 15 fF of wire to each sampler they set the stage delay, and so the ring
-* current for a given frequency, near 0.24 mW a ring at tt.
-xc0 t0 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc1 t1 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc2 t2 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc3 t3 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc4 t4 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5 t5 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc6 t6 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc7 t7 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc8 t8 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc9 t9 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc10 t10 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc11 t11 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc12 t12 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc13 t13 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc14 t14 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* current for a given frequency. Taps 7 and 14 carry the drawn pair's fold and wrap
+* wires, 18 to 19 fF against 8.4 fF on the others, so they take no capacitor and the
+* others' are sized to make up the difference. Unequal taps ripple the ring current at 4 f.
+xc0 t0 vssa sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12
+xc1 t1 vssa sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12
+xc2 t2 vssa sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12
+xc3 t3 vssa sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12
+xc4 t4 vssa sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12
+xc5 t5 vssa sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12
+xc6 t6 vssa sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12
+xc8 t8 vssa sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12
+xc9 t9 vssa sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12
+xc10 t10 vssa sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12
+xc11 t11 vssa sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12
+xc12 t12 vssa sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12
+xc13 t13 vssa sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12
 .ends
 
 * RING PAIR

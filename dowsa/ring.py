@@ -5,6 +5,11 @@ from dowsa import loop
 STAGES = 15
 SUM_TARGET = 1.1  # f_low + f_high over fclk, 33 states a clock
 CODES = range(32)
+HOLD = 100e-9  # the bias lines recover over tens of ns
+FINAL_INTERVALS = 16
+# The mean of both rails still ripples at 15 f, because a rising transition draws a broad pulse from the top rail
+# and a falling one a sharp pulse into the bottom rail. Only a window of two stage intervals removes it.
+WINDOW_INTERVALS = 2
 
 
 def _vectors(time, *signals):
@@ -59,12 +64,64 @@ def window_average(time, signal, width, instants):
     return (numpy.interp(instants + width / 2, time, integral) - numpy.interp(instants - width / 2, time, integral)) / width
 
 
-def settling_time(time, current, edge, new_frequency, stop=None, tolerance=0.01, tail_windows=10):
+def supply_current(top, bottom):
+    """A ring's current as the mean of what its starve devices draw from the top rail and return to the bottom one.
+
+    Rising transitions draw on the top rail and falling ones on the bottom, one of them every stage interval
+    1 / (30 f), and the clamp and switch bursts of a level step show on both rails.
+    """
+    top, bottom = numpy.asarray(top, float), numpy.asarray(bottom, float)
+    if top.shape != bottom.shape or top.ndim != 1:
+        raise ValueError(f"rail currents of {top.shape} and {bottom.shape} points do not pair up")
+    return (top + bottom) / 2
+
+
+def settling_time(time, current, edge, new_frequency, stop=None, tolerance=0.01, hold=HOLD, final_intervals=FINAL_INTERVALS):
     """Time from the control edge to the last exit of the averaged ring current from tolerance of its final value.
 
-    The current is averaged over 1 / (15 f), two stage intervals of the new level, centred on each instant, which
-    removes the ripple of the 15 rising transitions a period. The final value is the mean over the last tail_windows
-    such windows before stop.
+    The current is the mean of both rails (supply_current), averaged over WINDOW_INTERVALS stage intervals
+    1 / (30 f) of the new level centred on each instant. The record must hold the new level for hold after the
+    edge, so that the bias lines have recovered, and the final value is the mean over its last final_intervals
+    stage intervals. A current that is still outside at the end reads the whole record.
+    """
+    time, (current,) = _vectors(time, current)
+    if not new_frequency > 0:
+        raise ValueError("the ring frequency after the step must be positive")
+    stop = time[-1] if stop is None else min(stop, time[-1])
+    interval = 1 / (2 * STAGES * new_frequency)
+    width = WINDOW_INTERVALS * interval
+    tail = final_intervals * interval
+    if not time[0] + width / 2 <= edge <= stop - hold:
+        raise ValueError(f"the record holds the new level {(stop - edge) * 1e9:.3g} ns after the edge, "
+                         f"{hold * 1e9:.3g} ns needed")
+    final = window_average(time, current, tail, [stop - tail / 2])[0]
+    if final == 0:
+        raise ValueError("the final ring current is zero")
+    instants = numpy.arange(edge, stop - width / 2, width / 50)
+    averaged = window_average(time, current, width, instants)
+    outside = numpy.nonzero(numpy.abs(averaged - final) > tolerance * abs(final))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(instants):
+        return stop - edge
+    return instants[last + 1] - edge
+
+
+def worst_settling(settles):
+    """The longest of the four settling times, from {(ring, direction): seconds} over rings p and n, up and down."""
+    wanted = {(name, direction) for name in "pn" for direction in ("up", "down")}
+    if set(settles) != wanted:
+        raise ValueError(f"settling times for {sorted(wanted)} needed, got {sorted(settles)}")
+    return loop.worst(settles.values(), lowest=False)
+
+
+def former_settling_time(time, current, edge, new_frequency, stop=None, tolerance=0.01, tail_windows=10):
+    """Settling as first measured, kept for comparison with the figures recorded before settling_time.
+
+    One rail's current is averaged over 1 / (15 f), two stage intervals of the new level, centred on each instant,
+    which removes the ripple of the 15 rising transitions a period. The final value is the mean over the last
+    tail_windows such windows before stop, so a tail slower than the record hides in it.
     """
     time, (current,) = _vectors(time, current)
     if not new_frequency > 0:
@@ -86,6 +143,20 @@ def settling_time(time, current, edge, new_frequency, stop=None, tolerance=0.01,
     if last + 1 >= len(instants):
         return instants[-1] - edge
     return instants[last + 1] - edge
+
+
+def clocks_to_valid(valid, run=64):
+    """Clocks before the first of run valid words in a row, from one flag a clock; the record length when the
+    words never hold that long."""
+    valid = numpy.asarray(valid)
+    if valid.ndim != 1 or valid.dtype != bool:
+        raise ValueError("validity needs one true or false flag a clock")
+    streak = 0
+    for clock, good in enumerate(valid):
+        streak = streak + 1 if good else 0
+        if streak == run:
+            return clock + 1 - run
+    return len(valid)
 
 
 def predicted_sums(measured):

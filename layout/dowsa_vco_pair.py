@@ -182,7 +182,7 @@ def via_stack(cell, x, y, top):
 
 # CELLS
 
-def row_cell(name, width, pmos, nmos, tracks, cap=None, untied=(), tie_x=0.5):
+def row_cell(name, width, pmos, nmos, tracks, cap=None, untied=(), tie_x=0.5, plate=True):
     """A row cell: devices [(device, x, (d, g, s))], tracks [(channel, slot, net, x0, x1)].
 
     A track with x0 and x1 of None spans only the contacts and ties that use it.
@@ -242,18 +242,22 @@ def row_cell(name, width, pmos, nmos, tracks, cap=None, untied=(), tie_x=0.5):
         box(cell, "met1", x0, y - TRACK / 2, x1, y + TRACK / 2)
 
     if cap:
-        draw_tap_cap(cell, width, cap)
+        draw_tap_cap(cell, width, cap, plate)
     return cell
 
 
-def draw_tap_cap(cell, width, size):
+def draw_tap_cap(cell, width, size, plate=True):
+    """The tap capacitor over the NMOS half; without its plate, only the tap's via stack where the wrap lands."""
     w, l = size
     x0, y0 = width - CAP_RIGHT - w, CAP_Y
+    link = SLOTS["center"][LINK]
+    if not plate:
+        via_stack(cell, x0 + w / 2, link, 4)
+        return
     box(cell, "capm", x0, y0, x0 + w, y0 + l)
     box(cell, "met3", x0 - 0.14, y0 - 0.14, x0 + w + 0.14, y0 + l + 0.14)
     xc, yc = x0 + w / 2, y0 + l / 2
     square(cell, "via3", xc, yc, 0.2)
-    link = SLOTS["center"][LINK]
     box(cell, "met4", xc - 0.25, yc - 0.25, xc + 0.25, link + 0.25)
     via_stack(cell, xc, link, 4)
 
@@ -291,8 +295,11 @@ def stage_cells(schematic):
               for d, x, nets in nrow + prow if nets[0] == "out" for k in range(1, fingers(d["params"])[0] + 1, 2)]
     split = min(drains) - 0.4
     ring = schematic["dowsa_vco_ring"]["devices"]
-    cap = next(d for d in ring.values() if "cap_mim" in d["model"])["params"]
-    cap = (cap["w"], cap["l"])
+    capacitors = [d for d in ring.values() if "cap_mim" in d["model"]]
+    cap = (capacitors[0]["params"]["w"], capacitors[0]["params"]["l"])
+    if any((d["params"]["w"], d["params"]["l"]) != cap for d in capacitors):
+        raise ValueError("every tap capacitor of the ring must have the same size")
+    bare = {k for k in range(15) if f"t{k}" not in {d["nets"][0] for d in capacitors}}
 
     def tracks(mapping, split_link, global_full):
         rows = []
@@ -313,6 +320,7 @@ def stage_cells(schematic):
 
     cells = {}
     cells["stage"] = row_cell("dowsa_vco_stage", width, prow, nrow, tracks({}, True, True), cap, ROW_TIED)
+    cells["bare"] = row_cell("dowsa_vco_stage_bare", width, prow, nrow, tracks({}, True, True), cap, ROW_TIED, plate=False)
 
     # replica, nets as the pair's instance connects them
     replica = schematic["dowsa_vco_pair"]["devices"]["xrep"]["nets"]
@@ -329,7 +337,7 @@ def stage_cells(schematic):
 
     # The dummy rows at the column ends face the array with their NMOS half only
     cells["edge"] = row_cell("dowsa_vco_edge", width, [], nrow_d, dummy_tracks)
-    return cells, width, split
+    return cells, width, split, bare
 
 
 def driver_cell(schematic):
@@ -398,7 +406,7 @@ def mim(cell, x0, y0, w, l, m):
 
 def build(path):
     schematic = read_netlist(SCHEMATIC)
-    cells, width, split = stage_cells(schematic)
+    cells, width, split, bare = stage_cells(schematic)
     driver, driver_width = driver_cell(schematic)
     top = gdstk.Cell("dowsa_vco_pair")
     link = SLOTS["center"][LINK]
@@ -431,8 +439,8 @@ def build(path):
             elif row == 4 and col == 0:
                 place(cells["replica"], row, col)
             else:
-                place(cells["stage"], row, col)
                 stage = col if row in (1, 2) else 15 - col
+                place(cells["bare" if stage in bare else "stage"], row, col)
                 pin(top, "met1", f"tap{kind}{stage}", *xf(row, col, width - 1.0, link))
 
     right = 8 * width

@@ -6,6 +6,110 @@ from dowsa import ring, spice
 STEP = 2e-12
 
 
+def pulses(cycles, sharpness):
+    """A pulse train of mean 1, one pulse a cycle, sharper as sharpness grows."""
+    return numpy.exp(sharpness * numpy.cos(2 * numpy.pi * cycles)) / numpy.i0(sharpness)
+
+
+def rail_currents(before, after, edge, level_before, level_after, tau, stop=125e-9, tail=0.0, tail_tau=20e-9):
+    """Top and bottom rail currents of a ring, 15 pulses a period on each rail, broad on the top rail and sharp on
+    the bottom one a stage interval later. Their mean moves from level_before to level_after with time constant tau
+    after the edge, plus a slow tail of the given fraction of level_after on the side of level_before."""
+    time = numpy.arange(0, stop, STEP)
+    phase = numpy.where(time < edge, time * 15 * before, edge * 15 * before + (time - edge) * 15 * after)
+    since = numpy.clip(time - edge, 0, None)
+    mean = numpy.where(time < edge, level_before, level_after + (level_before - level_after) * numpy.exp(-since / tau))
+    slow = numpy.sign(level_before - level_after) * tail * level_after * numpy.exp(-since / tail_tau)
+    mean = mean + numpy.where(time < edge, 0, slow)
+    return time, mean * pulses(phase, 1), mean * pulses(phase + 0.5, 4)
+
+
+STEPS = [(48e6, 128e6, 55e-6, 110e-6), (128e6, 48e6, 110e-6, 55e-6)]
+
+
+def stage_interval(frequency):
+    return 1 / (30 * frequency)
+
+
+def settling(before, after, level_before, level_after, tau, **tail):
+    edge = 20e-9
+    time, top, bottom = rail_currents(before, after, edge, level_before, level_after, tau, **tail)
+    return ring.settling_time(time, ring.supply_current(top, bottom), edge, after)
+
+
+@pytest.mark.parametrize("before, after, level_before, level_after", STEPS)
+def test_perfect_step_reads_under_a_stage_interval(before, after, level_before, level_after):
+    found = settling(before, after, level_before, level_after, 1e-15)
+    assert 0.7 * stage_interval(after) < found <= stage_interval(after) + 1e-15
+
+
+@pytest.mark.parametrize("before, after, level_before, level_after", STEPS)
+def test_single_pole_reads_its_own_time(before, after, level_before, level_after):
+    # 4.6 tau down from twice the final level, 3.9 tau up from half of it
+    tau = 0.15e-9
+    own = tau * numpy.log(abs(level_before - level_after) / (0.01 * level_after))
+    found = settling(before, after, level_before, level_after, tau)
+    assert own - 0.02e-9 < found <= own + stage_interval(after)
+
+
+@pytest.mark.parametrize("before, after, level_before, level_after", STEPS)
+def test_slow_tail_reads_its_own_time(before, after, level_before, level_after):
+    own = 20e-9 * numpy.log(2)
+    found = settling(before, after, level_before, level_after, 0.15e-9, tail=0.02, tail_tau=20e-9)
+    assert found == pytest.approx(own, rel=0.1)
+
+
+def test_unsettled_current_reads_the_whole_record():
+    edge = 20e-9
+    time, top, bottom = rail_currents(48e6, 128e6, edge, 55e-6, 110e-6, 0.15e-9)
+    # a beat at 700 MHz, which no window tuned to the ring removes
+    current = ring.supply_current(top, bottom) * (1 + 0.03 * numpy.sin(2 * numpy.pi * 700e6 * time))
+    assert ring.settling_time(time, current, edge, 128e6) == pytest.approx(time[-1] - edge, abs=0.5e-9)
+
+
+def test_two_stage_intervals_remove_the_ripple_of_unequal_rails():
+    time, top, bottom = rail_currents(128e6, 128e6, 10e-9, 110e-6, 110e-6, 1e-9)
+    instants = numpy.linspace(20e-9, 40e-9, 77)
+    current = ring.supply_current(top, bottom)
+    assert numpy.allclose(ring.window_average(time, current, 2 * stage_interval(128e6), instants), 110e-6, rtol=2e-3)
+    assert numpy.ptp(ring.window_average(time, current, stage_interval(128e6), instants)) > 0.05 * 110e-6
+
+
+def test_short_hold_fails():
+    time, top, bottom = rail_currents(48e6, 128e6, 20e-9, 55e-6, 110e-6, 0.15e-9, stop=110e-9)
+    with pytest.raises(ValueError):
+        ring.settling_time(time, ring.supply_current(top, bottom), 20e-9, 128e6)
+
+
+def test_garbled_rails_fail():
+    time, top, bottom = rail_currents(48e6, 128e6, 20e-9, 55e-6, 110e-6, 0.15e-9)
+    with pytest.raises(ValueError):
+        ring.supply_current(top, bottom[:-1])
+    current = ring.supply_current(top, bottom)
+    current[700] = numpy.nan
+    with pytest.raises(ValueError):
+        ring.settling_time(time, current, 20e-9, 128e6)
+    with pytest.raises(ValueError):
+        ring.settling_time(time, current[:-3], 20e-9, 128e6)
+    with pytest.raises(ValueError):
+        ring.settling_time(time, numpy.zeros_like(time), 20e-9, 128e6)
+    with pytest.raises(ValueError):
+        ring.settling_time(time, ring.supply_current(top, bottom), 20e-9, 0.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_settling_in_both_orders(order):
+    steps = [(("p", "up"), 0.4e-9), (("p", "down"), 0.9e-9), (("n", "up"), 0.7e-9), (("n", "down"), 0.3e-9)]
+    assert ring.worst_settling(dict(steps[::order])) == 0.9e-9
+
+
+def test_worst_settling_needs_all_four_steps():
+    with pytest.raises(ValueError):
+        ring.worst_settling({("p", "up"): 0.4e-9, ("p", "down"): 0.9e-9, ("n", "up"): 0.7e-9})
+    with pytest.raises(ValueError):
+        ring.worst_settling({("p", "up"): 0.4e-9, ("p", "down"): float("nan"), ("n", "up"): 0.7e-9, ("n", "down"): 0.3e-9})
+
+
 def pulse_train(before, after, edge, level_before, level_after, tau, stop=60e-9):
     """Ring supply current as 15 pulses a period whose mean moves from level_before to level_after with time
     constant tau after the edge, the pulse rate jumping from 15 before to 15 after at the edge."""
@@ -31,25 +135,25 @@ def expected_settling(level_before, level_after, tau, width, tolerance=0.01):
 def test_settling_of_a_known_step_in_both_directions(before, after, level_before, level_after):
     tau, edge = 0.3e-9, 20e-9
     time, current = pulse_train(before, after, edge, level_before, level_after, tau)
-    found = ring.settling_time(time, current, edge, after)
+    found = ring.former_settling_time(time, current, edge, after)
     width = 1 / (15 * after)
     assert found == pytest.approx(expected_settling(level_before, level_after, tau, width), abs=0.1e-9)
 
 
 def test_slower_step_reads_longer():
     edge = 20e-9
-    fast = ring.settling_time(*pulse_train(48e6, 128e6, edge, 40e-6, 110e-6, 0.2e-9), edge, 128e6)
-    slow = ring.settling_time(*pulse_train(48e6, 128e6, edge, 40e-6, 110e-6, 0.4e-9), edge, 128e6)
+    fast = ring.former_settling_time(*pulse_train(48e6, 128e6, edge, 40e-6, 110e-6, 0.2e-9), edge, 128e6)
+    slow = ring.former_settling_time(*pulse_train(48e6, 128e6, edge, 40e-6, 110e-6, 0.4e-9), edge, 128e6)
     assert slow > 1.6 * fast
 
 
 def test_instant_step_reads_half_a_window():
     edge = 20e-9
     time, current = pulse_train(48e6, 128e6, edge, 40e-6, 110e-6, 1e-15)
-    assert ring.settling_time(time, current, edge, 128e6) == pytest.approx(0.5 / (15 * 128e6), abs=0.035e-9)
+    assert ring.former_settling_time(time, current, edge, 128e6) == pytest.approx(0.5 / (15 * 128e6), abs=0.035e-9)
 
 
-def test_window_average_removes_the_ripple():
+def test_former_window_average_removes_the_ripple():
     time, current = pulse_train(128e6, 128e6, 10e-9, 110e-6, 110e-6, 1e-9)
     averaged = ring.window_average(time, current, 1 / (15 * 128e6), numpy.linspace(20e-9, 40e-9, 77))
     assert numpy.allclose(averaged, 110e-6, rtol=2e-3)
@@ -58,16 +162,33 @@ def test_window_average_removes_the_ripple():
 def test_too_short_record_fails():
     time, current = pulse_train(48e6, 128e6, 55e-9, 40e-6, 110e-6, 0.3e-9)
     with pytest.raises(ValueError):
-        ring.settling_time(time, current, 55e-9, 128e6)
+        ring.former_settling_time(time, current, 55e-9, 128e6)
 
 
 def test_garbled_current_fails():
     time, current = pulse_train(48e6, 128e6, 20e-9, 40e-6, 110e-6, 0.3e-9)
     current[500] = numpy.nan
     with pytest.raises(ValueError):
-        ring.settling_time(time, current, 20e-9, 128e6)
+        ring.former_settling_time(time, current, 20e-9, 128e6)
     with pytest.raises(ValueError):
-        ring.settling_time(time, current[:-3], 20e-9, 128e6)
+        ring.former_settling_time(time, current[:-3], 20e-9, 128e6)
+
+
+def test_clocks_to_valid_counts_to_the_first_long_run():
+    flags = [False] * 7 + [True] * 30 + [False] + [True] * 64 + [False] * 3
+    assert ring.clocks_to_valid(numpy.array(flags)) == 38
+    assert ring.clocks_to_valid(numpy.array([True] * 70)) == 0
+
+
+def test_clocks_to_valid_without_a_long_run_reads_the_record():
+    assert ring.clocks_to_valid(numpy.array(([True] * 63 + [False]) * 3)) == 192
+
+
+def test_clocks_to_valid_rejects_garbled_flags():
+    with pytest.raises(ValueError):
+        ring.clocks_to_valid(numpy.array([1, 0, 1]))
+    with pytest.raises(ValueError):
+        ring.clocks_to_valid(numpy.ones((2, 70), dtype=bool))
 
 
 def tap(frequency, stop=300e-9, delay=1.1e-9):
