@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy
 
-from dowsa import adc, decim, spice, state
+from dowsa import adc, decim, loop, spice, state
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pwm  # noqa: E402
@@ -33,7 +33,7 @@ def settle(where, folder, trim_vco, trim_lc):
 
 def convert(where, folder, share, trim_vco, trim_lc, settled):
     stop = adc.CLOCK_DELAY + (WARM_UP_CLOCKS + RECORD_CLOCKS + 0.5) * adc.PERIOD
-    saved = ["v(clk)"] + [f"v(q{k})" for k in range(30)] + ["i(vdda)", "i(vddd)", "v(xadc.ctlp)"]
+    saved = ["v(clk)"] + [f"v(q{k})" for k in range(30)] + ["i(vdda)", "i(vddd)", "v(xadc.ctlp)", "v(xadc.vm)"]
     deck = adc.preamble(f"Dowsa DC conversion at {share:+.0%} of full scale", where)
     deck += adc.sources(where, share * FULL_SCALE / 2, trim_vco, trim_lc) + adc.instance()
     deck += "\n".join(state.ic_lines(settled)) + "\n"
@@ -43,15 +43,23 @@ def convert(where, folder, share, trim_vco, trim_lc, settled):
     deck += "wrdata convert.txt " + " ".join(saved) + "\n.endc\n.end\n"
     spice.run(deck, folder, "convert")
     columns = spice.read_table(folder / "convert.txt", len(saved))
-    moment, clock, taps = columns[0], columns[1], columns[2:32]
-    states_p, states_n = adc.sampled_states(moment, clock, taps, where["vddd"])
+    moment, clock, taps, control = columns[0], columns[1], columns[2:32], columns[34]
+    states_p, states_n, invalid = adc.sampled_states(moment, clock, taps, where["vddd"])
     keep = slice(-(decim.SPAN + 1), None)
     codes = decim.output_codes(states_p[keep], states_n[keep])
     window = moment > adc.CLOCK_DELAY + WARM_UP_CLOCKS * adc.PERIOD
     supply = -numpy.mean(columns[32][window]) * where["vdd"] - numpy.mean(columns[33][window]) * where["vddd"]
     delays = adc.output_delays(moment[window], clock[window], [tap[window] for tap in taps], where["vddd"])
+
+    # Per-clock record over the kept words: each ring's advance and the share of its clock with ctlp high
+    edges = {"p": loop.crossings(moment, clock, where["vddd"] / 2, +1), "n": loop.crossings(moment, clock, where["vddd"] / 2, -1)}
+    last = min(len(edges["p"]), len(edges["n"][edges["n"] > edges["p"][0]])) - 1
+    clocks = {name: edges[name][edges[name] >= edges["p"][0]][:last][-(decim.SPAN + 1):] for name in edges}
+    duty = {name: adc.duty_per_clock(moment, control, where["vdd"] / 2, clocks[name]) for name in clocks}
     return {"code": int(codes[-1]), "power_mw": supply * 1e3, "advance_p": numpy.mean(decim.advance(states_p[keep])),
-            "advance_n": numpy.mean(decim.advance(states_n[keep])), "delay_min": delays.min(), "delay_max": delays.max()}
+            "advance_n": numpy.mean(decim.advance(states_n[keep])), "delay_min": delays.min(), "delay_max": delays.max(),
+            "invalid": invalid, "advances_p": decim.advance(states_p[keep]), "advances_n": decim.advance(states_n[keep]),
+            "duty_p": duty["p"], "duty_n": duty["n"], "vm_ripple": numpy.ptp(columns[35][window])}
 
 
 def main():
@@ -74,6 +82,9 @@ def main():
         print(f"code_{tag} = {run['code']}")
         print(f"advance_p_{tag} = {run['advance_p']:.4f}\nadvance_n_{tag} = {run['advance_n']:.4f}")
     print(f"code_step_min = {decim.code_steps([run['code'] for run in runs])}")
+    print(f"even_order_pct = {adc.even_order(*[run['code'] for run in runs]):.4f}")
+    print(f"invalid_words = {sum(run['invalid'] for run in runs)}")
+    print(f"vm_ripple_mv = {max(run['vm_ripple'] for run in runs) * 1e3:.2f}")
     print(f"power_mw = {runs[INPUTS.index(0.0)]['power_mw']:.4f}")
     print(f"tapq_delay_min_ns = {min(run['delay_min'] for run in runs) * 1e9:.4f}")
     print(f"tapq_delay_max_ns = {max(run['delay_max'] for run in runs) * 1e9:.4f}")

@@ -2,8 +2,8 @@
 
 * SENSE AMPLIFIER
 xmtail tail clk vssd vssd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ fast pull-down of the pair at ss
-xmin si in tail vssd sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ LVT for overdrive at 0.8 V common mode and ss, small input capacitance
-xmref sr ref tail vssd sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches xmin
+xmin si in tail vssd sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ LVT, wide because with its tap low the matched xmref alone pulls outp down from vm at 0.76 V at ss
+xmref sr ref tail vssd sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmin
 xmln outn outp si vssd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ regeneration
 xmrn outp outn sr vssd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ regeneration
 xmlp outn outp vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ regeneration

@@ -1,11 +1,18 @@
 .subckt dowsa_sampler tapp14 tapp13 tapp12 tapp11 tapp10 tapp9 tapp8 tapp7 tapp6 tapp5 tapp4 tapp3 tapp2 tapp1 tapp0 tapn14 tapn13 tapn12 tapn11 tapn10 tapn9 tapn8 tapn7 tapn6 tapn5 tapn4 tapn3 tapn2 tapn1 tapn0 vm clk tapq29 tapq28 tapq27 tapq26 tapq25 tapq24 tapq23 tapq22 tapq21 tapq20 tapq19 tapq18 tapq17 tapq16 tapq15 tapq14 tapq13 tapq12 tapq11 tapq10 tapq9 tapq8 tapq7 tapq6 tapq5 tapq4 tapq3 tapq2 tapq1 tapq0 vddd vssd
 
 * CLOCK TREE
-* Ring N is read on the falling edge, so its branch starts with an inverter.
+* Ring N is read on the falling edge. Each branch starts to evaluate only on the delayed copy clkd, so that the
+* other ring's flip-flops have begun to precharge and their kick on vm has passed when a decision starts.
 xroot clk vssd vssd vddd vddd clkr sky130_fd_sc_hd__clkbuf_4
-xbufp clkr vssd vssd vddd vddd clkp sky130_fd_sc_hd__clkbuf_8
-xinvn clkr vssd vssd vddd vddd clkn sky130_fd_sc_hd__clkinv_8
+xdelay clkr vssd vssd vddd vddd clkd sky130_fd_sc_hd__clkbuf_1
+xgatep clkr clkd vssd vssd vddd vddd clkpb sky130_fd_sc_hd__nand2_4
+xdrivep clkpb vssd vssd vddd vddd clkp sky130_fd_sc_hd__clkinv_8
+xgaten clkr clkd vssd vssd vddd vddd clkng sky130_fd_sc_hd__nor2_4
+xdriven clkng vssd vssd vddd vddd clkn sky130_fd_sc_hd__clkbuf_8
 cwclkr clkr vssd 15f
+cwclkd clkd vssd 5f
+cwclkpb clkpb vssd 5f
+cwclkng clkng vssd 5f
 cwclkp clkp vssd 32f
 cwclkn clkn vssd 32f
 

@@ -12,6 +12,7 @@ EDGE = 100e-12
 TYPICAL_CODE = 11
 PARENTS = ("dowsa_frontend", "dowsa_sampler", "dowsa_adc")
 STD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+READ_BEFORE = 20e-12  # capture instant ahead of the next sampling edge
 
 
 def corner():
@@ -89,23 +90,74 @@ def start_conditions(vdd):
 
 
 def sampled_words(time, clock, taps, vddd):
-    """Tap words of both rings (tap 0 first), read half a clock after each sampling edge as the decimator registers
-    would. Ring P is sampled on the rising edge and read on the falling one; ring N the other way round.
+    """Tap words of both rings as the decimator captures them, one full clock after each ring's own sampling edge.
+
+    Ring P is sampled on the rising edge and captured on the next rising edge, ring N on the falling edges. The word
+    of sampling edge k is read just before edge k + 1, where the flip-flops still hold decision k.
     """
     rises = loop.crossings(time, clock, vddd / 2, +1)
     falls = loop.crossings(time, clock, vddd / 2, -1)
     falls = falls[falls > rises[0]]
     count = min(len(rises), len(falls)) - 1
+    if count < 1:
+        raise ValueError("the clock gives no complete period to read a word in")
     words = []
-    for reads, columns in ((falls[:count], taps[:15]), (rises[1:count + 1], taps[15:])):
+    for edges, columns in ((rises, taps[:15]), (falls, taps[15:])):
+        reads = edges[1:count + 1] - READ_BEFORE
         words.append(numpy.array([numpy.interp(reads, time, column) > vddd / 2 for column in columns], dtype=int).T)
     return words[0], words[1]
 
 
 def sampled_states(time, clock, taps, vddd):
-    """Phase states of both rings from the words that sampled_words reads."""
+    """Phase states of both rings from the captured words, with invalid words held as the decimator holds them.
+
+    Each ring starts at its first valid word. Returns the states of ring P and ring N, trimmed to the same length
+    from the end, and the number of invalid words in the whole record, those before the first valid word included.
+    """
     words_p, words_n = sampled_words(time, clock, taps, vddd)
-    return decim.decode(words_p), decim.decode(words_n)
+    states, invalid = [], 0
+    for words in (words_p, words_n):
+        good = decim.valid(words)
+        if not good.any():
+            raise ValueError("no captured word holds a single edge")
+        states.append(decim.held_states(words[numpy.argmax(good):])[0])
+        invalid += int((~good).sum())
+    length = min(len(states[0]), len(states[1]))
+    return states[0][-length:], states[1][-length:], invalid
+
+
+def duty_per_clock(time, signal, level, edges):
+    """Share of each interval between consecutive edges in which signal stays above level."""
+    time, signal, edges = numpy.asarray(time), numpy.asarray(signal), numpy.asarray(edges)
+    if len(edges) < 2 or edges[0] < time[0] or edges[-1] > time[-1]:
+        raise ValueError("the edges do not lie inside the record, or there are fewer than two")
+    grid = numpy.union1d(time, edges)
+    high = numpy.interp(grid, time, signal) > level
+    spans = numpy.diff(grid)
+    covered = numpy.concatenate([[0.0], numpy.cumsum(spans * high[:-1])])
+    return numpy.diff(numpy.interp(edges, grid, covered)) / numpy.diff(edges)
+
+
+def predicted_advance(duty, low, high):
+    """Phase advance in states per clock of a ring at low for part of each clock and at high for the share duty."""
+    return decim.STATES * (low + (high - low) * numpy.asarray(duty, dtype=float)) / loop.FCLK
+
+
+def fitted_levels(duty, advance):
+    """Low and high frequency of the straight line through a ring's advance per clock against its share at high."""
+    duty, advance = numpy.asarray(duty, dtype=float), numpy.asarray(advance, dtype=float)
+    if len(duty) != len(advance) or len(duty) < 2 or numpy.ptp(duty) == 0:
+        raise ValueError("a line needs at least two clocks of equal count in duty and advance, at more than one duty")
+    slope, low = numpy.polyfit(duty, advance, 1)
+    return low * loop.FCLK / decim.STATES, (low + slope) * loop.FCLK / decim.STATES
+
+
+def even_order(code_minus, code_zero, code_plus):
+    """Even-order part of a symmetric pair of DC codes, in % of the step between them."""
+    span = code_plus - code_minus
+    if span <= 0:
+        raise ValueError(f"the codes {code_minus} and {code_plus} do not rise with the input")
+    return abs(code_plus + code_minus - 2 * code_zero) / span * 100
 
 
 def output_delays(time, clock, taps, vddd):

@@ -34,21 +34,119 @@ def test_quiet_taps_fail():
         adc.output_delays(time, clock_wave(time), [numpy.zeros_like(time)] * 30, 1.8)
 
 
+def word(state):
+    normal = numpy.array([1 if k < state else 0 for k in range(15)])
+    return normal ^ (numpy.arange(15) % 2)
+
+
 def test_sampled_states_read_after_each_edge():
     # Tap words of state 3 before 20 ns and state 4 after, on both rings
     time = numpy.arange(0, 40e-9, 5e-12)
     clock = clock_wave(time)
-    def word(state):
-        normal = numpy.array([1 if k < state else 0 for k in range(15)])
-        return normal ^ (numpy.arange(15) % 2)
     before, after = word(3), word(4)
     taps = [numpy.where(time < 20e-9, 1.8 * before[k], 1.8 * after[k]) for k in range(15)] * 2
-    states_p, states_n = adc.sampled_states(time, clock, taps, 1.8)
-    assert set(states_p) == {3, 4} and set(states_n) == {3, 4}
+    states_p, states_n, invalid = adc.sampled_states(time, clock, taps, 1.8)
+    assert set(states_p) == {3, 4} and set(states_n) == {3, 4} and invalid == 0
     assert list(states_p).index(4) == list(states_n).index(4) or abs(list(states_p).index(4) - list(states_n).index(4)) == 1
+
+
+def test_words_captured_one_clock_after_their_edge():
+    # Ring P's outputs change 4 ns after its edge at 7.25 ns: the capture edge at 13.5 ns sees the new word, a read
+    # half a clock after the edge would not
+    time = numpy.arange(0, 40e-9, 5e-12)
+    clock = clock_wave(time)
+    change = 7.25e-9 + 4e-9
+    taps = [numpy.where(time < change, 1.8 * word(3)[k], 1.8 * word(4)[k]) for k in range(15)] * 2
+    words_p, _ = adc.sampled_words(time, clock, taps, 1.8)
+    assert adc.decim.decode(words_p).tolist()[:3] == [3, 4, 4]
+
+
+def test_ring_n_captured_on_falling_edges():
+    # Ring N changes 1 ns after the falling edge at 4.125 ns, so its first word (edge at 4.125 ns) is already new
+    time = numpy.arange(0, 40e-9, 5e-12)
+    clock = clock_wave(time)
+    taps = [numpy.full_like(time, 1.8 * word(3)[k]) for k in range(15)]
+    taps += [numpy.where(time < 5.125e-9, 1.8 * word(7)[k], 1.8 * word(8)[k]) for k in range(15)]
+    words_p, words_n = adc.sampled_words(time, clock, taps, 1.8)
+    assert adc.decim.decode(words_n).tolist()[:2] == [8, 8]
+    assert adc.decim.decode(words_p).tolist()[:2] == [3, 3]
+
+
+def test_invalid_words_counted_and_held():
+    time = numpy.arange(0, 60e-9, 5e-12)
+    clock = clock_wave(time)
+    garbled = word(5).copy()
+    garbled[9] ^= 1
+    steps = [(0, word(2)), (15e-9, word(5)), (21e-9, garbled), (27e-9, word(11))]
+    taps = []
+    for k in range(15):
+        column = numpy.zeros_like(time)
+        for start, bits in steps:
+            column[time >= start] = 1.8 * bits[k]
+        taps.append(column)
+    states_p, states_n, invalid = adc.sampled_states(time, clock, taps + taps, 1.8)
+    assert invalid == 2
+    assert 8 in states_p.tolist() and 8 in states_n.tolist()
+
+
+def test_no_valid_word_fails():
+    time = numpy.arange(0, 40e-9, 5e-12)
+    taps = [numpy.full_like(time, 1.8)] * 30
+    with pytest.raises(ValueError):
+        adc.sampled_states(time, clock_wave(time), taps, 1.8)
+
+
+def test_even_order_known_answer():
+    assert adc.even_order(-100000, 0, 100000) == 0
+    assert adc.even_order(-100000, -1000, 96000) == pytest.approx(2000 / 196000 * 100)
+    assert adc.even_order(-96000, 1000, 100000) == pytest.approx(2000 / 196000 * 100)
+
+
+def test_even_order_needs_rising_codes():
+    with pytest.raises(ValueError):
+        adc.even_order(100000, 0, -100000)
+
+
+def test_duty_per_clock_known_answer():
+    time = numpy.arange(0, 100e-9, 1e-12)
+    control = numpy.where((time % 10e-9) < 2.5e-9, 1.8, 0.0)
+    duty = adc.duty_per_clock(time, control, 0.9, numpy.arange(1e-9, 90e-9, 10e-9))
+    assert duty == pytest.approx(numpy.full(8, 0.25), abs=1e-3)
+    inverted = adc.duty_per_clock(time, 1.8 - control, 0.9, numpy.arange(1e-9, 90e-9, 10e-9))
+    assert inverted == pytest.approx(numpy.full(8, 0.75), abs=1e-3)
+
+
+def test_duty_per_clock_edges_outside_fail():
+    time = numpy.arange(0, 100e-9, 1e-12)
+    with pytest.raises(ValueError):
+        adc.duty_per_clock(time, numpy.zeros_like(time), 0.9, [50e-9, 150e-9])
+    with pytest.raises(ValueError):
+        adc.duty_per_clock(time, numpy.zeros_like(time), 0.9, [50e-9])
 
 
 def test_trim_bits_msb_first():
     assert adc.bits(11) == [0, 1, 0, 1, 1]
     with pytest.raises(ValueError):
         adc.bits(32)
+
+
+def test_predicted_advance_known_answer():
+    # 0.3 and 0.8 of a 160 MHz clock: 9 and 24 states a clock, 16.5 at half duty
+    low, high = 0.3 * 160e6, 0.8 * 160e6
+    assert adc.predicted_advance([0.0, 0.5, 1.0], low, high) == pytest.approx([9.0, 16.5, 24.0])
+
+
+def test_fitted_levels_recover_a_line_in_both_orders():
+    duty = numpy.linspace(0.2, 0.8, 40)
+    advance = adc.predicted_advance(duty, 0.35 * 160e6, 0.74 * 160e6)
+    low, high = adc.fitted_levels(duty, advance)
+    assert (low / 160e6, high / 160e6) == pytest.approx((0.35, 0.74), abs=1e-9)
+    low, high = adc.fitted_levels(duty[::-1], advance[::-1])
+    assert (low / 160e6, high / 160e6) == pytest.approx((0.35, 0.74), abs=1e-9)
+
+
+def test_fitted_levels_need_two_duties():
+    with pytest.raises(ValueError):
+        adc.fitted_levels([0.5, 0.5, 0.5], [16.0, 16.5, 17.0])
+    with pytest.raises(ValueError):
+        adc.fitted_levels([0.2, 0.5], [16.0])
