@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup tables convert test check signoff pending clean crossed layout
+.PHONY: all setup tables convert test check signoff pending clean crossed layout even-order
 
 all: tables layout
 

@@ -24,8 +24,8 @@ def deck(where, trim_lc, trim_vco=adc.TYPICAL_CODE, stop=STOP):
     text += f"xbias vdda 0 ibop ibcmp vbp vbn vcm {vco} dowsa_bias\n"
     text += f"xfront vinp vinn ctlp ctln {lc} ibop ibcmp vcm vdda 0 dowsa_frontend\n"
     text += f"xrings ctlp ctln vbp vbn vm {taps_p} {taps_n} vdda 0 vdda 0 vdda 0 dowsa_vco_pair\n"
-    # Each tap carries 15 fF of wire and the 0.7 fF that its sampler adds on average
-    text += "".join(f"cload{ring}{k} tap{ring}{k} 0 15.7f\n" for ring in "pn" for k in range(15))
+    # Each tap carries 15 fF of wire and the 3.9 fF that its sampler adds on average
+    text += "".join(f"cload{ring}{k} tap{ring}{k} 0 18.9f\n" for ring in "pn" for k in range(15))
     text += "cwctlp ctlp 0 30f\ncwctln ctln 0 30f\ncwvm vm 0 25f\ncwvbp vbp 0 20f\ncwvbn vbn 0 20f\n"
     text += adc.start_conditions(vdd).replace("xadc.", "")
     saved = "v(ctlp) v(ctln) v(tapp0) v(tapn0) v(vm)"

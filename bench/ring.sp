@@ -23,7 +23,7 @@ xpair ctlp ctln vbp vbn vm
 + vdda 0 vdda 0 vdda 0 dowsa_vco_pair
 
 * LOADS
-* Each tap carries 15 fF of wire to its sampler and the 0.7 fF that a clocked SAFF adds on average
+* Each tap carries 15 fF of wire to its sampler and the 3.9 fF that a clocked SAFF adds on average
 cwctlp ctlp 0 30f
 cwctln ctln 0 30f
 cwvbp vbp 0 20f
@@ -59,36 +59,36 @@ cwn11 tapn11 0 15f
 cwn12 tapn12 0 15f
 cwn13 tapn13 0 15f
 cwn14 tapn14 0 15f
-csp0 tapp0 0 0.7f
-csp1 tapp1 0 0.7f
-csp2 tapp2 0 0.7f
-csp3 tapp3 0 0.7f
-csp4 tapp4 0 0.7f
-csp5 tapp5 0 0.7f
-csp6 tapp6 0 0.7f
-csp7 tapp7 0 0.7f
-csp8 tapp8 0 0.7f
-csp9 tapp9 0 0.7f
-csp10 tapp10 0 0.7f
-csp11 tapp11 0 0.7f
-csp12 tapp12 0 0.7f
-csp13 tapp13 0 0.7f
-csp14 tapp14 0 0.7f
-csn0 tapn0 0 0.7f
-csn1 tapn1 0 0.7f
-csn2 tapn2 0 0.7f
-csn3 tapn3 0 0.7f
-csn4 tapn4 0 0.7f
-csn5 tapn5 0 0.7f
-csn6 tapn6 0 0.7f
-csn7 tapn7 0 0.7f
-csn8 tapn8 0 0.7f
-csn9 tapn9 0 0.7f
-csn10 tapn10 0 0.7f
-csn11 tapn11 0 0.7f
-csn12 tapn12 0 0.7f
-csn13 tapn13 0 0.7f
-csn14 tapn14 0 0.7f
+csp0 tapp0 0 3.9f
+csp1 tapp1 0 3.9f
+csp2 tapp2 0 3.9f
+csp3 tapp3 0 3.9f
+csp4 tapp4 0 3.9f
+csp5 tapp5 0 3.9f
+csp6 tapp6 0 3.9f
+csp7 tapp7 0 3.9f
+csp8 tapp8 0 3.9f
+csp9 tapp9 0 3.9f
+csp10 tapp10 0 3.9f
+csp11 tapp11 0 3.9f
+csp12 tapp12 0 3.9f
+csp13 tapp13 0 3.9f
+csp14 tapp14 0 3.9f
+csn0 tapn0 0 3.9f
+csn1 tapn1 0 3.9f
+csn2 tapn2 0 3.9f
+csn3 tapn3 0 3.9f
+csn4 tapn4 0 3.9f
+csn5 tapn5 0 3.9f
+csn6 tapn6 0 3.9f
+csn7 tapn7 0 3.9f
+csn8 tapn8 0 3.9f
+csn9 tapn9 0 3.9f
+csn10 tapn10 0 3.9f
+csn11 tapn11 0 3.9f
+csn12 tapn12 0 3.9f
+csn13 tapn13 0 3.9f
+csn14 tapn14 0 3.9f
 
 * START
 * The pair has no stable operating point, so each ring starts one defect away from a valid state

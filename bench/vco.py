@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy
 
-from dowsa import adc, decim, loop, ring, spice
+from dowsa import adc, decim, loop, ring, sampler, spice
 
 FCLK = loop.FCLK
 STEP = "0.1n"  # keeps the frequency within 0.2 % of a 20 ps run
@@ -74,8 +74,8 @@ def netlist(where, code, load):
         text += "".join(f"xsaff{name} {name} vm clk q{name} qb{name} vddd 0 dowsa_saff\n" for name in TAPS_P + TAPS_N)
         text += "".join(f"cwq{name} q{name} 0 12f\n" for name in TAPS_P + TAPS_N)
     else:
-        # A clocked SAFF loads its tap like 0.7 fF, found from the ring frequency with and without the sampler.
-        text += "".join(f"csaff{name} {name} 0 0.7f\n" for name in TAPS_P + TAPS_N)
+        # A clocked SAFF loads its tap like 3.9 fF, found at ss from the ring frequency with and without the sampler.
+        text += "".join(f"csaff{name} {name} 0 3.9f\n" for name in TAPS_P + TAPS_N)
     return text
 
 
@@ -280,6 +280,7 @@ def main():
         settle_job = pool.submit(settle, where, folder / "settle", code)
         modes_job = pool.submit(modes, where, folder / "modes", code)
         saff_job = pool.submit(sampling, where, folder / "sampling", code)
+        aperture_job = pool.submit(sampler.aperture, where, folder / "aperture", code)
         drift_jobs = [pool.submit(held, dict(point, away=True), folder / f"drift{k}", code, 0.75 * low_guess)
                       for k, point in enumerate(adc.drifted(where))]
         low_job = pool.submit(held, where, folder / f"code{code}", code, low_guess, False)
@@ -288,6 +289,7 @@ def main():
         saff = saff_job.result()
         drifted = [job.result() for job in drift_jobs]
         clocks = modes_job.result()
+        aperture = aperture_job.result()
 
     low, high = ring.worst_levels(levels)
     drift_low = loop.worst([low] + [run["low"] for run in drifted], lowest=True)
@@ -311,6 +313,8 @@ def main():
     print(f"f_high_drift_ratio = {drift_high / FCLK:.4f}")
     for kind in ("missed_rising", "missed_falling", "late_rising", "late_falling", "decisions"):
         print(f"saff_{kind} = {saff[kind]}")
+    print(f"aperture_rising_ps = {aperture['rising'] * 1e12:.1f}")
+    print(f"aperture_falling_ps = {aperture['falling'] * 1e12:.1f}")
     print(f"vco bench took {time.time() - began:.1f} s", file=sys.stderr)
 
 
