@@ -122,3 +122,97 @@ Second review
      - The model also runs a coherent tone near 0.3 MHz, and the worse SFDR and SNDR are reported.
      - ``tests/test_ideal.py`` runs both tones on the ideal loop. The model bench is not built yet
        and is listed as pending with both tones.
+
+Review of the first cut
+-----------------------
+
+The first cut, converting at the three corners on the schematic, was read as a designer would at a
+review: every cell, bench and measurement, one loop waveform at tt, the sampled words of the tt DC runs,
+and short single-cell runs. Each case below names the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The settling measurement cannot recover a known answer. A perfect step reads 0.66 to 0.69 ns,
+       because the window spans one ripple period of the top rail alone, and the final value from the
+       last ten windows of a 25 ns record hides a slow tail (a 2 % tail of 20 ns reads 5.6 ns).
+     - major
+     - Each ring's current is read at both of its own rail pins and averaged, over a centred window of
+       two stage intervals (the two rails' pulses differ in shape, so one interval leaves a 15 f
+       ripple), with the final value from a 100 ns hold. The former figure is printed as
+       settle_former_ns and gates nothing. Decoupling on vbn and vbp was raised to 7.2 pF each.
+     - ``tests/test_ring.py`` (perfect step, a 0.15 ns pole, a 2 % tail of 20 ns, both directions);
+       vco bench (ring_settle, still open: the stage transition under way at the edge sets a floor
+       above 1 ns, see the design notes).
+   * - 13
+     - The TRIM_VCO legs starve at ss, -40 C. Their NMOS switches sit at vbn and lose their overdrive
+       to the body effect, so the current falls from code 19 to 20 and from 27 to 28.
+     - major
+     - Each leg is switched at its source by a PMOS of one unit per current unit, gated by the
+       complement, and the leg diode has an always-on switch of the same density.
+     - trim bench (trim_vco_rule, 3 % at most, and trim_vco_monotonic) at every corner and at the
+       crossed corners.
+   * - 14
+     - At ss the +50 % code is 8 % short of the -50 % code, an even-order part of 4.6 %.
+     - major
+     - The cause was the bench's half-clock read, which caught ring P's words while q still fell at
+       ss and lost a cycle on a misread word. The bench now reads each word one full clock after its
+       sampling edge, as the decimator captures it, and the faster SAFF settles well inside the clock.
+       The rings themselves follow f_low + (f_high - f_low) D with no pull toward 3/4 of the clock.
+     - convert bench (even_order_pct, own row of 0.5 % at most); ``make even-order`` at ss from
+       -75 to +75 % with each ring's advance against the duty (doc/even_order_ss.md).
+   * - 15
+     - A 15-stage ring can run with three edges for tens of clocks.
+     - major
+     - A word counts as valid only when it holds exactly one edge, and the decimator arithmetic holds
+       the last advance over an invalid word. The rings fell to one edge at every corner without an
+       added device.
+     - vco bench (ring_modes, clocks to 64 valid words in a row from a three-edge start, 100 at most);
+       ``tests/test_decim.py`` (valid words and the hold).
+   * - 16
+     - At ss the latest sampled-tap change comes 3.6 ns after its sampling edge, past the 2.8 ns of
+       the half-clock read, and the aperture differs between rising and falling crossings.
+     - major
+     - With its tap low, the SAFF's input device is off and the reference device alone, its gate at
+       vm, pulled the sense node down in 2.4 ns. The input pair is 4 um wide, so the median decision
+       at ss settles in 1.2 ns and both apertures lie within 12 ps of each other, and each clock branch
+       evaluates on a delayed edge. A tail of about one decision in 2600 still settles late at ss
+       (3.23 ns), so tapq_settle stays open there.
+     - convert bench (tapq_settle, invalid_words); vco bench (aperture delays for rising and falling
+       crossings).
+   * - 17
+     - The integrator bench fixes C_int at the typical code, so the phase margin at the trim's ends is
+       not shown.
+     - minor
+     - The bench uses the front end's own C_int with its switches at TRIM_LC codes 0 and 31 and
+       reports the worse margin.
+     - integ bench (pm_diff, pm_cm).
+   * - 18
+     - The comparator's tail sits near 75 mV at ss, -40 C, and its thresholds follow the mobility, so
+       the limit cycle at a kept code moves by 30 % from 1.71 V, -40 C to 1.89 V, 85 C.
+     - major
+     - Not fixed. Three attempts are recorded in the design notes (a VDD-referenced hysteresis
+       servo, a degenerated pair fed from the ring reference, a divider lifting the input common
+       mode); each either stalled ngspice's operating point at some corner or sample or left the drift
+       above the window.
+     - pwm bench (lc_freq, lc_clear met; lc_clear_drift open and listed).
+   * - 19
+     - The sinc2 and the comb lose 4.3 dB at 1.5 MHz and 7.9 dB at 2 MHz, so a figure at low tones
+       overstates the band edge.
+     - minor
+     - The datasheet will give SNDR and SFDR against tone frequency across the band.
+     - Model bench and datasheet, not built yet and listed as pending.
+
+Crossed corners
+---------------
+
+Each block's shortest bench ran once, outside CI, at the crossings of process, supply, temperature and
+R and C that the specification allows beyond the three locked corners (``make crossed``, results in
+doc/crossed_corners.md). The locked corners stay as they are.

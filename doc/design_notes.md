@@ -37,6 +37,13 @@ Design failures met on the way, with their cause and fix. Figures are from schem
 - **A separate bias line per ring.** A 3 kOhm poly resistor into each ring's own line made settling worse (5.8 to 8.9 ns at tt): each ring's switching kick decays on its own line over tens of ns, while on the shared line the two rings step in opposite directions and their kicks cancel. The lines stay shared and decoupled.
 - **Switch drivers.** swn came through two inverters and lagged swp. Each switch net is now one inverter from its own comparator output (ring N takes the outputs the other way round), and the tt down step went from 3.2 to 1.7 ns. Doubling the inverters gave nothing, because their gates load ctlp and ctln more.
 - **Settling time still over 1 ns.** Three attempts are recorded in the vco bench: 2.2, 21.4 and 3.3 ns (first cut, tt, ss, ff), 9.5, 2.1 and 8.6 ns (clamped legs, wider core), 1.75, 1.87 and 2.69 ns (decoupled bias lines, direct switch drivers). On a down step about 98 fC of extra charge (one transition at the high level) arrives over the first 0.75 ns, from the clamp burst and the last stages' starve source nodes recharging through the fixed leg alone. The centred window reaches back 0.66 ns at the low level, so for a 1 ns reading all of that charge must arrive within 0.34 ns of the control edge, of which the drivers take 0.15 to 0.3 ns. Two-finger starve devices and a narrower core were tried and not kept.
+- **Settling read at both rails.** Each ring's current is now read through testbench ammeters on its own rail pins (vddp and vssp, vddn and vssn), so it can be read on the extraction, as the mean of the two rails. The rails' pulses differ in shape (11 uA against 24 uA at 15 f at the high level, tt), so the mean still ripples at 15 f and a window of one stage interval leaves 4 to 6 %. The window is two stage intervals, 1 / (15 f), which reads a perfect step at up to one stage interval. The final value comes from a 100 ns hold at the new level.
+- **Start-up offset on vbp.** The operating point with the taps held leaves vbp 2.4 to 3.9 mV low, and it recovers with a time constant of 50 to 60 ns. The settling run's first step is a warm-up, and both measured steps follow a 100 ns hold.
+- **The other ring's ripple on the rails.** Each ring's transitions kick vbp through the starve devices' gate-drain capacitance, and the other ring's starve gates return it as rail current (3.3 uA at 765 MHz, tt). At ff this held the high level at plus and minus 1.2 % (30.4 ns). Decoupling of 7.2 pF on vbn and on vbp halves it (2.24 ns at ff).
+- **Settling attempts 4 to 6,** with the two-rail measurement, worst of the four steps at tt, ss and ff (vco bench settling run, 50 ns holds, schematic): as found 1.60, 1.51 and 30.4 ns; with 7.2 pF on vbn and vbp 1.59, 1.57 and 2.24 ns (kept); driver PMOS narrowed from 8 to 6 and 5 um so both rings' switch edges line up, which halved the vbp kick at tt (8 to 4 mV) and gave 1.65 and 1.58 ns at tt and ss (not kept); starve devices at L = 0.5 um with W halved, 2.06 ns at tt (not kept). The whole bench gives 1.69, 1.57 and 2.29 ns. What is left is the stage transition already under way at the control edge, whose supply pulse lasts one to two stage intervals and ends at the new level up to about 2 ns later at ff, plus the window's own stage interval (0.66 ns at the low level, tt). That floor follows from the low ring frequency whatever the drivers, clamps or bias lines do, so the row is out of reach with this measurement and ring.
+- **Unequal taps on the extraction.** The drawn pair's taps 7 and 14 carried 18 to 19 fF of fold and wrap wire against 8.4 fF on the others. The ring current then ripples at the ring frequency and its low harmonics by about 3 %, which no window of stage intervals removes, so the current never read settled (103.7 ns at tt, the whole record). Even 1 fF of imbalance on one tap gave 26 to 42 ns on the schematic. Taps 7 and 14 now take no capacitor and the others' grow from 2 to 2.12 um, which leaves every tap at 18.7 fF within 0.5 fF except ring P's tap 7 (17.3 fF). Ring N now reads 1.45 and 1.66 ns on the extraction at tt, and ring P still reads 67 and 103 ns.
+- **Ring reference raised for the drawn pair.** The extraction needs about a third more current than the schematic for the same frequencies, which left ss at code 28 of 31. The Vgs/R resistor is now 167 kOhm (was 205), so the codes are 11, 20 and 9 at tt, ss and ff in the ring deck.
+- **Ring modes.** A three-edge start always fell to one edge within 17 to 93 clocks on the schematic (93 at ss, against 100 allowed) and within 6 clocks on the extraction at tt, so no device forcing a single edge was added.
 - **Settling read with 0.1 ns steps.** The windowed ring current rippled by 5 %. The settling run uses 20 ps steps.
 - **Short frequency runs at ss.** f_low at code 11 was lower than assumed, so a run caught fewer than 8 periods. The run now repeats once with a length set by the rate it saw.
 
@@ -59,17 +66,26 @@ Design failures met on the way, with their cause and fix. Figures are from schem
 - **Thresholds from a DC sweep.** An ngspice DC sweep jumped branches inside the hysteresis window and reported +-42 mV. Thresholds are taken from a slow transient ramp instead.
 
 - **Limit cycle drifting with temperature.** With TRIM_LC found at 1.80 V 27 C (code 8, 45.7 MHz at tt), the same code gives 55.7 MHz at 1.71 V -40 C and 39.9 MHz at 1.89 V 85 C, which is fclk / 4.01. Vh follows the input pair's overdrive, and so the mobility and the bias current, while T0 = 4 Vh R_fb C_int / VDD + 4 td. One attempt is recorded: a half-size replica preamp with a divided fraction of vdda across its gates, servoing the tail until the replica splits 5.5 to 1, so Vh follows VDD, plus a small bias-pin current that tilts Vh down from cold to hot. It held f_lc within 1 % from 1.71 V -40 C to 1.89 V 85 C at every process (the cell as built moves by 30 %), but two tt mismatch samples stalled in ngspice's transient operating point, and at ss the higher Vh left code 11 at 36.4 MHz with too few periods for the search. It is not in the cell yet.
-- **Comparator tail headroom.** The preamp tail sits near 75 mV at ss -40 C, below the 0.15 V planned, so the tail device is in triode there.
+- **Comparator tail headroom.** The preamp tail sits near 80 mV at ss -40 C, below the 0.15 V planned, so the tail device is in triode there. A divider from each input to vdda ahead of the preamp gates (6 and 36 kOhm of res_high_po) lifted the tail to 0.17 V at ss, but it slowed the comparator from 1.22 to 1.47 ns and made mismatch samples hang in ngspice's transient operating point ("source stepping failed"), so it is not in the cell.
+- **Threshold drift measured.** From a slow ramp, the trip points move from 71 to 116 mV (plus and minus) between 1.71 V -40 C and 1.89 V 85 C at tt, while the delay stays near 1.2 ns, so the limit-cycle drift comes from the threshold alone. With a constant 20 uA the cold-to-hot frequency ratio at tt is still 1.28 against 1.40 for the cell, so most of it is the mobility.
+- **Drift attempt 2.** A split-tail input pair with a res_high_po resistor between the sources, cross-coupled ratio 1.5 to 2, and the comparator current from the ring reference: the cold-to-hot frequency ratio at a kept code was 1.09 at tt but 1.27 at ss, and at ff 1.89 V 85 C the operating point left both feedback outputs high and the loop never started. The tail was 0.11 V at ss. Not kept.
+- **Drift attempt 3.** The input divider with the ring-reference current and the preamp unchanged: ratio 1.20 at ss (1.42 with the divider alone), with the same operating-point hangs. Not kept. With three attempts recorded the row stays open.
+- **Front end found dead by the operating point.** At ss one mismatch sample starts with the op-amp outputs at ground and both feedback outputs low, which holds the summing nodes too low to recover. Two NMOS sinks of about 0.5 uA on the comparator's x and y nodes cleared it in two samples at ss; they are not in the cell, because they were not checked at tt and ff.
 
 ## Sampler
 
 - **Reference impedance.** With ref from a 10 kOhm divider, clock kickback of the SAFFs gave more than 20 mV of offset. vm must be low impedance or decoupled for 30 SAFFs.
 - **Second SAFF released its output at ss.** A second SAFF (input sources on vssd under stacked clock switches, outputs pulled up straight from the sense nodes and held by long-L keepers) cut the kick on vm from 19 to 3 mV and resolved 10 mV in 1.1 ns at ss in its own testbench. In the whole converter at ss -40 C its q fell back about 0.3 ns after every precharge began, because the keepers lost to the output stage as the sense nodes recharged, so every sampled word was garbled and the codes folded (convert bench, ss: -136000 LSB least step). The first SAFF is back in the sampler: it converts at every corner, with the kickback offset, the slow q-falling path and the late decisions below still open.
-- **SAFF kickback sets an offset.** The shared tail of the SAFF falls at the clock edge and pulls the tap down by about 14 mV through the input gate, and vm moves by up to 19 mV with 15 SAFFs firing, so inputs of a few mV can go the wrong way.
-- **Slow q-falling path.** The NAND latch needs the other output to rise first, then a series NMOS pair pulls q down, so the latest q change comes 3.6 ns after its sampling edge at ss, later than the half clock the decimator allows.
-- **Late reads of rising crossings at ss.** The sense amplifier reads the tap until it commits, so at ss a tap that rises up to about 300 ps after the edge can still overturn the decision.
+- **SAFF kickback sets an offset.** The shared tail of the SAFF falls at the clock edge and pulls the tap down by about 14 mV through the input gate, and vm moved by up to 19 mV with 15 SAFFs firing, so inputs of a few mV can go the wrong way.
+- **q fell 3.1 ns after every low decision at ss.** With its tap low, the input device is off, and xmref alone pulls outp down with its gate at vm (0.76 V at ss -40 C, about 0.2 V over the LVT threshold). outp took about 2.4 ns to reach the NAND threshold and the latch 0.6 ns more, so q fell 3.0 to 3.1 ns after every such edge, and a tap rising up to 0.5 ns after the edge could still overturn the decision. 80 % of the words read at ss held more than one edge. The NAND latch was not the cause. The input pair is now 4 um wide, so the median q fall at ss is 1.2 ns. At 2 and 3 um, 180 and 68 ps remained between the rising and falling apertures, and 2 um left 13 invalid words at ss.
+- **A buffered SR latch.** A light latch driving q through an inverter was 0.08 ns slower in a single-SAFF testbench and was not kept.
+- **Ring N deciding while ring P precharged.** Each clock branch now evaluates on a delayed copy of the clock (a clkbuf_1 delay gated by nand2_4 and nor2_4) and precharges on the undelayed edge, which moved ring N's apertures about 50 ps earlier and adds about 0.35 ns to every clock-to-tapq delay at ss.
+- **Slow decisions left at ss.** About one decision in 2600 still resolves slowly, so the latest tapq change at ss is 3.23 ns against the 2.8 ns row (convert bench, ss, extracted pair), while the 99.9th percentile is under 2.4 ns.
+- **Wider pair loads and kicks the taps.** The tap kick in a 30-SAFF testbench at ss grew from 24 to 110 mV and vm moves 42 mV peak to peak instead of 9 (41, 58 and 79 mV in the converter at ss, tt and ff). The rings run about 9 % slower clocked than with the former 0.7 fF stand-in, so the benches now load each tap with 3.9 fF for a clocked SAFF, fitted at ss.
 
 ## Benches
+
+- **Half-clock read made the 4.6 % even-order error at ss.** The convert bench read each ring's word half a clock after its sampling edge, exactly when q was still falling at ss. A misread word shifts the decoded state, and at the high level a shift of more than 8 states wraps the advance and loses a cycle. Ring P's clock branch had one more stage, so its words fell later and the loss grew with the time ring P spent high. On the same ss waveforms a full-clock read gives 0.10 %. The bench now reads each word one full clock after its sampling edge, as the decimator captures it, and the ss sweep gives 0.08 to 0.12 % (make even-order).
 
 - **Settling run forty times too slow.** A transient saved only over its last 0.2 ns shrinks ngspice's default step limit to a fiftieth of that span, 4 ps, so 24 clocks of the whole converter took over 9 CPU-minutes. The settling run now gives the step limit explicitly, and takes about 3 minutes.
 - **PWM bench stopped by a loop that runs slowly.** With the comparator fault planted, the ss drift runs gave too few periods, and picking the worst of no figures ended the bench with an error, which the fault check cannot count as a catch. The bench now reruns a slow loop long enough for 8 periods and leaves out a figure it cannot measure, so that figure's row fails.
