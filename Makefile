@@ -21,9 +21,9 @@ tables: build/tables/gm_id.csv
 layout: setup
 	$(PYTHON) layout/dowsa_vco_pair.py build/layout/dowsa_vco_pair.gds
 
-# Whole converter on transistors at the typical corner: prints the trims and the three DC codes
-convert: setup
-	SIGNOFF_DIR=build/convert $(PYTHON) bench/convert.py
+# Whole converter on transistors at the typical corner, the ring pair extracted: prints the trims and the three DC codes
+convert: setup layout
+	signoff sim signoff/dowsa.toml convert --corner tt_1v80_27C
 
 # Each block's shortest bench at the crossed corners, outside CI; writes doc/crossed_corners.md
 crossed: setup
