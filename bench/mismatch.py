@@ -4,9 +4,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy
-
-from dowsa import adc, decim, loop, spice
+from dowsa import adc, decim, loop, ring, spice
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import vco  # noqa: E402
@@ -44,8 +42,9 @@ def main():
     invalid = int((~decim.valid(words_p)).sum() + (~decim.valid(words_n)).sum())
     for (name, level), value in sorted(levels.items()):
         print(f"f_{level}_{name}_ratio = {value / FCLK:.5f}")
-    print(f"f_low_ratio = {min(levels[('p', 'low')], levels[('n', 'low')]) / FCLK:.5f}")
-    print(f"f_high_ratio = {max(levels[('p', 'high')], levels[('n', 'high')]) / FCLK:.5f}")
+    low, high = ring.worst_levels(levels)
+    print(f"f_low_ratio = {low / FCLK:.5f}")
+    print(f"f_high_ratio = {high / FCLK:.5f}")
     for level in ("low", "high"):
         mean = (levels[("p", level)] + levels[("n", level)]) / 2
         print(f"ring_mismatch_{level}_pct = {(levels[('p', level)] - levels[('n', level)]) / mean * 100:.4f}")

@@ -76,6 +76,19 @@ def supply_current(top, bottom):
     return (top + bottom) / 2
 
 
+def _last_exit(time, current, edge, stop, width, final, tolerance):
+    """The first instant after the window-averaged current last leaves tolerance of final, on a grid of a fiftieth
+    of the window from the edge, and whether it settled there. One that never settles gives the grid's last instant."""
+    instants = numpy.arange(edge, stop - width / 2, width / 50)
+    averaged = window_average(time, current, width, instants)
+    outside = numpy.nonzero(numpy.abs(averaged - final) > tolerance * abs(final))[0]
+    if len(outside) == 0:
+        return edge, True
+    if outside[-1] + 1 >= len(instants):
+        return instants[-1], False
+    return instants[outside[-1] + 1], True
+
+
 def settling_time(time, current, edge, new_frequency, stop=None, tolerance=0.01, hold=HOLD, final_intervals=FINAL_INTERVALS):
     """Time from the control edge to the last exit of the averaged ring current from tolerance of its final value.
 
@@ -97,15 +110,8 @@ def settling_time(time, current, edge, new_frequency, stop=None, tolerance=0.01,
     final = window_average(time, current, tail, [stop - tail / 2])[0]
     if final == 0:
         raise ValueError("the final ring current is zero")
-    instants = numpy.arange(edge, stop - width / 2, width / 50)
-    averaged = window_average(time, current, width, instants)
-    outside = numpy.nonzero(numpy.abs(averaged - final) > tolerance * abs(final))[0]
-    if len(outside) == 0:
-        return 0.0
-    last = outside[-1]
-    if last + 1 >= len(instants):
-        return stop - edge
-    return instants[last + 1] - edge
+    instant, settled = _last_exit(time, current, edge, stop, width, final, tolerance)
+    return (instant if settled else stop) - edge
 
 
 def worst_settling(settles):
@@ -134,15 +140,8 @@ def former_settling_time(time, current, edge, new_frequency, stop=None, toleranc
     final = window_average(time, current, tail, [stop - tail / 2])[0]
     if final == 0:
         raise ValueError("the final ring current is zero")
-    instants = numpy.arange(edge, stop - width / 2, width / 50)
-    averaged = window_average(time, current, width, instants)
-    outside = numpy.nonzero(numpy.abs(averaged - final) > tolerance * abs(final))[0]
-    if len(outside) == 0:
-        return 0.0
-    last = outside[-1]
-    if last + 1 >= len(instants):
-        return instants[-1] - edge
-    return instants[last + 1] - edge
+    instant, _ = _last_exit(time, current, edge, stop, width, final, tolerance)
+    return instant - edge
 
 
 def clocks_to_valid(valid, run=64):
