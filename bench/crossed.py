@@ -1,5 +1,6 @@
 import argparse
 import json
+import re
 import subprocess
 import sys
 import time
@@ -26,18 +27,20 @@ CORNERS = [
     ("tt_lowrc_1v80_27C", "tt", 1.80, 27, "low"),
 ]
 
-# The shortest bench of each block
-BENCHES = ["bias", "trim", "integ", "pwm", "vco"]
+# The shortest bench of each block: the ring pair's own deck on its extraction, and the mismatch bench's
+# short run for the samplers, with the configuration that declares it
+BENCHES = ["bias", "trim", "integ", "pwm", "ring", "mismatch"]
+CONFIGURATIONS = {"ring": "dowsa_vco_pair"}
 
 
-def configuration(name, process, vdd, temp, rc):
-    """A configuration of one crossed corner that includes the project's own, under build/."""
-    text = f'include = "signoff/dowsa.toml"\nname = "crossed_{name}"\n\n[[corner]]\nname = "{name}"\n'
+def configuration(base, name, process, vdd, temp, rc):
+    """A configuration of one crossed corner that includes one of the project's own, under build/."""
+    text = f'include = "signoff/{base}.toml"\nname = "crossed_{base}_{name}"\n\n[[corner]]\nname = "{name}"\n'
     text += f'process = "{process}"\nvdd = {vdd}\ntemp = {temp}\n'
     if rc:
         text += f'res = "{rc}"\ncap = "{rc}"\n'
     text += f"params = {{vddd = {vdd}}}\n"
-    path = BUILD / f"crossed_{name}.toml"
+    path = BUILD / f"crossed_{base}_{name}.toml"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
@@ -45,13 +48,14 @@ def configuration(name, process, vdd, temp, rc):
 
 def run(bench, corner):
     """One bench at one crossed corner through signoff; returns its printed line and signoff's table of rows."""
-    path = configuration(*corner)
+    base = CONFIGURATIONS.get(bench, "dowsa")
+    path = configuration(base, *corner)
     began = time.time()
     # Mismatch samples stay at the locked typical corner
     done = subprocess.run(["signoff", "sim", str(path.relative_to(ROOT)), bench, "--corner", corner[0], "--samples", "0"],
                           cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     lines = [line for line in done.stdout.splitlines() if line.startswith(f"{bench} {corner[0]}:")]
-    table = ROOT / "build" / "signoff" / f"crossed_{corner[0]}.sim.{bench}" / "spec" / "table.md"
+    table = ROOT / "build" / "signoff" / f"crossed_{base}_{corner[0]}.sim.{bench}" / "spec" / "table.md"
     rows = []
     if table.exists():
         rows = [line for line in table.read_text().splitlines()[2:] if line.startswith("|")]
@@ -62,6 +66,21 @@ def run(bench, corner):
         output = (done.stdout + done.stderr).strip().splitlines() or ["no output"]
         printed = f"failed (exit {done.returncode}): " + output[-1][:300]
     return {"bench": bench, "corner": corner[0], "printed": printed, "rows": rows, "minutes": (time.time() - began) / 60}
+
+
+def collect(bench, corner):
+    """A run already made: signoff's table of rows and the figures its log printed, from the run's folder."""
+    base = CONFIGURATIONS.get(bench, "dowsa")
+    folder = ROOT / "build" / "signoff" / f"crossed_{base}_{corner[0]}.sim.{bench}" / "spec"
+    table = folder / "table.md"
+    logs = [folder / bench / corner[0] / name for name in ("command.log", "run.log")]
+    log = next((path for path in logs if path.exists()), None)
+    if not table.exists() or log is None:
+        return None
+    rows = [line for line in table.read_text().splitlines()[2:] if line.startswith("|")]
+    figures = re.findall(r"^\s*([a-z_][a-z0-9_]*) = (-?[\d.]+(?:e[-+]?\d+)?)\s*$", log.read_text(), re.M | re.I)
+    printed = ", ".join(f"{name}={float(value):.5g}" for name, value in figures)
+    return {"bench": bench, "corner": corner[0], "printed": printed or "no figure in the log", "rows": rows, "minutes": 0.0}
 
 
 def report(results, benches):
@@ -82,7 +101,8 @@ def report(results, benches):
                 text += f"| {result['corner']} | {cells[0]} | {cells[1]} | {cells[2]} {cells[3]} | {cells[7]} |\n"
         text += "\nPrinted figures:\n\n"
         for result in (r for r in results if r["bench"] == bench):
-            text += f"- {result['corner']} ({result['minutes']:.1f} min wall): {result['printed']}\n"
+            took = f" ({result['minutes']:.1f} min wall)" if result["minutes"] else ""
+            text += f"- {result['corner']}{took}: {result['printed']}\n"
     return text
 
 
@@ -91,10 +111,15 @@ def main():
     parser.add_argument("--benches", nargs="+", default=BENCHES)
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--output", default="doc/crossed_corners.md")
+    parser.add_argument("--collect", action="store_true", help="read back runs already made under build/signoff")
     arguments = parser.parse_args()
     jobs = [(bench, corner) for bench in arguments.benches for corner in CORNERS]
-    with ThreadPoolExecutor(arguments.jobs) as pool:
-        results = list(pool.map(lambda job: run(*job), jobs))
+    if arguments.collect:
+        # Runs already made are read back from their folders; a missing one is run now
+        results = [collect(*job) or run(*job) for job in jobs]
+    else:
+        with ThreadPoolExecutor(arguments.jobs) as pool:
+            results = list(pool.map(lambda job: run(*job), jobs))
     for result in results:
         print(f"{result['bench']} {result['corner']}: {result['printed'][:200]}", flush=True)
 

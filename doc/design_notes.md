@@ -89,3 +89,6 @@ Design failures met on the way, with their cause and fix. Figures are from schem
 
 - **Settling run forty times too slow.** A transient saved only over its last 0.2 ns shrinks ngspice's default step limit to a fiftieth of that span, 4 ps, so 24 clocks of the whole converter took over 9 CPU-minutes. The settling run now gives the step limit explicitly, and takes about 3 minutes.
 - **PWM bench stopped by a loop that runs slowly.** With the comparator fault planted, the ss drift runs gave too few periods, and picking the worst of no figures ended the bench with an error, which the fault check cannot count as a catch. The bench now reruns a slow loop long enough for 8 periods and leaves out a figure it cannot measure, so that figure's row fails.
+- **vco bench timed out in a CI run.** On the extracted pair the vco bench takes about 15 CPU-minutes a corner (the 325 ns settling run with 30 idle SAFFs alone takes 4), and in a clean-clone CI run with other simulations on the machine it passed signoff's default time-out of 30 minutes at tt, so every row of the bench went unmeasured. The bench now has 40 minutes.
+- **Even-order part at the resolution of the DC runs.** A DC run resolves each ring's mean advance to one state in its 86 clocks, and its single output word also carries a residue of the limit cycle, so the three codes scatter by a few hundred to about 2000 LSB. That is about 0.5 % of the half-scale step, the row's own limit: the CI run read 0.95, 0.05 and 0.20 % at tt, ss and ff, where the mean advances of the same tt runs give 0.54 %. The 4.6 % error at ss is gone, but the 0.5 % row needs longer runs or the mean of several output words to be judged.
+
