@@ -216,3 +216,17 @@ Crossed corners
 Each block's shortest bench ran once, outside CI, at the crossings of process, supply, temperature and
 R and C that the specification allows beyond the three locked corners (``make crossed``, results in
 doc/crossed_corners.md). The locked corners stay as they are.
+
+- Bias start-up (1.56 to 2.10 us), TRIM_VCO (worst deviation 0.43 to 0.90 %, monotonic), both phase
+  margins of the integrator at TRIM_LC 0 and 31 (at least 63.4 deg differential and 60.1 deg common
+  mode) and the ring deck on the extracted pair (f_high 0.729 to 0.796 fclk after its search) met their
+  rows at all eleven crossed corners. No block stopped working.
+- The pwm bench ran at all eleven crossed corners on an earlier state of this work, before the last
+  changes to the ring pair's tap capacitors, the ring reference and the samplers' load, which reach the
+  loop only through the rings' load on the comparator. lc_freq (45.2 to 46.6 MHz) and lc_clear (0.43 to
+  0.50) were met at all eleven; lc_clear_drift, open at the locked corners, missed at least at tt with
+  high and with low R and C (0.037 and 0.031). The pwm and samplers' benches were not rerun at the
+  crossed corners on this version, which the pending list says.
+- The op-amp's output common mode is 21 to 27 mV off vcm at the sf and fs corners (integ bench), against
+  4 mV or less elsewhere. It gates nothing, and the loop runs at those corners.
+
