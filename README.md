@@ -20,10 +20,9 @@ distortion. Sense-amplifier flip-flops sample the 30 ring taps, and a sinc2 deci
 The ring pair is drawn and every bench simulates its extraction; the bias, op-amp, comparator and SAFF
 are schematics with estimated wire loads. The figures below come from two runs of this version's circuits
 at the three locked corners (tt 1.80 V 27 C, ss 1.71 V -40 C with high R and C, ff 1.89 V 85 C with low
-R and C): a clean-clone `bash .ci/run` of commit 2cabcc1, whose circuits and benches are this version's
-(the bias, trim, integ, pwm, convert and mismatch benches), and `signoff sim ... vco` at each corner of
-commit 14e5119 (the vco bench timed out in that CI run while the machine ran other simulations beside it,
-and now has 40 minutes). The ring pair's own configuration
+R and C): a clean-clone `bash .ci/run` of commit 14e5119, whose circuits and benches are this version's
+(SIGNOFF OPEN for signoff/dowsa.toml, SIGNOFF PASS for the ring pair's configuration), and an earlier
+clean-clone run of 2cabcc1 that gave the same figures for every bench but vco. The ring pair's own configuration
 (`signoff run signoff/dowsa_vco_pair.toml`) gives DRC and LVS clean and the ring deck's figures.
 Each trim is found at its corner by the benches' short block runs.
 
@@ -165,8 +164,9 @@ runs. The CI run shared the machine with other simulations, so its wall times ar
 | ring (own configuration): search at one corner | 1 to 2 min | |
 | integ, trim, bias | under 10 s each | |
 
-The whole clean-clone `bash .ci/run` took 51 minutes of wall time and 290 CPU minutes on 8 cores, with
-other simulations on the machine; `signoff run signoff/dowsa_vco_pair.toml` alone takes about 2.5 minutes.
+The whole clean-clone `bash .ci/run` of 14e5119 took 49 minutes of wall time and 346 CPU minutes on 8
+cores, with crossed-corner runs beside it for part of the time; `signoff run signoff/dowsa_vco_pair.toml`
+alone takes about 2.5 minutes.
 
 ## Folders
 
