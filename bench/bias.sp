@@ -9,8 +9,11 @@ xbias vdda 0 ibop ibcmp vbp vbn vcm 0 vdda 0 vdda vdda dowsa_bias
 vmeter ibop opdiode 0
 xopdiode opdiode opdiode 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcmpdiode ibcmp ibcmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xstarven vbn 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xstarvep vbp vdda sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* The ring pair's decoupling, 7.2 pF on each line, and the gates of its 60 starve devices of each kind
+xdecn vbn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+xdecp vbp vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+cgaten vbn 0 4p
+cgatep vbp vdda 12p
 
 * RING REFERENCE PROBES
 * One starve device of each kind, a copy of its master, shows when the ring reference has settled.

@@ -5,11 +5,8 @@ from pathlib import Path
 
 import numpy
 
-from dowsa import adc, decim, loop, spice, state
+from dowsa import adc, blocks, decim, loop, model, spice, state
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import pwm  # noqa: E402
-import vco  # noqa: E402
 
 FULL_SCALE = 1.0
 INPUTS = (-0.5, 0.0, 0.5)
@@ -17,6 +14,13 @@ SETTLE_CLOCKS = 24
 WARM_UP_CLOCKS = 10
 RECORD_CLOCKS = 120
 STEP = "100p"
+PROCESSES = 4
+MODEL_WORDS = 32  # the model's code is the mean of these, so its limit-cycle residue averages out
+MODEL_SETTLE_WORDS = 8
+
+
+def progress(line):
+    print(line, file=sys.stderr, flush=True)
 
 
 def settle(where, folder, trim_vco, trim_lc):
@@ -62,26 +66,43 @@ def convert(where, folder, share, trim_vco, trim_lc, settled):
             "duty_p": duty["p"], "duty_n": duty["n"], "vm_ripple": numpy.ptp(columns[35][window])}
 
 
+def model_codes(parameters, folder, trim_vco, trim_lc):
+    """The model's mean code at each DC input, with the parameters of this corner's block runs."""
+    codes = {}
+    for share in INPUTS:
+        record = model.run(parameters, folder / f"dc{share:+.0%}".replace("%", ""), dc=share * FULL_SCALE / 2,
+                           words=MODEL_WORDS, settle_words=MODEL_SETTLE_WORDS, trim_lc=trim_lc, trim_vco=trim_vco)
+        codes[share] = float(numpy.mean(record.codes))
+    return codes
+
+
 def main():
     where = adc.corner()
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/convert"))
-    with ThreadPoolExecutor(3) as pool:
-        ring_search = pool.submit(vco.search, where, folder / "trim_vco", pool)
-        trim_lc, _ = pwm.search(where, folder / "trim_lc", pool)
-        trim_vco, _ = ring_search.result()
+    with ThreadPoolExecutor(PROCESSES) as pool:
+        parameters, figures = blocks.characterise(where, folder / "blocks", pool, log=progress)
+    trim_vco, trim_lc = figures["trim_vco"], figures["trim_lc"]
     print(f"trim_vco_code = {trim_vco}\ntrim_lc_code = {trim_lc}")
 
+    progress("convert: settling run started")
     settled = settle(where, folder / "settle", trim_vco, trim_lc)
+    progress("convert: settling run done; DC runs at -50 %, 0 and +50 % and the model started")
 
-    with ThreadPoolExecutor(len(INPUTS)) as pool:
+    with ThreadPoolExecutor(len(INPUTS) + 1) as pool:
+        modelled = pool.submit(model_codes, parameters, folder / "model", trim_vco, trim_lc)
         runs = list(pool.map(lambda share: convert(where, folder / f"dc{share:+.0%}".replace("%", ""), share, trim_vco, trim_lc, settled),
                              INPUTS))
+        expected = modelled.result()
+    progress("convert: DC runs and the model done")
 
     for share, run in zip(INPUTS, runs):
         tag = {-0.5: "minus50", 0.0: "zero", 0.5: "plus50"}[share]
         print(f"code_{tag} = {run['code']}")
         print(f"advance_p_{tag} = {run['advance_p']:.4f}\nadvance_n_{tag} = {run['advance_n']:.4f}")
     print(f"code_step_min = {decim.code_steps([run['code'] for run in runs])}")
+    for share, tag in ((-0.5, "minus50"), (0.0, "zero"), (0.5, "plus50")):
+        print(f"model_code_{tag} = {expected[share]:.1f}")
+    print(f"gain_error_pct = {adc.gain_error(runs[0]['code'], runs[-1]['code'], expected[-0.5], expected[0.5]):.4f}")
     print(f"even_order_pct = {adc.even_order(*[run['code'] for run in runs]):.4f}")
     print(f"invalid_words = {sum(run['invalid'] for run in runs)}")
     print(f"vm_ripple_mv = {max(run['vm_ripple'] for run in runs) * 1e3:.2f}")
@@ -89,7 +110,7 @@ def main():
     print(f"tapq_delay_min_ns = {min(run['delay_min'] for run in runs) * 1e9:.4f}")
     print(f"tapq_delay_max_ns = {max(run['delay_max'] for run in runs) * 1e9:.4f}")
     dc_runs = [seconds for path, seconds in spice.CPU_SECONDS.items() if "/dc" in path]
-    print(f"cpu_trim_and_settle_min = {sum(spice.CPU_SECONDS.values()) / 60 - sum(dc_runs) / 60:.2f}")
+    print(f"cpu_blocks_and_settle_min = {sum(spice.CPU_SECONDS.values()) / 60 - sum(dc_runs) / 60:.2f}")
     print(f"cpu_dc_run_max_min = {max(dc_runs) / 60:.2f}")
     print(f"cpu_total_min = {sum(spice.CPU_SECONDS.values()) / 60:.2f}")
 

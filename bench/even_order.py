@@ -5,12 +5,10 @@ from pathlib import Path
 
 import numpy
 
-from dowsa import adc, loop, spice
+from dowsa import adc, limit_cycle, loop, pair, spice
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import convert  # noqa: E402
-import pwm  # noqa: E402
-import vco  # noqa: E402
 
 SHARES = (-0.75, -0.5, -0.25, 0.0, 0.25, 0.5, 0.75)
 PROCESSES = 4
@@ -109,10 +107,10 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/even_order/sweep"))
     target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("doc/even_order_ss.md")
     with ThreadPoolExecutor(PROCESSES) as pool:
-        ring_search = pool.submit(vco.search, where, folder / "trim_vco", pool)
-        trim_lc, _ = pwm.search(where, folder / "trim_lc", pool)
+        ring_search = pool.submit(pair.search, where, folder / "trim_vco", pool)
+        trim_lc, _ = limit_cycle.search(where, folder / "trim_lc", pool)
         trim_vco, searched = ring_search.result()
-        low_job = pool.submit(vco.held, where, folder / f"low{trim_vco}", trim_vco, 0.9 * searched[trim_vco]["low"], False)
+        low_job = pool.submit(pair.held, where, folder / f"low{trim_vco}", trim_vco, 0.9 * searched[trim_vco]["low"], False)
         settled = convert.settle(where, folder / "settle", trim_vco, trim_lc)
         levels = {**searched[trim_vco]["levels"], **low_job.result()["levels"]}
     print(f"trim_vco_code = {trim_vco}\ntrim_lc_code = {trim_lc}")

@@ -4,10 +4,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from dowsa import adc, decim, loop, ring, spice
+from dowsa import adc, decim, loop, pair, ring, spice
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import vco  # noqa: E402
 
 FCLK = loop.FCLK
 SAMPLE_CLOCKS = 14
@@ -16,10 +14,10 @@ SAMPLE_CLOCKS = 14
 def sampled_words(where, folder, code):
     """The SAFFs clocked at fclk on both rings, comparator flipped halfway: the tap words as the decimator reads them."""
     stop = adc.CLOCK_DELAY + SAMPLE_CLOCKS * adc.PERIOD
-    text = vco.netlist(where, code, "clocked") + vco.comparator_input(where, [stop / 2], False)
-    text += vco.start_conditions(where["vdd"], False) + vco.sampler_conditions(where["vdd"], where["vddd"])
+    text = pair.netlist(where, code, "clocked") + pair.comparator_input(where, [stop / 2], False)
+    text += pair.start_conditions(where["vdd"], False) + pair.sampler_conditions(where["vdd"], where["vddd"])
     saved = ["v(clk)"] + [f"v(q{k})" for k in range(30)]
-    columns = vco.run_deck(text, saved, folder, "sampled", stop, vco.SAMPLE_STEP)
+    columns = pair.run_deck(text, saved, folder, "sampled", stop, pair.SAMPLE_STEP)
     moment, clock, outputs = columns[0], columns[1], columns[2:]
     # The first two clocks hold the words that the initial conditions wrote, not a decision
     words_p, words_n = adc.sampled_words(moment, clock, outputs, where["vddd"])
@@ -31,10 +29,10 @@ def main():
     where = adc.corner()
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/mismatch"))
     code = adc.TYPICAL_CODE
-    low_guess = 0.9 * vco.SLOWEST_LOW
+    low_guess = 0.9 * pair.SLOWEST_LOW
     with ThreadPoolExecutor(3) as pool:
-        high_job = pool.submit(vco.held, where, folder / "high", code, low_guess, True)
-        low_job = pool.submit(vco.held, where, folder / "low", code, low_guess, False)
+        high_job = pool.submit(pair.held, where, folder / "high", code, low_guess, True)
+        low_job = pool.submit(pair.held, where, folder / "low", code, low_guess, False)
         words_job = pool.submit(sampled_words, where, folder / "sampled", code)
         levels = {**high_job.result()["levels"], **low_job.result()["levels"]}
         words_p, words_n = words_job.result()

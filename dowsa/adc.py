@@ -160,6 +160,14 @@ def even_order(code_minus, code_zero, code_plus):
     return abs(code_plus + code_minus - 2 * code_zero) / span * 100
 
 
+def gain_error(code_minus, code_plus, expected_minus, expected_plus):
+    """Difference of the slope between a symmetric pair of DC codes and that of the expected codes, in %."""
+    reference = expected_plus - expected_minus
+    if reference <= 0:
+        raise ValueError(f"the expected codes {expected_minus} and {expected_plus} do not rise with the input")
+    return ((code_plus - code_minus) - reference) / reference * 100
+
+
 def output_delays(time, clock, taps, vddd):
     """Delay from the sampling edge at the clock pin to each change of a sampled tap, in seconds.
 

@@ -1,5 +1,7 @@
 import numpy
 
+from dowsa import loop
+
 STAGES = 15
 STATES = 2 * STAGES
 COMB = (4, 5)
@@ -99,3 +101,13 @@ def code_steps(codes):
     if len(codes) < 2:
         raise ValueError("a step needs at least two codes")
     return numpy.diff(codes).min()
+
+
+def droop_db(frequencies):
+    """Gain of the carrier comb and sinc2 at each frequency, relative to DC."""
+    taps = numpy.ones(1)
+    for length in (*COMB, DECIMATION, DECIMATION):
+        taps = numpy.convolve(taps, numpy.ones(length))
+    response = numpy.abs([numpy.sum(taps * numpy.exp(-2j * numpy.pi * f / loop.FCLK * numpy.arange(len(taps))))
+                          for f in numpy.atleast_1d(frequencies)])
+    return 20 * numpy.log10(response / taps.sum())

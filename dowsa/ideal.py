@@ -91,3 +91,11 @@ def spectrum_figures(codes, tone, band=BAND):
     in_band[signal_bin] = False
     signal, rest = power[signal_bin], power[in_band]
     return 10 * math.log10(signal / rest.sum()), 10 * math.log10(signal / rest.max())
+
+
+def spectrum_dbfs(codes, full_scale):
+    """One-sided amplitude spectrum of a coherent record in dB of the full-scale code, with its frequencies."""
+    codes = numpy.asarray(codes, dtype=float)
+    amplitude = 2 * numpy.abs(numpy.fft.rfft(codes - codes.mean())) / len(codes)
+    frequencies = numpy.arange(len(amplitude)) * OUTPUT_RATE / len(codes)
+    return frequencies[1:], 20 * numpy.log10(numpy.maximum(amplitude[1:], 1e-12) / full_scale)

@@ -259,3 +259,105 @@ def sampler_errors(time, channels, reference, vddd, period, margin, late_after, 
             if len(changes) and changes.max() > edge + late_after:
                 counts[f"late_{kind}"] += 1
     return counts
+
+
+SLOW_AFTER = 4e-9  # the fast part has gone by then, only the bias lines are still moving
+SLOW_SPANS = 3  # a slow part is only told from a drift or the ripple's residue when the record holds 3 of its time constants
+SLOW_LEAST = 0.002  # share of the step below the ripple's residue after the window
+
+
+def _area(values, time):
+    return float(numpy.sum(numpy.diff(time) * (values[1:] + values[:-1]) / 2))
+
+
+def _exponential_moments(spans, first, second):
+    """Time constant of a decaying exponential whose first two moments over a window of length spans are first and
+    second (the latter taken from the window's start), by bisection on their ratio."""
+    ratio = second / first
+
+    def mean_time(tau):
+        decay = numpy.exp(-spans / tau)
+        return tau - spans * decay / (1 - decay)
+
+    low, high = spans * 1e-4, spans * 1e3
+    if not mean_time(low) < ratio < mean_time(high):
+        return None
+    for _ in range(100):
+        middle = numpy.sqrt(low * high)
+        low, high = (middle, high) if mean_time(middle) < ratio else (low, middle)
+    return float(numpy.sqrt(low * high))
+
+
+def slow_part(time, current, edge, new_frequency, stop, slow_after=SLOW_AFTER):
+    """Share of the step and time constant of the slow part of a ring current's step at edge.
+
+    The current is averaged over two stage intervals of the new level, and its deficit d = (final - i) / (final -
+    initial) after slow_after is matched by a exp(-t / tau) with the same first two moments. The fast part has gone
+    by slow_after, so only the bias lines' recovery is left. Returns (share, tau), both 0 where nothing is left or
+    where the record is too short to tell the slow part from a drift.
+    """
+    time, (current,) = _vectors(time, current)
+    if not new_frequency > 0:
+        raise ValueError("the ring frequency after the step must be positive")
+    width = WINDOW_INTERVALS / (2 * STAGES * new_frequency)
+    tail = FINAL_INTERVALS / (2 * STAGES * new_frequency)
+    if not time[0] + tail <= edge < stop - slow_after - tail - width or stop > time[-1]:
+        raise ValueError(f"the record from {time[0] * 1e9:.3g} to {time[-1] * 1e9:.3g} ns does not hold the levels "
+                         f"around the edge at {edge * 1e9:.3g} ns up to {stop * 1e9:.3g} ns")
+    initial = window_average(time, current, tail, [edge - tail / 2])[0]
+    final = window_average(time, current, tail, [stop - tail / 2])[0]
+    if abs(final - initial) < 1e-3 * max(abs(final), abs(initial)):
+        raise ValueError("the current does not step at the edge")
+    grid = numpy.arange(edge + slow_after, stop - width / 2, width / 20)
+    deficit = (final - window_average(time, current, width, grid)) / (final - initial)
+    spans = grid[-1] - grid[0]
+    first = _area(deficit, grid)
+    second = _area(deficit * (grid - grid[0]), grid)
+    tau = _exponential_moments(spans, first, second) if first > 0 else None
+    if tau is None or tau > spans / SLOW_SPANS:
+        return 0.0, 0.0
+    share = first / (tau * (numpy.exp(-slow_after / tau) - numpy.exp(-(slow_after + spans) / tau)))
+    return (float(share), tau) if share >= SLOW_LEAST else (0.0, 0.0)
+
+
+def state_crossings(time, taps, reference):
+    """Every crossing of the ring's taps through the reference, in time order. A ring holding one edge moves one
+    state, a thirtieth of a cycle, at each, so the index of a crossing counts its phase."""
+    time, taps = _vectors(time, *taps)
+    if len(taps) != STAGES:
+        raise ValueError(f"a ring has {STAGES} taps, {len(taps)} given")
+    found = [loop.crossings(time, tap - numpy.broadcast_to(numpy.asarray(reference, float), tap.shape), 0.0, sign)
+             for tap in taps for sign in (+1, -1)]
+    return numpy.sort(numpy.concatenate(found))
+
+
+def phase_lag(crossings, edge, stop, share=0.0, tau_slow=0.0):
+    """Area of a ring's frequency deficit after a level step at edge, in seconds of the whole step.
+
+    The phase of the last cycle before the edge is carried forward to the edge at the old frequency, and that of
+    the last cycle before stop back to it at the final one. The ring is as far behind an instant step as the gap,
+    divided by the frequency step. Each frequency comes from the same state one cycle apart, and each phase is the
+    mean over a whole cycle of states, so unequal stages cancel. The slow part still running at the end of the
+    record (share, tau_slow) is added back first.
+    """
+    crossings = numpy.asarray(crossings, float)
+    count = 2 * STAGES
+    before = numpy.nonzero(crossings < edge)[0]
+    after = numpy.nonzero((crossings > edge) & (crossings <= stop))[0]
+    if len(before) < 2 * count or len(after) < 2 * count:
+        raise ValueError(f"{len(before)} state crossings before the edge and {len(after)} after it, "
+                         f"two cycles ({2 * count}) needed on each side")
+    early, late = before[-count:], after[-count:]
+    old = numpy.mean(1 / (crossings[early] - crossings[early - count]))
+    since = crossings[late] - edge
+    midway = (crossings[late] + crossings[late - count]) / 2 - edge
+    measured = 1 / (crossings[late] - crossings[late - count])
+    step = numpy.mean(measured) - old
+    if abs(step) < 1e-3 * old:
+        raise ValueError("the ring frequency does not step at the edge")
+    decay = (lambda t: numpy.exp(-t / tau_slow)) if tau_slow > 0 else (lambda t: 0.0 * t)
+    new = numpy.mean(measured + step * share * decay(midway))
+    step = new - old
+    start = numpy.mean(early / count + old * (edge - crossings[early]))
+    final = numpy.mean(late / count - step * share * tau_slow * decay(since) - new * since)
+    return (start - final) / step

@@ -150,3 +150,15 @@ def test_fitted_levels_need_two_duties():
         adc.fitted_levels([0.5, 0.5, 0.5], [16.0, 16.5, 17.0])
     with pytest.raises(ValueError):
         adc.fitted_levels([0.2, 0.5], [16.0])
+
+
+def test_gain_error_of_known_slopes():
+    # 2 % steeper than the model, in both orders of magnitude of the offset
+    assert adc.gain_error(-102000, 102000, -100000, 100000) == pytest.approx(2.0)
+    assert adc.gain_error(-98000 + 500, 98000 + 500, -100000, 100000) == pytest.approx(-2.0)
+    assert adc.gain_error(-50000, 50000, -100000, 100000) == pytest.approx(-50.0)
+
+
+def test_gain_error_needs_rising_expected_codes():
+    with pytest.raises(ValueError):
+        adc.gain_error(-100, 100, 100, -100)

@@ -120,3 +120,10 @@ def test_too_short_record_fails():
 def test_code_steps_catch_a_fold():
     assert decim.code_steps([-200000, 3, 200000]) == 199997
     assert decim.code_steps([-200000, 250000, 200000]) < 0
+
+
+def test_droop_of_the_comb_and_sinc2():
+    # The loss across the band that the datasheet plots: 4.3 dB at 1.5 MHz and 7.9 dB at 2 MHz
+    assert decim.droop_db([0.0])[0] == pytest.approx(0.0, abs=1e-9)
+    assert list(decim.droop_db([1.5e6, 2e6])) == pytest.approx([-4.27, -7.93], abs=0.01)
+    assert decim.droop_db([4e6])[0] < -100

@@ -45,3 +45,13 @@ def test_full_scale_code():
 def test_incoherent_tone_is_refused():
     with pytest.raises(ValueError):
         ideal.spectrum_figures(numpy.ones(1024), 1234.5)
+
+
+def test_spectrum_of_a_known_tone():
+    # A tone of half the full-scale code reads -6.02 dBFS at its own bin
+    tone = ideal.coherent_tone(0.67e6, 1024)
+    codes = 0.5 * 1000 * numpy.sin(2 * numpy.pi * tone * numpy.arange(1024) / ideal.OUTPUT_RATE)
+    frequencies, dbfs = ideal.spectrum_dbfs(codes, 1000)
+    peak = numpy.argmax(dbfs)
+    assert frequencies[peak] == pytest.approx(tone)
+    assert dbfs[peak] == pytest.approx(-6.02, abs=0.01)

@@ -388,3 +388,87 @@ def test_sampler_needs_channels():
         ring.sampler_errors(time, [], vm, 1.8, 4e-9, 50e-12, 1e-9)
     with pytest.raises(ValueError):
         ring.sampler_errors(time, [(tap_wave[:-1], clock, output)], vm, 1.8, 4e-9, 50e-12, 1e-9)
+
+
+
+def ring_waveforms(before, after, edge, tau, tail=0.0, tail_tau=12e-9, stop=80e-9, lead=0.0):
+    """Taps of a 15-stage ring whose frequency moves from before to after like the current of rail_currents, with a
+    slow part of tail of the step, and every second stage a little slower. Returns time, taps and the deficit area."""
+    time = numpy.arange(0, stop, STEP)
+    since = numpy.clip(time - edge, 0, None)
+    share = (1 - tail) * numpy.exp(-since / tau) + tail * numpy.exp(-since / tail_tau) if tau > 0 else tail * numpy.exp(-since / tail_tau)
+    frequency = numpy.where(time < edge, before, after + (before - after) * share)
+    phase = numpy.concatenate([[lead], lead + numpy.cumsum((frequency[1:] + frequency[:-1]) / 2 * STEP)])
+    warped = phase + 0.004 * numpy.sin(2 * numpy.pi * 15 * phase)
+    taps = [(-1) ** k * numpy.cos(2 * numpy.pi * (warped - k / 30)) for k in range(15)]
+    area = (1 - tail) * tau + tail * tail_tau
+    return time, taps, area
+
+
+def lag(before, after, tau, tail=0.0, tail_tau=12e-9, **known):
+    edge, stop = 50e-9, 130e-9
+    time, taps, area = ring_waveforms(before, after, edge, tau, tail, tail_tau, stop=stop, **known)
+    found = ring.phase_lag(ring.state_crossings(time, taps, 0.0), edge, stop, tail, tail_tau if tail else 0.0)
+    return found, area
+
+
+@pytest.mark.parametrize("before, after", [(48e6, 128e6), (128e6, 48e6)])
+def test_phase_lag_of_a_single_pole(before, after):
+    found, area = lag(before, after, 0.3e-9)
+    assert found == pytest.approx(area, abs=0.02e-9)
+
+
+@pytest.mark.parametrize("before, after", [(48e6, 128e6), (128e6, 48e6)])
+def test_phase_lag_of_an_instant_step_is_zero(before, after):
+    found, _ = lag(before, after, 0.0, lead=0.37)
+    assert abs(found) < 0.02e-9
+
+
+@pytest.mark.parametrize("before, after", [(48e6, 128e6), (128e6, 48e6)])
+def test_phase_lag_keeps_the_slow_part_given(before, after):
+    found, area = lag(before, after, 0.3e-9, tail=0.05, tail_tau=15e-9)
+    assert found == pytest.approx(area, rel=0.05)
+
+
+def test_phase_lag_twice_as_slow_reads_twice_as_long():
+    short, _ = lag(48e6, 128e6, 0.25e-9)
+    long, _ = lag(48e6, 128e6, 0.5e-9)
+    assert long == pytest.approx(2 * short, rel=0.05)
+
+
+def test_phase_lag_needs_whole_cycles_on_both_sides():
+    time, taps, _ = ring_waveforms(48e6, 128e6, 30e-9, 0.3e-9, stop=110e-9)
+    crossings = ring.state_crossings(time, taps, 0.0)
+    with pytest.raises(ValueError):
+        ring.phase_lag(crossings, 10e-9, 110e-9)
+    with pytest.raises(ValueError):
+        ring.state_crossings(time, taps[:14], 0.0)
+
+
+@pytest.mark.parametrize("before, after, level_before, level_after", STEPS)
+def test_slow_part_of_the_current(before, after, level_before, level_after):
+    # A tail of 3 % of the final level is 6 % of the step up (55 to 110 uA) and 3 % of the step down
+    edge = 20e-9
+    time, top, bottom = rail_currents(before, after, edge, level_before, level_after, 0.3e-9, stop=90e-9, tail=0.03,
+                                      tail_tau=12e-9)
+    share, tau = ring.slow_part(time, ring.supply_current(top, bottom), edge, after, time[-1])
+    assert share == pytest.approx(0.03 * level_after / abs(level_before - level_after), rel=0.1)
+    assert tau == pytest.approx(12e-9, rel=0.1)
+
+
+def test_no_slow_part_reads_none():
+    time, top, bottom = rail_currents(48e6, 128e6, 20e-9, 55e-6, 110e-6, 0.3e-9, stop=90e-9)
+    share, _ = ring.slow_part(time, ring.supply_current(top, bottom), 20e-9, 128e6, time[-1])
+    assert share < 0.003
+
+
+def test_slow_part_needs_a_step():
+    time, top, bottom = rail_currents(48e6, 48e6, 20e-9, 55e-6, 55e-6, 0.3e-9, stop=90e-9)
+    with pytest.raises(ValueError):
+        ring.slow_part(time, ring.supply_current(top, bottom), 20e-9, 48e6, time[-1])
+
+
+def test_slow_part_longer_than_the_record_reads_none():
+    # A drift of 1 % of the step with a 200 ns time constant in a 70 ns record is not a slow part
+    time, top, bottom = rail_currents(48e6, 128e6, 20e-9, 55e-6, 110e-6, 0.3e-9, stop=90e-9, tail=0.01, tail_tau=200e-9)
+    assert ring.slow_part(time, ring.supply_current(top, bottom), 20e-9, 128e6, time[-1]) == (0.0, 0.0)

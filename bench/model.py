@@ -1,0 +1,78 @@
+import os
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+from dowsa import adc, blocks, ideal, model, spice
+
+PROCESSES = 4
+TONES = (0.67e6, 0.3e6)
+LEVEL_DBFS = -3.0
+WORDS = 4096
+SETTLE_WORDS = 22
+
+
+def progress(line):
+    print(line, file=sys.stderr, flush=True)
+
+
+def tone_figures(parameters, folder, near, trims):
+    tone = ideal.coherent_tone(near, WORDS)
+    record = model.run(parameters, folder, amplitude=model.source_amplitude(LEVEL_DBFS), tone=tone, words=WORDS,
+                       settle_words=SETTLE_WORDS, **trims)
+    sndr, sfdr = ideal.spectrum_figures(record.codes, tone)
+    return tone, sndr, sfdr, int(record.invalid[-1])
+
+
+def idle(parameters, folder, trims):
+    record = model.run(parameters, folder, words=WORDS, settle_words=SETTLE_WORDS, **trims)
+    swing = [(parameters[f"f_low_{name}"], parameters[f"f_high_{name}"]) for name in "pn"]
+    scale = blocks.trim_scale(trims["trim_vco"])
+    f_low, f_high = (numpy.mean([pair[k] for pair in swing]) * scale for k in (0, 1))
+    return model.idle_tone_dbfs(record.codes, f_low, f_high)
+
+
+def main():
+    where = adc.corner()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
+    with ThreadPoolExecutor(PROCESSES) as pool:
+        parameters, figures = blocks.characterise(where, folder, pool, log=progress)
+        trims = {"trim_lc": figures["trim_lc"], "trim_vco": figures["trim_vco"]}
+        guess = parameters["c_int"]
+        parameters["c_int"] = blocks.calibrated_c_int(parameters, folder / "model_lc", figures["f_lc"], **trims)
+        progress(f"model: C_int at code 11 {guess * 1e12:.4f} pF from the delays, {parameters['c_int'] * 1e12:.4f} pF "
+                 "from the model's own limit cycle; tones and idle record started")
+        tones = [pool.submit(tone_figures, parameters, folder / f"model_tone{k}", near, trims) for k, near in enumerate(TONES)]
+        idle_job = pool.submit(idle, parameters, folder / "model_idle", trims)
+        results = [job.result() for job in tones]
+        idle_tone = idle_job.result()
+    progress("model: done")
+
+    print(f"trim_vco_code = {figures['trim_vco']}")
+    print(f"trim_lc_code = {figures['trim_lc']}")
+    print(f"lc_freq_mhz = {figures['f_lc'] / 1e6:.4f}")
+    for name, value in sorted(parameters.items()):
+        print(f"model_{name} = {value:.6g}")
+    for tone, sndr, sfdr, invalid in results:
+        tag = f"{tone / 1e6:.2f}".replace(".", "p")
+        print(f"tone_{tag}_mhz = {tone / 1e6:.4f}")
+        print(f"sndr_{tag}_db = {sndr:.2f}\nsfdr_{tag}_db = {sfdr:.2f}\ninvalid_words_{tag} = {invalid}")
+    print(f"sndr_db = {min(result[1] for result in results):.2f}")
+    print(f"sfdr_db = {min(result[2] for result in results):.2f}")
+    print(f"idle_tone_dbfs = {idle_tone:.2f}")
+    print(f"frontend_noise_uvrms = {figures['frontend_noise'] * 1e6:.3f}")
+    print(f"noise_uvrms = {figures['noise'] * 1e6:.3f}")
+    print(f"common_fm_noise_ppm = {figures['common_noise_rms'] * 1e6:.1f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for stage in ("trim_vco", "trim_lc", "response", "aperture"):
+        spent = sum(seconds for path, seconds in spice.CPU_SECONDS.items() if f"/{stage}/" in path)
+        print(f"cpu_{stage}_min = {spent / 60:.2f}")
+    print(f"cpu_blocks_min = {sum(spice.CPU_SECONDS.values()) / 60:.2f}")
+    print(f"cpu_total_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    spice.bench_main(main, "model")

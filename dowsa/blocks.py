@@ -1,0 +1,296 @@
+import math
+from pathlib import Path
+
+import numpy
+
+from dowsa import adc, limit_cycle, loop, model, pair, ring, sampler, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+BAND = 2e6
+NOISE_START = 1e3  # lowest frequency of the .noise decks
+CMP_SWING = 0.3
+CMP_SLOW = 200e-9  # ramp time across the swing for the static thresholds, 3 mV/ns
+CMP_SETTLE = 20e-9
+WARM_UP = 10e-9
+HOLD = 80e-9  # 3 of the slowest time constants of the bias lines that the slow part can tell
+SHORT_HOLDS = 6
+SHORT_HOLD = 46e-9  # two cycles of the slowest ring and its fast part
+SHORT_HOLD_STEP = 0.77e-9  # moves each edge to another phase of the rings
+RESPONSE_STEP = "50p"
+STARVE_DEVICES = 30  # 15 pull-up and 15 pull-down starve devices a ring, each alone in its transition
+
+
+def deck(name, where, values, parents=()):
+    """A plain deck of bench/ with the corner's models and cells ahead of it and its .param values filled in."""
+    title, body = (ROOT / "bench" / f"{name}.sp").read_text().split("\n", 1)
+    text = adc.preamble(title, where, parents=parents, std_cells=False)
+    text += ".param " + " ".join(f"{key}={value:.6g}" for key, value in values.items()) + "\n" if values else ""
+    return text + body
+
+
+def code_bits(prefix, code):
+    return {f"{prefix}{4 - k}": bit for k, bit in enumerate(adc.bits(code))}
+
+
+def opamp(where, folder, trim_lc=adc.TYPICAL_CODE):
+    """Open-loop DC gain and unity-gain frequency of the op-amp with its integrator loads, and R_in and R_fb."""
+    found = spice.values(spice.run(deck("model_opamp", where, code_bits("lc", trim_lc), ("dowsa_frontend",)), folder, "opamp"))
+    for name in ("a0_db", "gbw_hz", "r_in_ohm", "r_fb_ohm"):
+        if name not in found:
+            raise spice.SimulationError(f"the op-amp deck printed no {name}")
+    return {"a0": 10 ** (found["a0_db"] / 20), "gbw": found["gbw_hz"], "r_in": found["r_in_ohm"], "r_fb": found["r_fb_ohm"]}
+
+
+def comparator(where, folder, slope):
+    """Thresholds from a slow ramp and delays from ramps at the integrator's slope, to the feedback drivers' edges.
+
+    The thresholds are the differential inputs at which ctlp rises (vth_high) and falls (vth_low) on the slow ramp.
+    Each delay runs from the fast ramp's crossing of its static threshold to the mean crossing of fbp and fbn.
+    """
+    values = {"swing": CMP_SWING, "slow": CMP_SLOW, "settle": CMP_SETTLE, "slope": slope}
+    spice.run(deck("model_cmp", where, values), folder, "cmp")
+    moment, difference, ctlp, ctln, fbp, fbn = spice.read_table(Path(folder) / "cmp.txt", 5)
+    half = where["vdd"] / 2
+    rises, falls = loop.crossings(moment, ctlp, half, +1), loop.crossings(moment, ctlp, half, -1)
+    if len(rises) != 2 or len(falls) != 2:
+        raise spice.SimulationError(f"ctlp rose {len(rises)} and fell {len(falls)} times over two ramps, twice each expected")
+    high, low = float(numpy.interp(rises[0], moment, difference)), float(numpy.interp(falls[0], moment, difference))
+    fast = moment > 2 * CMP_SLOW + CMP_SETTLE / 2
+    reached_high = loop.crossings(moment[fast], difference[fast], high, +1)
+    reached_low = loop.crossings(moment[fast], difference[fast], low, -1)
+    drivers = []
+    for signal, direction in ((fbn, +1), (fbp, -1), (fbn, -1), (fbp, +1)):
+        found = loop.crossings(moment[fast], signal[fast], half, direction)
+        if len(found) != 1:
+            raise spice.SimulationError("a feedback driver did not switch exactly once on a fast ramp")
+        drivers.append(found[0])
+    return {"vth_high": high, "vth_low": low, "td_rise": (drivers[0] + drivers[1]) / 2 - reached_high[0],
+            "td_fall": (drivers[2] + drivers[3]) / 2 - reached_low[0]}
+
+
+def frontend_noise(where, folder, trim_lc):
+    """In-band noise of the front end referred to the input, in V rms over 1 kHz to 2 MHz."""
+    text = spice.run(deck("model_noise", where, code_bits("lc", trim_lc), ("dowsa_frontend",)), folder, "noise")
+    found = spice.values(text)
+    if "frontend_noise_uvrms" not in found:
+        raise spice.SimulationError("the front-end noise deck printed no frontend_noise_uvrms")
+    return found["frontend_noise_uvrms"] * 1e-6
+
+
+def starve_noise(where, folder, trim_vco):
+    """Relative in-band current noise of the starve devices at both levels: each device's own, and the part that
+    the bias lines bring to every stage of both rings alike."""
+    found = spice.values(spice.run(deck("model_starve", where, code_bits("vco", trim_vco)), folder, "starve"))
+    result = {}
+    for device in ("n", "p"):
+        for level in ("low", "high"):
+            current = abs(found[f"{device}_{level}_ua"]) * 1e-6
+            total, own = found[f"{device}_{level}_noise_na"] * 1e-9, found[f"{device}_{level}_own_noise_na"] * 1e-9
+            result[(device, level, "own")] = own / current
+            result[(device, level, "common")] = math.sqrt(max(total ** 2 - own ** 2, 0.0)) / current
+    common = [math.sqrt(max(found[f"n_low_{at}_pa"] ** 2 - found[f"n_low_own_{at}_pa"] ** 2, 0.0)) for at in ("1mhz", "10mhz")]
+    result["corner"] = noise_corner(*common)
+    return result
+
+
+def noise_corner(at_1mhz, at_10mhz):
+    """Corner of a first-order low-pass from its densities at 1 and 10 MHz."""
+    ratio = (at_1mhz / at_10mhz) ** 2
+    if not 1 < ratio < 100:
+        raise ValueError(f"densities of {at_1mhz:.3g} and {at_10mhz:.3g} at 1 and 10 MHz fit no single pole")
+    return 1e6 * math.sqrt((100 - ratio) / (ratio - 1))
+
+
+def ring_noise(relative, f_low, f_high):
+    """White-equivalent frequency noise densities from the starve devices' relative noise, over the band.
+
+    A ring's frequency is the mean of its 30 starve devices' currents, each alone in its own transition, so their
+    own noise adds in power over 30 squared. The bias lines move every stage of both rings together. Each ring spends
+    half its time at each level. Returns (own, in Hz/sqrt(Hz) for each ring, and common, relative per sqrt(Hz)).
+    """
+    span = BAND - NOISE_START
+    own = 0.0
+    for level, frequency in (("low", f_low), ("high", f_high)):
+        share = (relative[("n", level, "own")] ** 2 + relative[("p", level, "own")] ** 2) * (STARVE_DEVICES / 2)
+        own += frequency ** 2 * share / STARVE_DEVICES ** 2 / 2
+    common = numpy.mean([(relative[("n", level, "common")] + relative[("p", level, "common")]) / 2 for level in ("low", "high")])
+    return math.sqrt(own / span), common / math.sqrt(span)
+
+
+def response(where, folder, code):
+    """Both rings' levels and level-change responses from the comparator's drivers, as the model takes them.
+
+    The comparator input steps up, then down and up with each level held 80 ns, then six times more with shorter,
+    unequal holds. The first step only brings the bias lines to their running state. The two long holds give the
+    slow part. A ring's response depends on where in its stage transition the edge lands, so each area is the mean
+    over the four edges of its direction, which land at different phases. Each response is timed from the feedback
+    drivers' edge, which is the model's PWM edge.
+    """
+    edges = [WARM_UP + k * HOLD for k in range(3)]
+    for k in range(SHORT_HOLDS):
+        edges.append(edges[-1] + SHORT_HOLD + k * SHORT_HOLD_STEP)
+    stop = edges[-1] + SHORT_HOLD + SHORT_HOLDS * SHORT_HOLD_STEP
+    text = pair.netlist(where, code, "average") + pair.comparator_input(where, edges, False)
+    text += pair.start_conditions(where["vdd"], False)
+    saved = ["v(fbp)", "v(fbn)", "v(vm)"] + pair.rail_currents() + [f"v({name})" for name in pair.TAPS_P + pair.TAPS_N]
+    columns = pair.run_deck(text, saved, folder, "response", stop, RESPONSE_STEP)
+    moment, fbp, fbn, vm = columns[:4]
+    half = where["vdd"] / 2
+    switched = []
+    for k, edge in enumerate(edges[1:], start=1):
+        rising = k % 2 == 0
+        found = [loop.crossings(moment, fbn, half, +1 if rising else -1), loop.crossings(moment, fbp, half, -1 if rising else +1)]
+        near = [times[(times > edge) & (times < edge + 5e-9)] for times in found]
+        if any(len(times) != 1 for times in near):
+            raise spice.SimulationError(f"the feedback drivers did not follow the comparator input's step at {edge * 1e9:.1f} ns")
+        switched.append(float(numpy.mean([times[0] for times in near])))
+    ends = edges[2:] + [moment[-1]]
+
+    found = {}
+    for k, name in enumerate("pn"):
+        current = ring.supply_current(columns[4 + 2 * k], columns[5 + 2 * k])
+        taps = columns[8 + 15 * k:23 + 15 * k]
+        crossings = ring.state_crossings(moment, taps, vm)
+        after = [ring.tap_frequency(moment, taps, vm, end - 30e-9, end) for end in [edges[1]] + ends]
+        low, high = (after[1], after[2]) if name == "p" else (after[2], after[1])
+        slow = {}
+        for index in (0, 1):
+            slow[index] = ring.slow_part(moment, current, switched[index], after[index + 1], ends[index])
+        share, tau_slow = (float(numpy.mean([slow[index][0] for index in slow])),
+                           float(numpy.mean([slow[index][1] for index in slow if slow[index][0] > 0] or [0.0])))
+        areas = {"up": [], "down": []}
+        for index, (edge, end) in enumerate(zip(switched, ends)):
+            pwm_rising = index % 2 == 1
+            direction = "up" if pwm_rising == (name == "p") else "down"
+            areas[direction].append(ring.phase_lag(crossings, edge, end, share, tau_slow))
+        for direction in ("up", "down"):
+            found[(name, direction)] = {"area": float(numpy.mean(areas[direction])), "spread": float(numpy.ptp(areas[direction])),
+                                        "share": share, "tau_slow": tau_slow}
+        found[(name, "levels")] = (low, high)
+    return found
+
+
+def settling_parameters(found):
+    """The model's settling parameters from the measured responses: one slow part a ring (its mean over both steps),
+    one slow time constant, and a fast time constant a ring and direction that gives the rest of each area."""
+    parameters, slow_taus = {}, []
+    for name in "pn":
+        shares = [found[(name, direction)]["share"] for direction in ("up", "down")]
+        share = float(numpy.mean(shares))
+        parameters[f"slow_share_{name}"] = share
+        slow_taus += [found[(name, direction)]["tau_slow"] for direction in ("up", "down") if found[(name, direction)]["share"] > 0]
+    tau_slow = float(numpy.mean(slow_taus)) if slow_taus else 0.0
+    parameters["tau_slow"] = tau_slow
+    for name in "pn":
+        share = parameters[f"slow_share_{name}"]
+        for direction in ("up", "down"):
+            fast = (found[(name, direction)]["area"] - share * tau_slow) / (1 - share)
+            parameters[f"tau_fast_{name}_{direction}"] = max(fast, 0.0)
+    return parameters
+
+
+def integrator_slope(vdd, r_fb, c_int):
+    """Slope of the integrator's differential output at zero input, the feedback alone driving it."""
+    return vdd / (r_fb * c_int)
+
+
+def c_int_for(period, blocks, vdd, r_fb):
+    """C_int that gives the measured limit-cycle period at zero input, from T = 2 dv R_fb C / VDD + 2 (td_rise + td_fall)."""
+    span = blocks["vth_high"] - blocks["vth_low"]
+    rest = period - 2 * (blocks["td_rise"] + blocks["td_fall"])
+    if span <= 0 or rest <= 0:
+        raise ValueError(f"no C_int gives a {period * 1e9:.3g} ns limit cycle with these thresholds and delays")
+    return rest * vdd / (2 * span * r_fb)
+
+
+def noise_referred(frontend, fm_own, f_low, f_high, vdd):
+    """The in-band input-referred noise: the front end's, and both rings' own frequency noise through the swing."""
+    swing = f_high - f_low
+    rings = math.sqrt(2) * fm_own * math.sqrt(BAND - NOISE_START) / swing / loop.modulation_per_volt(vdd)
+    return math.sqrt(frontend ** 2 + rings ** 2)
+
+
+def lc_trim(where, folder, pool):
+    """TRIM_LC by the calibration rule and the limit cycle at the kept code."""
+    code, found = limit_cycle.search(where, folder, pool)
+    if code not in found:
+        found[code] = limit_cycle.measure(where, Path(folder) / f"code{code}", code)
+    if found[code]["duty"] is None:
+        raise spice.SimulationError(f"the loop gives fewer than 8 periods at TRIM_LC code {code}")
+    return code, found[code]["f_lc"]
+
+
+def aperture(where, folder, code):
+    return sampler.aperture(where, folder, code)
+
+
+def trim_scale(code):
+    return (16 + code) / 27
+
+
+def characterise(where, folder, pool, log=print):
+    """Every block run that the model takes a parameter from, at this corner and sample.
+
+    Returns the model's parameters (rings and C_int at TRIM_VCO and TRIM_LC code 11, as the model scales them) and
+    the trims with the figures behind them. log gets a line as each stage starts and ends.
+    """
+    folder = Path(folder)
+    vdd = where["vdd"]
+
+    log("model parameters: TRIM_VCO and TRIM_LC searches, op-amp, comparator and front-end noise started")
+    ring_job = pool.submit(pair.search, where, folder / "trim_vco", pool)
+    lc_job = pool.submit(lc_trim, where, folder / "trim_lc", pool)
+    opamp_job = pool.submit(opamp, where, folder / "opamp")
+    slope = integrator_slope(vdd, loop.R_FB, 2.6e-12)
+    comparator_job = pool.submit(comparator, where, folder / "comparator", slope)
+    noise_job = pool.submit(frontend_noise, where, folder / "noise", adc.TYPICAL_CODE)
+    trim_vco, _ = ring_job.result()
+    log(f"model parameters: TRIM_VCO {trim_vco}; ring responses, starve noise and sampler apertures started")
+    response_job = pool.submit(response, where, folder / "response", trim_vco)
+    starve_job = pool.submit(starve_noise, where, folder / "starve", trim_vco)
+    aperture_job = pool.submit(aperture, where, folder / "aperture", trim_vco)
+    trim_lc, f_lc = lc_job.result()
+    log(f"model parameters: TRIM_LC {trim_lc}, limit cycle {f_lc / 1e6:.2f} MHz")
+    amplifier, thresholds, frontend = opamp_job.result(), comparator_job.result(), noise_job.result()
+    responses, relative, apertures = response_job.result(), starve_job.result(), aperture_job.result()
+    log("model parameters: block runs done")
+
+    levels = {name: responses[(name, "levels")] for name in "pn"}
+    f_low = numpy.mean([levels[name][0] for name in "pn"])
+    f_high = numpy.mean([levels[name][1] for name in "pn"])
+    fm_own, fm_common = ring_noise(relative, f_low, f_high)
+    c_int = c_int_for(1 / f_lc, thresholds, vdd, amplifier["r_fb"])
+    scale_vco, scale_lc = trim_scale(trim_vco), trim_scale(trim_lc)
+    parameters = {
+        "vdd": vdd, "r_in": amplifier["r_in"], "r_fb": amplifier["r_fb"], "c_int": c_int / scale_lc,
+        "a0": amplifier["a0"], "gbw": amplifier["gbw"],
+        "vth_high": thresholds["vth_high"], "vth_low": thresholds["vth_low"],
+        "td_rise": thresholds["td_rise"], "td_fall": thresholds["td_fall"],
+        "f_low_p": levels["p"][0] / scale_vco, "f_high_p": levels["p"][1] / scale_vco,
+        "f_low_n": levels["n"][0] / scale_vco, "f_high_n": levels["n"][1] / scale_vco,
+        "aperture_rising": apertures["rising"], "aperture_falling": apertures["falling"],
+        "vn_input": frontend / math.sqrt(BAND - NOISE_START), "fm_noise_p": fm_own, "fm_noise_n": fm_own,
+        "fm_noise_common": fm_common, "fm_noise_corner": relative["corner"],
+        **settling_parameters(responses),
+    }
+    figures = {"trim_vco": trim_vco, "trim_lc": trim_lc, "f_lc": f_lc, "frontend_noise": frontend,
+               "noise": noise_referred(frontend, fm_own, f_low, f_high, vdd),
+               "common_noise_rms": fm_common * math.sqrt(BAND - NOISE_START)}
+    return parameters, figures
+
+
+def calibrated_c_int(parameters, folder, f_lc, trim_lc, trim_vco, words=8):
+    """C_int at code 11 that puts the model's own limit cycle at the measured one.
+
+    The period is linear in C_int, with a slope of 2 dv R_fb / VDD; the model's run at the first guess gives the
+    rest (comparator delays, op-amp lag), which does not scale with C_int.
+    """
+    record = model.run(parameters, folder, words=words, settle_words=4, trim_lc=trim_lc, trim_vco=trim_vco,
+                       pwm_edges=True)
+    period = 1 / loop.frequency(record.rises[len(record.rises) // 4:])
+    slope = 2 * (parameters["vth_high"] - parameters["vth_low"]) * parameters["r_fb"] / parameters["vdd"] * trim_scale(trim_lc)
+    rest = period - slope * parameters["c_int"]
+    c_int = (1 / f_lc - rest) / slope
+    if not c_int > 0:
+        raise ValueError(f"no C_int gives the measured {f_lc / 1e6:.3g} MHz limit cycle in the model")
+    return c_int

@@ -1,0 +1,497 @@
+`timescale 1ns / 1fs
+
+// Real-number model of dowsa_adc: input network, active-RC integrator, hysteretic comparator, two-level rings and samplers.
+module dowsa_model (
+  input  real         vin,
+  input  logic        clk,
+  input  logic [4:0]  trim_lc,
+  input  logic [4:0]  trim_vco,
+  output logic        pwm,
+  output logic [29:0] tapq
+);
+
+  localparam real PI = 3.141592653589793;
+  localparam int HISTORY = 64;             // ring checkpoints kept for sampling in the past
+  localparam int QUEUE = 4;                // comparator decisions on their way to the output
+  localparam logic [14:0] ODD_TAPS = 15'h2AAA;
+
+  // PARAMETERS
+  real vdd = 1.8;
+  real r_source = 1.0e3, r_in = 9.0e3, r_fb = 30.8e3;
+  real c_int = 2.6116071e-12;              // C_int at code 11, trimmed for fclk / 3.5 at 1.8 V and 1 ns
+  real a0 = 1.0e9, gbw = 1.0e15;
+  real vth_high = 0.1, vth_low = -0.1;
+  real td_rise = 1.0e-9, td_fall = 1.0e-9;
+  real v_fb_high, v_fb_low = 0.0;
+  real f_low [2] = '{48.0e6, 48.0e6};      // ring P, ring N at code 11
+  real f_high [2] = '{128.0e6, 128.0e6};
+  real tau_up [2] = '{0.0, 0.0};
+  real tau_down [2] = '{0.0, 0.0};
+  real slow_share [2] = '{0.0, 0.0};
+  real tau_slow = 0.0;
+  real aperture_rising = 0.0, aperture_falling = 0.0;
+  real tapq_delay = 1.0e-9;
+  real phase_start [2] = '{0.123, 0.456};
+  real vn_input = 0.0;
+  real fm_noise [2] = '{0.0, 0.0};
+  real fm_noise_common = 0.0;  // relative, moves both rings' frequencies alike (the bias lines)
+  real fm_noise_corner = 0.0;  // its first-order corner, white where 0
+  int  seed = 1;
+  int  three_edge_clocks = 0;
+  real step = 3.125e-9;                    // hold time of the noise samples
+
+  // INTEGRATOR AND COMPARATOR STATE
+  real now;                                // seconds, the state below is valid here
+  real v, vx;                              // differential output and summing-node error
+  real input_held;                         // vin plus input noise, held since the last event
+  int  level;                              // feedback and rings: 1 while pwm is high
+  int  decision;                           // comparator decision ahead of its delay
+  real switch_time [QUEUE];
+  int  switch_level [QUEUE];
+  int  switches;
+  real port_time [QUEUE];
+  int  port_level [QUEUE];
+  int  port_pending;
+  real pwm_time;                           // exact time of the last pwm edge
+  logic ready = 1'b0;
+
+  // integrator modes, refreshed when TRIM_LC changes
+  real c_value, omega_u, inv_tau, g_node, lambda_slow, lambda_fast, span;
+  real slow_from_v, slow_from_x, slow_x_from_v, slow_x_from_x;      // slow-mode projector
+  real gain_v, gain_slow_x, gain_fast_x, input_conductance, feedback_current;
+
+  // RING CHECKPOINTS
+  // A checkpoint is taken at every level switch, noise sample and trim change, so the ring phase between two
+  // checkpoints has a closed form; the samplers read it in the past, up to tapq_delay back.
+  real cp_time [HISTORY];
+  int  cp_level [HISTORY];
+  real cp_phase [2][HISTORY];
+  real cp_fast [2][HISTORY];
+  real cp_slow [2][HISTORY];
+  real cp_noise [2][HISTORY];
+  real cp_common [HISTORY];
+  real cp_scale [HISTORY];
+  int  cp_newest;
+  real noise_input, noise_ring [2], noise_common;
+  logic [14:0] word_p, word_n;             // latest sampled words
+
+  // PARAMETER INPUT
+  task automatic plusarg(input string name, inout real value);
+    void'($value$plusargs({name, "=%f"}, value));
+  endtask
+
+  initial begin
+    plusarg("vdd", vdd);
+    v_fb_high = vdd;
+    plusarg("r_source", r_source);
+    plusarg("r_in", r_in);
+    plusarg("r_fb", r_fb);
+    plusarg("c_int", c_int);
+    plusarg("a0", a0);
+    plusarg("gbw", gbw);
+    plusarg("vth_high", vth_high);
+    plusarg("vth_low", vth_low);
+    plusarg("td_rise", td_rise);
+    plusarg("td_fall", td_fall);
+    plusarg("v_fb_high", v_fb_high);
+    plusarg("v_fb_low", v_fb_low);
+    plusarg("f_low_p", f_low[0]);
+    plusarg("f_high_p", f_high[0]);
+    plusarg("f_low_n", f_low[1]);
+    plusarg("f_high_n", f_high[1]);
+    plusarg("tau_fast_p_up", tau_up[0]);
+    plusarg("tau_fast_p_down", tau_down[0]);
+    plusarg("tau_fast_n_up", tau_up[1]);
+    plusarg("tau_fast_n_down", tau_down[1]);
+    plusarg("slow_share_p", slow_share[0]);
+    plusarg("slow_share_n", slow_share[1]);
+    plusarg("tau_slow", tau_slow);
+    plusarg("aperture_rising", aperture_rising);
+    plusarg("aperture_falling", aperture_falling);
+    plusarg("tapq_delay", tapq_delay);
+    plusarg("phase_p", phase_start[0]);
+    plusarg("phase_n", phase_start[1]);
+    plusarg("vn_input", vn_input);
+    plusarg("fm_noise_p", fm_noise[0]);
+    plusarg("fm_noise_n", fm_noise[1]);
+    plusarg("fm_noise_common", fm_noise_common);
+    plusarg("fm_noise_corner", fm_noise_corner);
+    plusarg("step", step);
+    void'($value$plusargs("seed=%d", seed));
+    void'($value$plusargs("three_edge_clocks=%d", three_edge_clocks));
+
+    if (vth_high <= vth_low) $fatal(1, "vth_high (%g) must lie above vth_low (%g)", vth_high, vth_low);
+    if (aperture_rising > tapq_delay || aperture_falling > tapq_delay)
+      $fatal(1, "the aperture delays must not exceed tapq_delay (%g s)", tapq_delay);
+    if (step <= 0.0 || a0 <= 0.0 || gbw <= 0.0 || c_int <= 0.0)
+      $fatal(1, "step, a0, gbw and c_int must be positive");
+
+    // start as dowsa.ideal.pwm_edges does: output high, integrator at zero, rings settled
+    now = 0.0;
+    v = 0.0;
+    vx = 0.0;
+    level = 1;
+    decision = 1;
+    switches = 0;
+    port_pending = 0;
+    pwm_time = 0.0;
+    pwm = 1'b1;
+    noise_input = 0.0;
+    noise_ring = '{0.0, 0.0};
+    noise_common = 0.0;
+    integrator_modes();
+    cp_newest = 0;
+    cp_time[0] = 0.0;
+    cp_level[0] = 1;
+    cp_scale[0] = (16.0 + trim_vco) / 27.0;
+    for (int r = 0; r < 2; r++) begin
+      cp_phase[r][0] = phase_start[r];
+      cp_fast[r][0] = r == 0 ? 1.0 : 0.0;
+      cp_slow[r][0] = r == 0 ? 1.0 : 0.0;
+      cp_noise[r][0] = 0.0;
+    cp_common[0] = 0.0;
+    end
+    input_held = vin;
+    ring_word(0, 0.0, 1'b0, word_p);
+    ring_word(1, 0.0, 1'b0, word_n);
+    tapq = {word_n, word_p};
+    ready = 1'b1;
+  end
+
+  function automatic real expm1(input real z);
+    if (z > -1.0e-2 && z < 1.0e-2)
+      return z * (1.0 + z / 2.0 * (1.0 + z / 3.0 * (1.0 + z / 4.0 * (1.0 + z / 5.0 * (1.0 + z / 6.0)))));
+    return $exp(z) - 1.0;
+  endfunction
+
+  // INTEGRATOR
+  // Summing node:  C (v' - vx') = J + (1 / (r_in + r_source) + 1 / r_fb) vx,  J = vin / (r_in + r_source) - fb / r_fb
+  // Op-amp:        v' = -v inv_tau - omega_u vx  (DC gain a0, unity gain at gbw)
+  // The two modes are kept apart by their spectral projectors, so the stiff fast mode needs no small step.
+  task automatic integrator_modes();
+    real trace, determinant;
+    c_value = c_int * (16.0 + trim_lc) / 27.0;
+    omega_u = 2.0 * PI * gbw;
+    inv_tau = omega_u / a0;
+    g_node = (1.0 / (r_in + r_source) + 1.0 / r_fb) / c_value;
+    trace = -(inv_tau + omega_u + g_node);
+    determinant = g_node * inv_tau;
+    lambda_fast = (trace - $sqrt((omega_u + g_node - inv_tau) ** 2 + 4.0 * omega_u * inv_tau)) / 2.0;
+    lambda_slow = determinant / lambda_fast;
+    span = lambda_slow - lambda_fast;
+    slow_from_v = (omega_u + g_node + lambda_slow) / span;
+    slow_from_x = -omega_u / span;
+    slow_x_from_v = -inv_tau / span;
+    slow_x_from_x = (inv_tau + lambda_slow) / span;
+    gain_v = omega_u / (c_value * span);
+    gain_slow_x = -(inv_tau + lambda_slow) / (c_value * span);
+    gain_fast_x = -1.0 / c_value - gain_slow_x;
+    input_conductance = 1.0 / (r_in + r_source);
+    feedback_current = (v_fb_high - v_fb_low) / r_fb;
+  endtask
+
+  // modal amplitudes over an interval of constant feed
+  real feed_now, slow_v, fast_v, slow_x, fast_x, rate_slow, rate_fast;
+  real slow_exp, slow_area, fast_exp, fast_area, modes_time = -1.0;
+
+  task automatic integrator_start();
+    feed_now = input_held * input_conductance - (level ? feedback_current : -feedback_current);
+    slow_v = slow_from_v * v + slow_from_x * vx;
+    slow_x = slow_x_from_v * v + slow_x_from_x * vx;
+    fast_v = v - slow_v;
+    fast_x = vx - slow_x;
+    rate_slow = slow_v * lambda_slow + feed_now * gain_v;
+    rate_fast = fast_v * lambda_fast - feed_now * gain_v;
+    modes_time = -1.0;
+  endtask
+
+  // exp(lambda t) and its integral over [0, t] for both modes, kept for the last t asked
+
+  function automatic void modes_at(input real t);
+    real z, ratio;
+    if (t == modes_time) return;
+    modes_time = t;
+    z = lambda_slow * t;
+    if (z > -1.0e-2 && z < 1.0e-2) ratio = 1.0 + z / 2.0 * (1.0 + z / 3.0 * (1.0 + z / 4.0 * (1.0 + z / 5.0 * (1.0 + z / 6.0))));
+    else ratio = ($exp(z) - 1.0) / z;
+    slow_exp = 1.0 + z * ratio;
+    slow_area = t * ratio;
+    z = lambda_fast * t;
+    fast_exp = z < -700.0 ? 0.0 : $exp(z);
+    fast_area = z > -1.0e-2 ? t * (1.0 + z / 2.0 * (1.0 + z / 3.0 * (1.0 + z / 4.0 * (1.0 + z / 5.0 * (1.0 + z / 6.0)))))
+                            : (fast_exp - 1.0) / lambda_fast;
+  endfunction
+
+  function automatic real output_at(input real t);
+    modes_at(t);
+    return slow_v * slow_exp + fast_v * fast_exp + feed_now * gain_v * (slow_area - fast_area);
+  endfunction
+
+  function automatic real slope_at(input real t);
+    return rate_slow * $exp(lambda_slow * t) + rate_fast * (lambda_fast * t < -700.0 ? 0.0 : $exp(lambda_fast * t));
+  endfunction
+
+  task automatic integrator_move(input real t);
+    modes_at(t);
+    v = slow_v * slow_exp + fast_v * fast_exp + feed_now * gain_v * (slow_area - fast_area);
+    vx = slow_x * slow_exp + fast_x * fast_exp + feed_now * (gain_slow_x * slow_area + gain_fast_x * fast_area);
+  endtask
+
+  // First time in [0, length] where v reaches the threshold moving in the given direction (+1 up, -1 down).
+  // v is two exponentials, so it turns at most once: the turn splits the interval into monotonic parts.
+  task automatic crossing(input real length, input real threshold, input int direction,
+                          output logic crossed, output real found);
+    real low, high, turn, distance, t, next;
+    crossed = 1'b1;
+    found = 0.0;
+    if (direction * (v - threshold) >= 0.0) return;
+    low = 0.0;
+    high = length;
+    turn = -1.0;
+    if (rate_slow * rate_fast < 0.0) turn = $ln(-rate_fast / rate_slow) / span;
+    if (turn > 0.0 && turn < length && direction * (output_at(turn) - threshold) >= 0.0) high = turn;
+    else if (direction * (output_at(length) - threshold) < 0.0) crossed = 1'b0;
+    else if (turn > 0.0 && turn < length) low = turn;
+    if (!crossed) return;
+
+    // Newton inside the bracket, bisection when a step leaves it
+    t = high;
+    for (int k = 0; k < 200; k++) begin
+      distance = direction * (output_at(t) - threshold);
+      if (distance >= 0.0) high = t;
+      else low = t;
+      next = t - distance / (direction * slope_at(t));
+      if (!(next > low && next < high)) next = (low + high) / 2.0;
+      else if (next - t < 1.0e-18 && t - next < 1.0e-18) begin
+        found = t;
+        return;
+      end
+      if (high - low < 1.0e-18) break;
+      t = next;
+    end
+    found = high;
+  endtask
+
+  // RINGS
+  // first-order relaxation toward the level: value at dt and area over [0, dt]
+  task automatic relax(input real start, input real target, input real tau, input real dt,
+                       output real value, output real area);
+    real fall;
+    if (tau <= 0.0) begin
+      value = target;
+      area = target * dt;
+    end else begin
+      fall = expm1(-dt / tau);
+      value = target + (start - target) * (1.0 + fall);
+      area = target * dt - (start - target) * tau * fall;
+    end
+  endtask
+
+  // phase in cycles and filter states of ring r (0 for P, 1 for N) at time t, from the latest checkpoint before it
+  task automatic ring_at(input int r, input real t, output real phase, output real fast, output real slow);
+    int i, age;
+    real dt, target, tau, fast_area, slow_area, low, swing;
+    i = cp_newest;
+    age = 0;
+    while (cp_time[i] > t) begin
+      i = (i + HISTORY - 1) % HISTORY;
+      age++;
+      if (age >= HISTORY) $fatal(1, "ring phase asked at %g s, older than the checkpoints kept", t);
+    end
+    dt = t - cp_time[i];
+    target = r == 0 ? cp_level[i] : 1 - cp_level[i];
+    tau = target > 0.5 ? tau_up[r] : tau_down[r];
+    if (tau > 0.0) relax(cp_fast[r][i], target, tau, dt, fast, fast_area);
+    else begin
+      fast = target;
+      fast_area = target * dt;
+    end
+    if (tau_slow > 0.0 && slow_share[r] > 0.0) relax(cp_slow[r][i], target, tau_slow, dt, slow, slow_area);
+    else begin
+      slow = target;
+      slow_area = target * dt;
+    end
+    low = f_low[r] * cp_scale[i];
+    swing = (f_high[r] - f_low[r]) * cp_scale[i];
+    phase = cp_phase[r][i] + (low * (1.0 + cp_common[i]) + cp_noise[r][i]) * dt
+            + swing * (1.0 + cp_common[i]) * ((1.0 - slow_share[r]) * fast_area + slow_share[r] * slow_area);
+  endtask
+
+  task automatic checkpoint();
+    int i;
+    real phase, fast, slow;
+    i = (cp_newest + 1) % HISTORY;
+    for (int r = 0; r < 2; r++) begin
+      ring_at(r, now, phase, fast, slow);
+      cp_phase[r][i] = phase;
+      cp_fast[r][i] = fast;
+      cp_slow[r][i] = slow;
+      cp_noise[r][i] = noise_ring[r];
+    end
+    cp_common[i] = noise_common;
+    cp_time[i] = now;
+    cp_level[i] = level;
+    cp_scale[i] = (16.0 + trim_vco) / 27.0;
+    cp_newest = i;
+  endtask
+
+  // EVENTS
+  // Between events the feed is constant: the integrator moves in closed form, each threshold crossing is solved
+  // for, and a decision reaches the feedback and the rings after its comparator delay.
+  task automatic advance(input real target);
+    real stop, found, delay;
+    logic switching, crossed;
+    while (now < target) begin
+      stop = target;
+      switching = switches > 0 && switch_time[0] <= target;
+      if (switching) stop = switch_time[0];
+      integrator_start();
+      crossing(stop - now, decision ? vth_low : vth_high, decision ? -1 : 1, crossed, found);
+      if (crossed) begin
+        integrator_move(found);
+        now = now + found;
+        decision = 1 - decision;
+        if (switches == QUEUE || port_pending == QUEUE) $fatal(1, "comparator decisions pile up at %g s", now);
+        delay = decision ? td_rise : td_fall;
+        switch_time[switches] = now + delay;
+        switch_level[switches] = decision;
+        switches++;
+        port_time[port_pending] = now + delay;
+        port_level[port_pending] = decision;
+        port_pending++;
+      end else begin
+        integrator_move(stop - now);
+        now = stop;
+        if (switching) begin
+          level = switch_level[0];
+          checkpoint();
+          for (int k = 1; k < switches; k++) begin
+            switch_time[k - 1] = switch_time[k];
+            switch_level[k - 1] = switch_level[k];
+          end
+          switches--;
+        end
+      end
+    end
+  endtask
+
+  function automatic real seconds();
+    return $realtime * 1.0e-9;
+  endfunction
+
+  always @(vin)
+    if (ready) begin
+      advance(seconds());
+      input_held = vin + noise_input;
+    end
+
+  always @(trim_lc)
+    if (ready) begin
+      advance(seconds());
+      integrator_modes();
+    end
+
+  always @(trim_vco)
+    if (ready) begin
+      advance(seconds());
+      checkpoint();
+    end
+
+  // Noise samples are held for one step: a held white sample of variance n^2 / (2 step) has the one-sided
+  // density n^2 at low frequencies. The common ring noise then passes a first-order low-pass of unity DC gain.
+  initial begin
+    real pole, draw;
+    wait (ready);
+    pole = $exp(-2.0 * PI * fm_noise_corner * step);
+    if (vn_input > 0.0 || fm_noise[0] > 0.0 || fm_noise[1] > 0.0 || fm_noise_common > 0.0) forever begin
+      #(step * 1.0e9);
+      advance(seconds());
+      if (vn_input > 0.0) begin
+        noise_input = vn_input / $sqrt(2.0 * step) * $dist_normal(seed, 0, 1000000) / 1.0e6;
+        input_held = vin + noise_input;
+      end
+      if (fm_noise[0] > 0.0 || fm_noise[1] > 0.0 || fm_noise_common > 0.0) begin
+        for (int r = 0; r < 2; r++)
+          noise_ring[r] = fm_noise[r] / $sqrt(2.0 * step) * $dist_normal(seed, 0, 1000000) / 1.0e6;
+        draw = fm_noise_common / $sqrt(2.0 * step) * $dist_normal(seed, 0, 1000000) / 1.0e6;
+        noise_common = fm_noise_corner > 0.0 ? pole * noise_common + (1.0 - pole) * draw : draw;
+        checkpoint();
+      end
+    end
+  end
+
+  // PWM OUTPUT
+  initial begin
+    wait (ready);
+    forever begin
+      wait (port_pending > 0);
+      if (port_time[0] > seconds()) #((port_time[0] - seconds()) * 1.0e9);
+      pwm_time = port_time[0];
+      pwm = port_level[0];
+      for (int k = 1; k < port_pending; k++) begin
+        port_time[k - 1] = port_time[k];
+        port_level[k - 1] = port_level[k];
+      end
+      port_pending--;
+    end
+  end
+
+  // SAMPLERS
+  // Tap j changes at the state boundaries j + 1 + 15 m. A boundary into an odd state is a rising tap crossing,
+  // read with aperture_rising, one into an even state a falling crossing, read with aperture_falling.
+  function automatic int boundaries(input longint last, input int parity);
+    return last >= parity ? int'((last - parity) / 2 + 1) : 0;
+  endfunction
+
+  task automatic ring_word(input int r, input real edge_time, input logic three_edges, output logic [14:0] word);
+    real phase, fast, slow, rising, falling;
+    logic [14:0] normal;
+    longint count;
+    int state, edge_at;
+    ring_at(r, edge_time + aperture_rising, phase, fast, slow);
+    rising = 30.0 * phase;
+    if (aperture_falling != aperture_rising) ring_at(r, edge_time + aperture_falling, phase, fast, slow);
+    falling = 30.0 * phase;
+    if ($floor(rising) == $floor(falling)) begin
+      state = longint'($floor(rising)) % 30;
+      normal = (15'd1 << (state % 15)) - 15'd1;
+      word = (state >= 15 ? ~normal : normal) ^ ODD_TAPS;
+    end else
+      for (int j = 0; j < 15; j++) begin
+        count = boundaries(longint'($floor((rising - j - 1) / 15.0)), j % 2)
+                + boundaries(longint'($floor((falling - j - 1) / 15.0)), 1 - j % 2);
+        word[j] = (j % 2) ^ (count % 2);
+      end
+
+    // three edges 5 taps apart: the word with the five taps opposite the edge inverted
+    if (three_edges) begin
+      edge_at = longint'($floor((rising + falling) / 2.0)) % 15;
+      for (int j = 5; j < 10; j++) word[(edge_at + j) % 15] = ~word[(edge_at + j) % 15];
+    end
+  endtask
+
+  real rising_edge, falling_edge, period;
+  int  rising_count = 0, falling_count = 0;
+
+  always @(posedge clk) begin
+    period = seconds() - rising_edge;
+    rising_edge = seconds();
+    if (rising_count > 0 && tapq_delay >= period)
+      $fatal(1, "tapq_delay (%g s) must be shorter than the clock period", tapq_delay);
+    #(tapq_delay * 1.0e9);
+    advance(seconds());
+    ring_word(0, rising_edge, rising_count < three_edge_clocks, word_p);
+    tapq[14:0] = word_p;
+    rising_count++;
+  end
+
+  always @(negedge clk) begin
+    falling_edge = seconds();
+    #(tapq_delay * 1.0e9);
+    advance(seconds());
+    ring_word(1, falling_edge, falling_count < three_edge_clocks, word_n);
+    tapq[29:15] = word_n;
+    falling_count++;
+  end
+
+endmodule
