@@ -3,14 +3,14 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup tables convert test check signoff pending clean crossed layout even-order
+.PHONY: all setup tables convert test check signoff pending clean crossed layout even-order model rtl flow record sweeps datasheet
 
-all: tables layout
+all: tables layout model rtl
 
 setup:
 	@command -v ngspice >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq ngspice; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir --root-user-action=ignore -r requirements.txt
-	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@for tool in ngspice iverilog vvp verilator yosys openroad signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 
 build/tables/gm_id.csv build/tables/inverter_delay.csv: dowsa/tables.py dowsa/spice.py | setup
 	$(PYTHON) -m dowsa.tables build/tables
@@ -20,6 +20,34 @@ tables: build/tables/gm_id.csv
 # Drawn ring pair, checked by signoff/dowsa_vco_pair.toml
 layout: setup
 	$(PYTHON) layout/dowsa_vco_pair.py build/layout/dowsa_vco_pair.gds
+
+# Real-number model of the converter, compiled on its own
+model: setup
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/dowsa_model.vvp model/dowsa_model_run.sv model/dowsa_model.sv model/dowsa_decim_model.sv
+
+# Decimator and calibration: compiled with their bench, linted, and synthesised once to show they hold no latch
+rtl: setup
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/tb_decim.vvp -s tb_decim tb/tb_decim.sv rtl/*.sv model/*.sv
+	verilator --lint-only -Wall --top-module dowsa_logic rtl/*.sv
+	yosys -q -p "read_slang rtl/*.sv; synth -top dowsa_logic; select -assert-none t:\$$dlatch t:\$$_DLATCH_*" > build/rtl/synth.log
+
+# The logic through the stock OpenROAD flow, timed at the slow and fast Liberty
+flow: setup
+	$(PYTHON) flow/run.py
+
+# Records of a whole signoff run for the datasheet: make record RUN=path/to/clean/clone
+RUN ?= .
+record:
+	$(PYTHON) -m dowsa.records $(RUN) doc/records
+
+# The model's SNDR and SFDR against level and tone frequency, from the recorded tt parameters
+sweeps: setup
+	$(PYTHON) bench/sweeps.py doc/records/figures.csv doc/records
+
+datasheet:
+	$(PYTHON) -m dowsa.datasheet
 
 # Whole converter on transistors at the typical corner, the ring pair extracted: prints the trims and the three DC codes
 convert: setup layout

@@ -20,7 +20,7 @@ export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Margins cover the 5 % derate, which the flow itself does not apply
-export SETUP_SLACK_MARGIN = 0.3
+export SETUP_SLACK_MARGIN = 0.6
 export HOLD_SLACK_MARGIN  = 0.1
 
 export NUM_CORES = 2

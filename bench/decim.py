@@ -1,0 +1,194 @@
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from dowsa import ideal, loop
+
+FCLK = loop.FCLK
+VDD = 1.8
+TD = 1e-9
+VH = 0.1
+TYPICAL_CODE = 11
+LC_RATIO = 3.5
+VCO_STATES = 33
+SOURCES = ["tb/tb_decim.sv", "rtl/*.sv", "model/*.sv"]
+FIGURES = ["clocks", "words_compared", "word_failures", "valid_failures", "advance_failures", "lock_failures",
+           "count_failures", "invalid_words", "model_invalid_words", "lock_clock", "cal_done_clock", "trim_lc",
+           "trim_vco", "unknown_outputs", "complete"]
+FAILURES = ["word_failures", "valid_failures", "advance_failures", "lock_failures", "count_failures"]
+
+
+def scale(code):
+    return (16 + code) / 27
+
+
+def lc_frequency(c_int, code, vdd=VDD, td=TD, vh=VH):
+    """Zero-input limit cycle of the ideal loop at a TRIM_LC code."""
+    return 1 / (4 * vh * loop.R_FB * c_int * scale(code) / vdd + 4 * td)
+
+
+def expected_lc_code(c_int, vdd=VDD, td=TD):
+    return min(range(32), key=lambda code: abs(lc_frequency(c_int, code, vdd, td) - FCLK / LC_RATIO))
+
+
+def expected_vco_code(f_low, f_high):
+    """The code nearest 33 states a clock for both rings together, rings alike."""
+    return min(range(32), key=lambda code: abs(30 * (f_low + f_high) * scale(code) / FCLK - VCO_STATES))
+
+
+def trim_parameters(lc_code, vco_code):
+    """Model parameters whose ideal limit cycle and ring sum land exactly on the given trim codes."""
+    c_int = ideal.trimmed_c_int(VDD, TD) * scale(TYPICAL_CODE) / scale(lc_code)
+    ring = scale(TYPICAL_CODE) / scale(vco_code)
+    return {"c_int": c_int, "f_low_p": 0.3 * FCLK * ring, "f_high_p": 0.8 * FCLK * ring,
+            "f_low_n": 0.3 * FCLK * ring, "f_high_n": 0.8 * FCLK * ring}
+
+
+def tone_amplitude(dbfs=-3.0):
+    """Source amplitude in volts for a tone below the 1 Vpp differential full scale."""
+    return 0.5 * 10 ** (dbfs / 20)
+
+
+def expected_trims(parameters):
+    """TRIM_LC and TRIM_VCO codes that the calibration must find with these model parameters."""
+    return (expected_lc_code(parameters["c_int"]), expected_vco_code(parameters["f_low_p"], parameters["f_high_p"]))
+
+
+def scenarios():
+    """Each run: its name, bench settings, model parameters and whether it calibrates."""
+    tone = {"amplitude": tone_amplitude(), "tone": ideal.coherent_tone(0.67e6, 1024), "phase": 0.3}
+    typical = trim_parameters(TYPICAL_CODE, TYPICAL_CODE)
+    calibrate = {"words": 50, "cal_clock": 300, "clock_limit": 40000}
+    return [
+        ("tone", {**tone, "words": 1000, "reset_clock": 20000, "clock_limit": 45000}, typical, False),
+        ("invalid", {**tone, "words": 300, "clock_limit": 14000}, {**typical, "three_edge_clocks": 200}, False),
+        ("cal_lc31_vco0", calibrate, trim_parameters(31, 0), True),
+        ("cal_lc0_vco31", calibrate, trim_parameters(0, 31), True),
+        ("cal_signal", {**tone, **calibrate, "words": 100, "cal_clock": 3000}, trim_parameters(7, 19), True),
+    ]
+
+
+def compile_bench(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = []
+    for pattern in SOURCES:
+        found = sorted(Path().glob(pattern))
+        if not found:
+            raise FileNotFoundError(f"no source matches {pattern}")
+        sources += [str(path) for path in found]
+    image = folder / "tb_decim.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-s", "tb_decim", "-o", str(image), *sources],
+                          capture_output=True, text=True)
+    if done.returncode:
+        raise RuntimeError(f"iverilog failed:\n{done.stdout}{done.stderr}")
+    return image
+
+
+def plusargs(settings):
+    return [f"+{name}={value:.12g}" if isinstance(value, float) else f"+{name}={value}"
+            for name, value in settings.items()]
+
+
+def parse(text):
+    """Figures printed by the testbench; every one must be there exactly once and be an integer."""
+    figures = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name in FIGURES:
+            if name in figures:
+                raise ValueError(f"{name} printed twice")
+            figures[name] = int(value)
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise ValueError(f"the testbench printed no {', '.join(missing)}")
+    return figures
+
+
+def run(image, folder, name, settings, parameters):
+    folder.mkdir(parents=True, exist_ok=True)
+    command = ["vvp", "-n", str(image.resolve()), *plusargs(settings), *plusargs(parameters)]
+    log = folder / f"{name}.log"
+
+    # The child is reaped here, so its own CPU time is read even with two runs in parallel
+    with open(log, "w") as output:
+        process = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT, cwd=folder)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text()
+    if process.returncode:
+        raise RuntimeError(f"vvp failed in run {name}:\n{text[-2000:]}")
+    figures = parse(text)
+    figures["notes"] = [line for line in text.splitlines() if line.startswith("note:")]
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    return figures
+
+
+def judge(figures, calibrates, parameters):
+    """Failures of one run, with the reasons."""
+    failures = sum(figures[key] for key in FAILURES)
+    reasons = [f"{key} {figures[key]}" for key in FAILURES if figures[key]]
+    if not figures["complete"]:
+        failures += 1
+        reasons.append(f"clock limit reached after {figures['words_compared']} words")
+    if figures["invalid_words"] != min(figures["model_invalid_words"], 65535):
+        failures += 1
+        reasons.append(f"invalid_count {figures['invalid_words']} against {figures['model_invalid_words']}")
+    if parameters.get("three_edge_clocks") and not figures["model_invalid_words"]:
+        failures += 1
+        reasons.append("no invalid word reached the decimators")
+    if calibrates:
+        trims = expected_trims(parameters)
+        found = (figures["trim_lc"], figures["trim_vco"])
+        if not figures["cal_done_clock"] or found != trims:
+            failures += 1
+            reasons.append(f"trims {found} against {trims}")
+    elif (figures["trim_lc"], figures["trim_vco"]) != (TYPICAL_CODE, TYPICAL_CODE) or figures["cal_done_clock"]:
+        failures += 1
+        reasons.append("the trims left code 11 without a calibration")
+    return failures, reasons
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/rtl/bench"))
+    image = compile_bench(folder)
+    runs = scenarios()
+    with ThreadPoolExecutor(2) as pool:
+        jobs = [pool.submit(run, image, folder / name, name, settings, parameters)
+                for name, settings, parameters, _ in runs]
+        results = [job.result() for job in jobs]
+
+    failures = unknown = compared = 0
+    for (name, _, parameters, calibrates), figures in zip(runs, results):
+        count, reasons = judge(figures, calibrates, parameters)
+        failures += count
+        unknown += figures["unknown_outputs"]
+        compared += figures["words_compared"]
+        print(f"{name}_failures = {count}")
+        print(f"note: run {name}: {figures['words_compared']} words, {figures['clocks']} clocks, "
+              f"{figures['cpu_s']:.1f} s CPU" + (f", {'; '.join(reasons)}" if reasons else ""))
+        for line in figures["notes"]:
+            print(f"note: run {name}: {line.removeprefix('note: ')}")
+        if calibrates:
+            trims = expected_trims(parameters)
+            print(f"{name}_trim_lc = {figures['trim_lc']}")
+            print(f"{name}_trim_vco = {figures['trim_vco']}")
+            print(f"note: run {name}: expected TRIM_LC {trims[0]} and TRIM_VCO {trims[1]}, "
+                  f"calibration done at clock {figures['cal_done_clock']}")
+
+    invalid = results[1]
+    print(f"words_compared = {compared}")
+    print(f"invalid_words = {invalid['invalid_words']}")
+    print(f"model_invalid_words = {invalid['model_invalid_words']}")
+    print(f"cpu_total_s = {sum(figures['cpu_s'] for figures in results):.1f}")
+    print(f"failures = {failures}")
+    print(f"unknown_outputs = {unknown}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, RuntimeError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

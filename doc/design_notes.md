@@ -83,6 +83,14 @@ Design failures met on the way, with their cause and fix. Figures are from schem
 - **Slow decisions left at ss.** About one decision in 2600 still resolves slowly, so the latest tapq change at ss is 3.23 ns against the 2.8 ns row (convert bench, ss, extracted pair), while the 99.9th percentile is under 2.4 ns.
 - **Wider pair loads and kicks the taps.** The tap kick in a 30-SAFF testbench at ss grew from 24 to 110 mV and vm moves 42 mV peak to peak instead of 9 (41, 58 and 79 mV in the converter at ss, tt and ff). The rings run about 9 % slower clocked than with the former 0.7 fF stand-in, so the benches now load each tap with 3.9 fF for a clocked SAFF, fitted at ss.
 
+## Model
+
+- **A single step misjudged the rings' asymmetry.** The first model bench timed one up step and one down step of each ring from the feedback edge. Ring N read 0.08 ns more lag on its down step than its up step and ring P 0.01 ns, which the model turned into an even-order tone near -60 dBc (SFDR 62.5 and 60.4 dB at tt). The lag of a single step moves by 0.06 to 0.1 ns with the point of the stage transition at which the edge lands, and the comparator's ctlp and ctln edges are equally late on both steps (219 and 166 ps after the feedback at tt), so the difference was the reading's, not the rings'. The bench now averages four steps of each direction, at edges that land at different ring phases, and the same tt run gives 73.4 dB SFDR.
+- **The lag is read from the phase, not the current.** The ring current comes in pulses a stage interval apart, and the deficit of a window-averaged current after a step read 0.37 to 0.49 ns for a 0.3 ns pole in the synthetic tests. The bench now compares lines through the ring's state crossings before and after the edge (each crossing is one of 30 states), which reads a known pole to 0.02 ns. The current still gives the slow part, from its moments after 4 ns. A slow part longer than a third of the record is taken as none, because a drift of the whole record had read as a 222 ns tail.
+- **Bias-line noise multiplies the signal.** The starve devices of both rings mirror the same vbn and vbp, so the noise of the ring reference moves both rings' frequencies alike and multiplies P minus N. From .noise at tt it is 1.26e-3 rms in the band (the reference loop's xmnr3 and xmnr4, the master diode's flicker, xmpr1 and xmpo lead), with a corner near 2.4 MHz from the pair's decoupling. The model carries it as one relative noise on both rings with that corner, and it takes SNDR at tt from 61 to 58.7 dB at -3 dBFS. Two attempts to filter the lines were not kept: a 60 kOhm resistor from each master into the pair's 7.2 pF (noise 7e-4 rms) made the rings' bias settle in 10.3 us after the supply ramp at tt, and 40 and 25 kOhm still took 6.0 us at tt and 7.1 us at ss, against 5 us. Four times the current in the reference's output branch (xmnr4, xmpo) alone gave only 1.4 dB and was not kept either. A fix needs a filter that is bypassed while the bias starts, or a reference branch with more current.
+- **C_int from the delays alone was 27 % high.** The limit-cycle period T = 2 dv R_fb C / VDD + 2 (td_rise + td_fall) leaves out the op-amp's lag at 205 MHz GBW, so the model ran below the measured limit cycle. The bench now runs the model once at zero input and sets C_int from the slope of T against C_int, so the model's limit cycle matches the transistors' (2.26 pF at code 11 at tt, against 2.87 pF from the formula).
+- **The bias bench loaded the ring lines with 2 pF.** The ring pair carries 7.2 pF on each of vbn and vbp, and the bench had a 2 pF stand-in from before the decoupling was drawn. With the pair's decoupling and starve gates, the rings' bias settles in 3.8 us at ss against 2.4 us with the stand-in.
+
 ## Benches
 
 - **Half-clock read made the 4.6 % even-order error at ss.** The convert bench read each ring's word half a clock after its sampling edge, exactly when q was still falling at ss. A misread word shifts the decoded state, and at the high level a shift of more than 8 states wraps the advance and loses a cycle. Ring P's clock branch had one more stage, so its words fell later and the loss grew with the time ring P spent high. On the same ss waveforms a full-clock read gives 0.10 %. The bench now reads each word one full clock after its sampling edge, as the decimator captures it, and the ss sweep gives 0.08 to 0.12 % (make even-order).
