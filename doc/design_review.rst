@@ -27,8 +27,9 @@ First review
        sampled on the falling clock edge, M = 0.9 at 1.71 V.
      - ``tests/test_ideal.py``: the ideal loop through the decimator arithmetic gives 63 to 65.5 dB
        SNDR and at least 72 dB SFDR at three supply and delay corners, and 53 to 60 dB without the
-       comb. The model bench (model_sndr, model_sfdr, idle tone) is not built yet and is listed as
-       pending.
+       comb. ``tests/test_model.py``: the real-number model with ideal parameters reproduces those
+       figures within 1 dB at two tones and two supplies. Model bench (model_sndr, model_sfdr at every
+       corner, and the idle tone printed).
    * - 2
      - Trim searches and start-up on transistors cannot fit the CPU budget. A 4-step TRIM_LC search
        of 1024-clock counts costs hours, and a 5 us bias start-up adds 800 clocks to every run.
@@ -36,8 +37,8 @@ First review
      - Trim codes from short block runs (periods over at least 8 cycles at a few codes, confirmed at
        the chosen code), DC runs seeded from a settled state with at most 30 clocks of warm-up, the
        whole calibration sequence checked in Icarus, a CI target of 30 minutes.
-     - CPU time of every bench at the typical corner is recorded in the README. The calibration
-       sequence in the decim bench is not built yet and is listed as pending.
+     - CPU time of every bench at the typical corner is recorded in the README. The decim bench runs
+       the calibration RTL against the model to both ends of each trim.
    * - 3
      - ring_settle can never read within 1 %. Only the 15 rising transitions a period draw current
        from vdda, so a window of one stage interval still passes most of the ripple.
@@ -73,7 +74,8 @@ First review
        PWM edges can miss some.
      - minor
      - TRIM_LC counts edges of the PWM divided by two.
-     - decim bench, calibration to both ends of TRIM_LC. Not built yet and listed as pending.
+     - decim bench, calibration to both ends of TRIM_LC (dowsa_cal divides the synchronised PWM by
+       two and counts its edges over 1024 clocks).
 
 Second review
 -------------
@@ -105,23 +107,24 @@ Second review
      - The convert bench measures the least and greatest clock-to-tapq delay at each corner. The
        flow will use them as input delays with propagated clocks, ring N from the falling edge, and
        ring P is captured on the falling edge.
-     - convert bench (tapq_delay_min_ns, tapq_delay_max_ns). The decimator and its flow are not
-       built yet and are listed as pending with this rule.
+     - convert bench (tapq_delay_min_ns, tapq_delay_max_ns); flow bench (decim_setup, decim_hold),
+       with 0.74 and 3.70 ns as the least and greatest input delays, ring N from the falling edge and
+       captured by a falling-edge register.
    * - 10
      - TRIM_LC needs an idle input, but nothing makes the input idle. With 44 % of full scale at
        reset the calibration lands the zero-input limit cycle on fclk / 3.
      - major
      - dowsa_cal gets start and done outputs and the rule that the receiver holds the input idle
        between them, or an input mute that it controls.
-     - The calibration logic is not built yet; the rule and a test with a signal applied are
-       listed as pending.
+     - decim bench: the calibration with a tone applied from reset until start finds the same codes
+       as with the input idle; the rule is stated at the cal_start port.
    * - 11
      - The 0.67 MHz test tone hides the third harmonic: at 2.01 MHz it folds to 1.99 MHz after 7.9
        dB of sinc2 droop, so a -60 dBc third reads as -67 dBc.
      - major
      - The model also runs a coherent tone near 0.3 MHz, and the worse SFDR and SNDR are reported.
-     - ``tests/test_ideal.py`` runs both tones on the ideal loop. The model bench is not built yet
-       and is listed as pending with both tones.
+     - ``tests/test_ideal.py`` runs both tones on the ideal loop; the model bench runs both and
+       prints the worse (sndr_db, sfdr_db) and each tone's figures.
 
 Review of the first cut
 -----------------------
@@ -150,7 +153,9 @@ and short single-cell runs. Each case below names the test or run that covers it
        settle_former_ns and gates nothing. Decoupling on vbn and vbp was raised to 7.2 pF each.
      - ``tests/test_ring.py`` (perfect step, a 0.15 ns pole, a 2 % tail of 20 ns, both directions);
        vco bench (ring_settle, still open: the stage transition under way at the edge sets a floor
-       above 1 ns, see the design notes).
+       above 1 ns, see the design notes). The model takes each ring's response from the lag of its
+       phase after four steps of each direction and the slow part of its current, read back on
+       synthetic rings in ``tests/test_ring.py``.
    * - 13
      - The TRIM_VCO legs starve at ss, -40 C. Their NMOS switches sit at vbn and lose their overdrive
        to the body effect, so the current falls from code 19 to 20 and from 27 to 28.
@@ -175,7 +180,9 @@ and short single-cell runs. Each case below names the test or run that covers it
        the last advance over an invalid word. The rings fell to one edge at every corner without an
        added device.
      - vco bench (ring_modes, clocks to 64 valid words in a row from a three-edge start, 100 at most);
-       ``tests/test_decim.py`` (valid words and the hold).
+       ``tests/test_decim.py`` (valid words and the hold); decim bench (a three-edge start of 200
+       clocks in the model, the RTL counting the same 398 invalid words and matching the model's
+       decimator word for word).
    * - 16
      - At ss the latest sampled-tap change comes 3.6 ns after its sampling edge, past the 2.8 ns of
        the half-clock read, and the aperture differs between rising and falling crossings.
@@ -186,7 +193,8 @@ and short single-cell runs. Each case below names the test or run that covers it
        evaluates on a delayed edge. A tail of about one decision in 2600 still settles late at ss
        (3.23 ns), so tapq_settle stays open there.
      - convert bench (tapq_settle, invalid_words); vco bench (aperture delays for rising and falling
-       crossings).
+       crossings), which the model bench measures again and the model reads the taps with; flow
+       bench (input delays from the measured clock-to-tapq delays).
    * - 17
      - The integrator bench fixes C_int at the typical code, so the phase margin at the trim's ends is
        not shown.
@@ -207,8 +215,10 @@ and short single-cell runs. Each case below names the test or run that covers it
      - The sinc2 and the comb lose 4.3 dB at 1.5 MHz and 7.9 dB at 2 MHz, so a figure at low tones
        overstates the band edge.
      - minor
-     - The datasheet will give SNDR and SFDR against tone frequency across the band.
-     - Model bench and datasheet, not built yet and listed as pending.
+     - The datasheet gives the model's SNDR and SFDR against tone frequency across the band, with the
+       droop.
+     - ``make sweeps`` (model, tt parameters, 0.1 to 1.9 MHz) and the datasheet's plot;
+       ``tests/test_decim.py`` reads the droop back (4.27 dB at 1.5 MHz, 7.93 dB at 2 MHz).
 
 Crossed corners
 ---------------

@@ -96,7 +96,7 @@ def plot_spectrum(spectrum, path):
     axes = pyplot.figure(figsize=(6, 3.2)).gca()
     axes.plot(frequency / 1e6, level, linewidth=0.7)
     axes.axvline(2, color="grey", linestyle=":")
-    axes.set(xlabel="Frequency (MHz)", ylabel="dBFS", ylim=(-140, 0), xlim=(0, 2))
+    axes.set(xlabel="Frequency (MHz)", ylabel="dB of the code at M = 1", ylim=(-140, 0), xlim=(0, 2))
     axes.grid(alpha=0.3)
     pyplot.tight_layout()
     pyplot.savefig(path, dpi=90)
