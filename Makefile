@@ -50,8 +50,12 @@ datasheet:
 	$(PYTHON) -m dowsa.datasheet
 
 # Whole converter on transistors at the typical corner, the ring pair extracted: prints the trims and the three DC codes
+CONVERT_LOG := build/signoff/dowsa.sim.convert/spec/convert/tt_1v80_27C/command.log
 convert: setup layout
-	signoff sim signoff/dowsa.toml convert --corner tt_1v80_27C
+	@rm -f $(CONVERT_LOG)
+	@signoff sim signoff/dowsa.toml convert --corner tt_1v80_27C > build/convert.log 2>&1 & pid=$$!; \
+	tail -F -n +1 --pid=$$pid $(CONVERT_LOG) 2>/dev/null | grep --line-buffered -E '(started|done)'; \
+	wait $$pid; status=$$?; cat build/convert.log; exit $$status
 
 # Each block's shortest bench at the crossed corners, outside CI; writes doc/crossed_corners.md
 crossed: setup

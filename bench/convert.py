@@ -46,6 +46,7 @@ def convert(where, folder, share, trim_vco, trim_lc, settled):
     deck += f"option klu\ntran {STEP} {stop:.6e}\n"
     deck += "wrdata convert.txt " + " ".join(saved) + "\n.endc\n.end\n"
     spice.run(deck, folder, "convert")
+    progress(f"convert: DC run at {share:+.0%} done")
     columns = spice.read_table(folder / "convert.txt", len(saved))
     moment, clock, taps, control = columns[0], columns[1], columns[2:32], columns[34]
     states_p, states_n, invalid = adc.sampled_states(moment, clock, taps, where["vddd"])

@@ -42,17 +42,25 @@ def limits(root):
             for row in tomllib.loads(path.read_text()).get("spec", []):
                 bound = " to ".join(filter(None, [f">= {row['min']:g}" if "min" in row else "",
                                                   f"<= {row['max']:g}" if "max" in row else ""]))
-                found[row["name"]] = {"about": row.get("about", row["name"]), "limit": bound or "printed",
-                                      "unit": row.get("unit", ""), "stretch": row.get("stretch", False)}
+                found[(Path(name).name.split(".")[0], row["name"])] = {
+                    "about": row.get("about", row["name"]).replace("|", "\\|"), "limit": bound or "printed",
+                    "unit": row.get("unit", ""), "stretch": row.get("stretch", False), "bench": row["figure"].split(".")[0]}
     return found
 
 
-def source(row, netlist):
-    if row.startswith("model"):
+WITH_PAIR = ("convert", "pwm", "vco", "mismatch")
+
+
+def source(bench, netlist):
+    """Where a figure comes from: the model, the logic, or transistors, the drawn ring pair extracted where a bench
+    simulates it."""
+    if bench == "model":
         return "model"
-    if row.startswith("decim_"):
-        return "routed logic" if row in ("decim_setup", "decim_hold", "decim_route") else "RTL"
-    return {"layout": "extracted", "schematic": "schematic"}.get(netlist, netlist)
+    if bench in NO_CORNER_BENCHES:
+        return NO_CORNER_BENCHES[bench]
+    if netlist == "layout":
+        return "extracted"
+    return "schematic, ring pair extracted" if bench in WITH_PAIR else netlist
 
 
 def number(value):
@@ -62,20 +70,28 @@ def number(value):
 def rows_table(rows, described, run):
     grouped = {}
     for row in rows:
-        grouped.setdefault(row["row"], []).append(row)
+        configuration = "dowsa_vco_pair" if row["configuration"] == "dowsa_vco_pair" else "dowsa"
+        grouped.setdefault((configuration, row["row"]), []).append(row)
     lines = ["| Figure | Limit | Unit | tt | ss | ff | Samples or one run | Source |", "|---|---|---|---|---|---|---|---|"]
-    for name, found in grouped.items():
-        about = described.get(name, {"about": name, "limit": "", "unit": found[0]["unit"], "stretch": False})
+    for key, found in grouped.items():
+        about = described.get(key)
+        if about is None:
+            raise ValueError(f"row {key[1]} of {key[0]} has no entry in the limits files")
         at = {row["where"]: row["value"] for row in found}
         others = [row for row in found if row["where"] not in CORNERS]
         spread = ""
         if others:
             values = [row["value"] for row in others]
-            spread = number(values[0]) if len(values) == 1 else f"{number(min(values))} to {number(max(values))} ({len(values)})"
+            if len(values) == 1:
+                spread = number(values[0])
+            elif min(values) == max(values):
+                spread = f"{number(values[0])} in all {len(values)}"
+            else:
+                spread = f"{number(min(values))} to {number(max(values))} ({len(values)})"
         limit = about["limit"] + (" (stretch)" if about["stretch"] else "")
         cells = [number(at[corner]) if corner in at else "" for corner in CORNERS]
         lines.append(f"| {about['about']} | {limit} | {about['unit']} | {' | '.join(cells)} | {spread} | "
-                     f"{source(name, found[0]['netlist'])} |")
+                     f"{source(about['bench'], found[0]['netlist'])} |")
     return "\n".join(lines) + f"\n\nEvery value comes from {run}.\n"
 
 
@@ -184,7 +200,6 @@ def write(root, folder, output):
     sweeps = records.read(folder / "model_sweeps.csv", ("sweep", "level_dbfs", "tone_hz", "signal_dbfs", "sndr_db", "sfdr_db"))
     spectrum = records.read(folder / "model_spectrum.csv", ("frequency_hz", "dbfs"))
     run = (folder / "rows.csv").read_text().splitlines()[0].split(" from ", 1)[1].split(";")[0]
-    sweep_run = (folder / "model_sweeps.csv").read_text().splitlines()[0].split(" from ", 1)[1].split(";")[0]
     doc = Path(output).parent
     plot_spectrum(spectrum, doc / "datasheet_spectrum.png")
     plot_sweeps(sweeps, doc / "datasheet_sweeps.png")
@@ -193,7 +208,7 @@ def write(root, folder, output):
 
     tt = {name: figure(figures, "model", name, "tt_1v80_27C") for name in ("sndr_db", "sfdr_db", "idle_tone_dbfs", "noise_uvrms")}
     text = TEMPLATE.format(
-        rows=rows_table(rows, limits(root), run), run=run, sweep_run=sweep_run,
+        rows=rows_table(rows, limits(root), run), run=run,
         pins="\n".join(f"| {name} | {kind} | {what} |" for name, kind, what in PINS),
         logic_pins="\n".join(f"| {name} | {kind} | {what} |" for name, kind, what in LOGIC_PINS),
         sndr=number(tt["sndr_db"]) if tt["sndr_db"] is not None else "(not in the run)",
@@ -248,7 +263,8 @@ is untrimmed. In-band noise is an estimate from .noise, because ngspice's transi
 {rows}
 ## Plots
 
-The model's output spectrum at -3 dBFS and 0.67 MHz (tt parameters, 4096 words, {sweep_run}):
+The model's output spectrum at -3 dBFS and 0.67 MHz, 4096 words, with the tt parameters of the recorded run
+(make sweeps):
 
 ![Spectrum](datasheet_spectrum.png)
 

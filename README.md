@@ -18,32 +18,50 @@ distortion. Sense-amplifier flip-flops sample the 30 ring taps, and a sinc2 deci
 ## Results
 
 The ring pair is drawn and every bench simulates its extraction; the bias, op-amp, comparator and SAFF
-are schematics with estimated wire loads. The figures below come from two runs of this version's circuits
-at the three locked corners (tt 1.80 V 27 C, ss 1.71 V -40 C with high R and C, ff 1.89 V 85 C with low
-R and C): a clean-clone `bash .ci/run` of commit 14e5119, whose circuits and benches are this version's
-(SIGNOFF OPEN for signoff/dowsa.toml, SIGNOFF PASS for the ring pair's configuration), and an earlier
-clean-clone run of 2cabcc1 that gave the same figures for every bench but vco. The ring pair's own configuration
-(`signoff run signoff/dowsa_vco_pair.toml`) gives DRC and LVS clean and the ring deck's figures.
-Each trim is found at its corner by the benches' short block runs.
+are schematics with estimated wire loads. Every figure below comes from one clean-clone `bash .ci/run` of
+commit f2381d0 with HOME empty (exit 0; SIGNOFF OPEN for signoff/dowsa.toml, SIGNOFF PASS for the ring
+pair's own configuration), at the three locked corners: tt 1.80 V 27 C, ss 1.71 V -40 C with high R and C,
+ff 1.89 V 85 C with low R and C. doc/records holds that run's figures, and doc/datasheet.md is made from
+them. Model figures come from the real-number model with the parameters that the model bench measured on
+the blocks at the same corner; the logic's come from Icarus and from the routed design. Each trim is found
+at its corner by the benches' short block runs.
 
-| Row | Limit | tt | ss | ff | Bench | State |
-|---|---|---|---|---|---|---|
-| Convert: least code step, DC at -50 %, 0, +50 % | 1 LSB min | 171106 | 149776 | 194499 | convert | met |
-| Convert: codes at -50 %, 0, +50 % | | -172468, 1936, 173042 | -149128, 648, 150584 | -194659, -160, 195109 | convert | |
-| Gain against the model | 3 % max | | | | convert | open, no model yet |
-| Limit cycle at zero input, trimmed | 24 MHz min | 45.65 | 45.88 | 45.58 | pwm | met |
-| Distance of fclk / f_lc from an integer | 0.1 min | 0.495 | 0.487 | 0.490 | pwm | met |
-| Low ring over fclk (extracted) | 0.2 min | 0.339 | 0.379 | 0.300 | vco | met |
-| High ring over fclk (extracted) | 0.9 max | 0.759 | 0.722 | 0.806 | vco | met |
-| High ring, ring pair alone (extracted, own configuration) | 0.9 max | 0.763 | 0.723 | 0.825 | ring | met |
-| Ring current within 1 % after a level step (extracted) | 1 ns max | 100.3 (ring N 1.70) | 102.4 | 100.9 | vco | open, out of reach |
-| Phase margin, differential loop, TRIM_LC 0 and 31 | 55 deg min | 70.7 | 86.2 | 60.2 | integ | met |
-| Phase margin, common-mode loop, TRIM_LC 0 and 31 | 55 deg min | 67.1 | 69.2 | 64.1 | integ | met |
-| Bias start-up from a supply ramp | 5 us max | 1.81 | 2.39 | 1.47 | bias | met |
-| Power without the decimator | 4.5 mW max (tt) | 3.60 | 2.70 | 4.89 | convert | met at tt |
-| Model SFDR and SNDR at -3 dBFS | 66 and 58 dB min | | | | model | open, not built |
-| Decimator bench, reset test, slack, routing | | | | | decim, flow | open, not built |
-| Input offset, sigma of 6 mismatch samples (stretch) | | 12.2 mV | | | pwm | printed |
+| Row | Limit | tt | ss | ff | Bench | Source | State |
+|---|---|---|---|---|---|---|---|
+| Convert: least code step, DC at -50 %, 0, +50 % | 1 LSB min | 171106 | 149776 | 194499 | convert | schematic, pair extracted | met |
+| Convert: codes at -50 %, 0, +50 % | | -172468, 1936, 173042 | -149128, 648, 150584 | -194659, -160, 195109 | convert | schematic, pair extracted | |
+| Gain against the model (slope from -50 to +50 %) | 3 % max | -0.46 | 0.12 | -1.29 | convert | transistors against model | met |
+| Limit cycle at zero input, trimmed | 24 MHz min | 45.65 | 45.88 | 45.58 | pwm | schematic, pair extracted | met |
+| Distance of fclk / f_lc from an integer | 0.1 min | 0.495 | 0.487 | 0.490 | pwm | schematic, pair extracted | met |
+| Low ring over fclk | 0.2 min | 0.339 | 0.379 | 0.300 | vco | extracted | met |
+| High ring over fclk | 0.9 max | 0.759 | 0.722 | 0.806 | vco | extracted | met |
+| High ring, ring pair alone (own configuration) | 0.9 max | 0.755 | 0.724 | 0.801 | ring | extracted | met |
+| Ring current within 1 % after a level step | 1 ns max | 100.3 (ring N 1.70) | 102.4 | 100.9 | vco | extracted | open, out of reach |
+| Phase margin, differential loop, TRIM_LC 0 and 31 | 55 deg min | 70.7 | 86.2 | 60.2 | integ | schematic | met |
+| Phase margin, common-mode loop, TRIM_LC 0 and 31 | 55 deg min | 67.1 | 69.2 | 64.1 | integ | schematic | met |
+| Bias start-up from a supply ramp, ring lines included | 5 us max | 3.12 | 3.83 | 2.63 | bias | schematic | met |
+| Power without the decimator | 4.5 mW max (tt) | 3.60 | 2.70 | 4.89 | convert | schematic, pair extracted | met at tt |
+| SFDR at -3 dBFS, worse of 0.67 and 0.3 MHz | 66 dB min | 73.4 | 68.1 | 81.4 | model | model | met |
+| SNDR at -3 dBFS, worse of 0.67 and 0.3 MHz | 58 dB min | 58.67 | 58.84 | 58.65 | model | model, noise estimated | met |
+| SFDR, 6 mismatch samples at tt | 66 dB min | 66.0 to 71.4 | | | model | model | met |
+| SFDR and SNDR stretch | 72 and 62 dB (stretch) | | | | model | model | SFDR met at tt and ff, SNDR not met |
+| In-band input-referred noise, estimate from .noise | printed | 51.8 uV | 52.3 uV | 48.8 uV | model | .noise | printed |
+| Input offset, untrimmed, sigma of 6 mismatch samples | printed | 12.2 mV | | | pwm | schematic, pair extracted | printed |
+| Decimator against the model, word for word | 0 failures | 0 of 1958 words | | | decim | RTL | met |
+| Reset test, unknown output bits | 0 | 0 | | | decim | RTL | met |
+| Setup slack at 160 MHz, ss 1.60 V -40 C, 5 % derate | 0 ns min | 0.92 | | | flow | routed logic | met |
+| Hold slack, ff 1.95 V -40 C, 5 % derate | 0 ns min | 0.18 | | | flow | routed logic | met |
+| Routing violations | 0 | 0 | | | flow | routed logic | met |
+
+The model's SNDR is set by quantization with the comb and stagger (about 61 dB at these parameters) and by
+the estimated noise of the ring bias lines, which moves both rings alike and so multiplies the signal
+(1.2e-3 rms in the band from .noise, corner near 2.4 MHz). The front end adds 34 uV. The tones alone give
+58.67 and 59.21 dB at 0.67 and 0.3 MHz at tt, and the idle record's largest in-band tone is -85.5, -69.7
+and -73.0 dBFS at tt, ss and ff. Two filters on the bias lines were tried and not kept (design notes, Model).
+
+The three planted faults are caught: the comparator's cross pair wired as diodes (lc_freq), the ctln
+driver's PMOS drawn with L = 1.5 um (model_sfdr, 27.8 dB at tt) and the advance kept modulo 32 in the RTL
+(decim_bench). The layout fault of the pair's own configuration is caught by LVS.
 
 The project adds rows of its own, from the reviews of the plan and of the first cut:
 
@@ -64,16 +82,17 @@ The project adds rows of its own, from the reviews of the plan and of the first 
 | Ring P against ring N, sigma of 6 samples, low and high level (printed) | | 0.29 and 0.24 % | | | mismatch | printed |
 | Invalid sampled words, 6 mismatch samples | 0 | 0 | | | mismatch | met |
 
-The samplers' aperture delays for rising and falling tap crossings, which the model will take, are
-79 and 83, 210 and 187, and 52 and 67 ps at tt, ss and ff (vco bench, ring P, rising and falling).
+The samplers' aperture delays for rising and falling tap crossings, which the model takes, are 79 and 83,
+210 and 187, and 52 and 67 ps at tt, ss and ff (model bench, ring P). The sampled taps change 0.74 to
+3.70 ns after their sampling edge over the corners (convert bench), and the flow uses these as input delays.
 
 Each block's shortest bench also ran once at eleven crossed corners of process, supply, temperature and
-R and C (`make crossed`, results in doc/crossed_corners.md, schematic blocks and the extracted pair).
-The bias, TRIM_VCO, integrator and ring-deck rows were met at all eleven; the pwm and mismatch benches
-were not rerun there on this version (design review, Crossed corners).
+R and C (`make crossed`, results in doc/crossed_corners.md, on these circuits, with the bias bench's former
+2 pF stand-in on the ring lines). The bias, TRIM_VCO, integrator and ring-deck rows were met at all eleven;
+the pwm and mismatch benches were not rerun there on these circuits, and the model was not run there
+(design review, Crossed corners).
 
-What is open, and why, is listed in `signoff/pending`, which CI prints. The model, the decimator and
-calibration logic, their flow and the datasheet are not built yet.
+What is open, and why, is listed in `signoff/pending`, which CI prints.
 
 Only the last line `SIGNOFF PASS` of `signoff run` means signed off. While any row or part stands in
 `signoff/pending`, the run ends with `SIGNOFF OPEN`.
@@ -81,11 +100,13 @@ Only the last line `SIGNOFF PASS` of `signoff run` means signed off. While any r
 ## Using it
 
 The project needs the `signoff` command (the sign-off tool installed on the design machines), ngspice 45,
-and the SKY130 PDK in `$PDK_ROOT` (sky130A). Each of these two commands installs the Python packages it
+Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`,
+and the SKY130 PDK in `$PDK_ROOT` (sky130A with sky130_fd_sc_hd). Each of these two commands installs the Python packages it
 uses and runs on a fresh machine:
 
 ```
-make convert        # draws the ring pair, then the whole converter on transistors at tt through signoff
+make convert        # draws the ring pair, then the whole converter on transistors at tt through signoff,
+                    # printing each stage (block runs, settling run, each DC run, the model) as it ends
 bash .ci/run        # the tests: pytest, the pending list, then signoff run on every configuration
 ```
 
@@ -97,6 +118,12 @@ bash .ci/run        # the tests: pytest, the pending list, then signoff run on e
 | `make tables` | The gm/ID and inverter delay tables (build/tables) that the size comments in `cir/` cite |
 | `make crossed` | Each block's shortest bench at the eleven crossed corners, into doc/crossed_corners.md (outside CI) |
 | `make even-order` | The converter at ss from -75 to +75 % of full scale, into doc/even_order_ss.md (outside CI) |
+| `make model` | Compiles the real-number model in Icarus |
+| `make rtl` | Compiles the logic with its testbench, lints it in Verilator and synthesises it in Yosys (no latch allowed) |
+| `make flow` | The logic through the stock OpenROAD flow, timed at the slow and fast Liberty |
+| `make record RUN=clone` | Copies the figures of a whole signoff run in that clone into doc/records |
+| `make sweeps` | The model's SNDR and SFDR against level and tone frequency from the recorded tt parameters, into doc/records |
+| `make datasheet` | doc/datasheet.md and its plots from doc/records |
 
 ## Blocks
 
@@ -110,6 +137,23 @@ bash .ci/run        # the tests: pytest, the pending list, then signoff run on e
 | dowsa_frontend | | R_in, R_fb, C_int with the TRIM_LC groups (dowsa_cint), op-amp, comparator |
 | dowsa_sampler | | 30 SAFFs (ring N on the inverted clock), each branch evaluating on a delayed edge, and a clock tree of kit cells on vddd |
 | dowsa_adc | vinp vinn clk trim_lc[4:0] trim_vco[4:0] pwm tapq[29:0] vdda vssa vddd vssd | Analog top |
+
+The logic is synthesisable SystemVerilog in `rtl/`, for sky130_fd_sc_hd at 160 MHz:
+
+| Module | Ports | Design |
+|---|---|---|
+| dowsa_decim | clk rst_n tapq[29:0] data[19:0] data_valid invalid_count[15:0] advance_sum[5:0] locked | Captures ring P's word on the next rising edge and ring N's on the next falling edge (then retimed), checks each word for one edge, decodes it, holds an invalid word's state at the last advance, the modulo-30 advance, the 4-tap and 5-tap comb, P minus N, sinc2 by 40 with integrators split into 7-bit parts |
+| dowsa_cal | clk rst_n start pwm advance_sum locked trim_lc[4:0] trim_vco[4:0] busy done | After 64 valid words in a row: TRIM_VCO upward from code 0 to the first code whose two rings advance 33 states a clock or the one below, 32 clocks of wait and 64 of count a code; TRIM_LC by successive approximation on the rising edges of the synchronised PWM divided by two over 1024 clocks, nearest fclk / 3.5. The input must be idle from start to done |
+| dowsa_sync | clk rst_n in out | Two-flop synchroniser |
+| dowsa_logic | clk rst_n tapq[29:0] pwm cal_start data[19:0] data_valid invalid_count[15:0] trim_lc[4:0] trim_vco[4:0] cal_busy cal_done | Top of the logic, joined to the analog top's pins |
+
+The real-number model in `model/` (Icarus, `iverilog -g2012`) carries the converter as its equations: the
+input network, the active-RC integrator with the op-amp's DC gain and GBW, the comparator's two thresholds
+and delays, the rails as feedback levels, each ring's own levels scaled by TRIM_VCO, each ring's settling
+after a level change (a fast part for each direction and the bias lines' slow part), the samplers' apertures
+for rising and falling crossings, 30 states a cycle with ring N read on the falling edge, and seeded noise
+sized from .noise (the front end's, each ring's own and the bias lines' common noise with its corner).
+`dowsa_decim_model` is its decimator, in plain integer arithmetic, checked against `dowsa/decim.py`.
 
 Buses are flattened in the netlists, MSB first (trim_vco4 to trim_vco0, tapq29 to tapq0). tapq[14:0] are
 ring P's taps 14 to 0 and tapq[29:15] ring N's. Both trims scale their element by (16 + code) / 27, and
@@ -132,16 +176,19 @@ others' are sized to match them (18.7 fF on every tap but ring P's tap 7, 17.3 f
 
 | Bench | Form | Prints |
 |---|---|---|
-| convert | `bench/convert.py`: trims from short block runs, a 24-clock settling run whose end state seeds three DC runs (-50 %, 0, +50 % of 1 Vpp differential) of 10 warm-up and 120 converted clocks, each ring's word read one clock after its sampling edge as the decimator captures it, the decimator arithmetic | code_step_min, power_mw, tapq_delay_min_ns, tapq_delay_max_ns, invalid_words, even_order_pct |
+| convert | `bench/convert.py`: the model bench's block runs (trims and model parameters), a 24-clock settling run whose end state seeds three DC runs (-50 %, 0, +50 % of 1 Vpp differential) of 10 warm-up and 120 converted clocks, each ring's word read one clock after its sampling edge as the decimator captures it, the decimator arithmetic, and the model at the same corner on the same three inputs | code_step_min, gain_error_pct, power_mw, tapq_delay_min_ns, tapq_delay_max_ns, invalid_words, even_order_pct |
 | pwm | `bench/pwm.py`: TRIM_LC from runs at codes 0, 11 and 31, zero input from a latched state, loaded by the ring pair | lc_freq_mhz, lc_ratio_distance, offset_mv, the drift figures |
 | vco | `bench/vco.py`: TRIM_VCO by the calibration rule, level steps from the comparator read at each ring's own rail pins with 100 ns holds, a three-edge start under the PWM, clocked SAFFs, the samplers' aperture | f_low_ratio, f_high_ratio, settle_ns, settle_former_ns, clocks_to_valid, SAFF decision counts, aperture_rising_ps, aperture_falling_ps, the drift figures |
 | mismatch | `bench/mismatch.py`: both rings at both levels at code 11 and 14 clocked words, run on six mismatch samples at tt | f_low_ratio, f_high_ratio, ring_mismatch_low_pct, ring_mismatch_high_pct, invalid_words |
 | trim | `bench/trim.sp`: all 32 TRIM_VCO codes in one transient | trim_vco_dev_pct, trim_vco_monotonic |
 | integ | `bench/integ.sp`: loop gain by Tian's method in the integrator with the front end's own C_int at TRIM_LC codes 0 and 31, DM and CM | pm_dm_deg, pm_cm_deg |
 | bias | `bench/bias.sp`: supply ramp from zero | start_us |
+| model | `bench/model.py`: trims by the calibration rule, the ring levels and each ring's response to four level steps of each direction from the comparator's drivers (`dowsa/blocks.py`), op-amp gain and GBW and the poly resistors by .ac and .op (`bench/model_opamp.sp`), the comparator's thresholds and delays on ramps at the integrator's slope (`bench/model_cmp.sp`), the samplers' apertures, .noise of the front end (`bench/model_noise.sp`) and of the starve devices with and without the bias lines (`bench/model_starve.sp`); C_int set so the model's limit cycle matches the measured one; then the model at -3 dBFS with tones near 0.67 and 0.3 MHz, 4096 words, and an idle record | sfdr_db, sndr_db (the worse tone), each tone's figures, idle_tone_dbfs, noise_uvrms, every model parameter |
+| decim | `bench/decim.py`, no corners: dowsa_logic against the model's decimator word for word on a tone (1958 words), the calibration to both ends of each trim and with a tone applied until start, a three-edge start of 200 clocks, the reset test | failures, unknown_outputs, the codes found, invalid_words |
+| flow | `flow/run.py`, no corners: the stock ORFS flow on sky130hd to the routed design (`flow/config.mk`, `flow/constraint.sdc`), then OpenSTA at ss 1.60 V -40 C and ff 1.95 V -40 C separately, each with a 5 % derate and parasitics extracted from the routed design | setup_slack_ns, hold_slack_ns, drc_violations |
 | ring | `bench/ring.sp`, in `signoff/dowsa_vco_pair.toml`: the extracted pair alone on a fixture of kit diodes, its current searched to 33 states a clock | f_high_ratio, f_low_ratio, trim_code |
 
-The decimator arithmetic (`dowsa/decim.py`) is the one that the RTL will implement: each 15-bit word is
+The decimator arithmetic (`dowsa/decim.py`) is the one that the RTL implements: each 15-bit word is
 checked for exactly one edge (an invalid word is replaced by the last state plus the last advance, and
 counted), decoded to a state 0 to 29 (odd taps inverted, ones counted, tap 0 giving the half period), the
 advance is taken modulo 30, each ring passes a 4-tap and a 5-tap moving sum at 160 MHz, ring N is
@@ -150,23 +197,26 @@ is near +-410000 LSB at 1.8 V.
 
 ## CPU
 
-Times of each bench at the typical corner, in CPU minutes of ngspice (one thread a run), from the same
-runs. The CI run shared the machine with other simulations, so its wall times are long.
+Times of each bench in the clean-clone run of f2381d0, in CPU minutes of ngspice, Icarus and OpenROAD (one
+thread a run), at tt unless stated. The run shared its 8 cores among all benches, so wall times are long.
 
-| Bench | CPU at tt | Wall |
+| Bench | CPU | Wall |
 |---|---|---|
-| convert: trim searches and settling run | 12.1 min | |
-| convert: each DC run of 130 clocks (10 warm-up, 120 converted) | 11.9 min at most | |
-| convert: whole bench | 47.6 min (48.6 at ss, 46.9 at ff) | |
-| vco: search, settling, three-edge start, sampling, aperture and drift runs | about 15 min | 8 min alone |
-| pwm: searches, trimmed run and two drift runs | 8.1 min | |
-| mismatch: one sample | 5.9 to 7.2 min | |
+| convert: block runs for the trims and the model, and settling run | 15.4 min (15.9 at ss, 15.1 at ff) | |
+| convert: each DC run of 130 clocks (10 warm-up, 120 converted) | 9.8 min at most | |
+| convert: whole bench, the model's three DC inputs included | 44.5 min (45.9 at ss, 43.8 at ff) | |
+| model: block runs (trims 7.2, ring responses 2.8, apertures 1.6, op-amp, comparator and .noise decks under 0.5) | 11.8 min (13.0 at ss, 13.4 at ff) | |
+| model: whole bench, four model runs of 4096 words or fewer included | 16.6 min (17.8 at ss, 18.6 at ff; 18.6 to 19.9 a mismatch sample) | |
+| vco: search, settling, three-edge start, sampling, aperture and drift runs | about 15 min | |
+| pwm: searches, trimmed run and two drift runs | 6.8 min | |
+| mismatch: one sample | 4.3 to 5.9 min | |
+| decim: the RTL against the model, calibration, three-edge start, reset | 0.6 min | |
+| flow: stock ORFS to the routed design and OpenSTA at two corners | 12.6 min | 11.0 min |
 | ring (own configuration): search at one corner | 1 to 2 min | |
 | integ, trim, bias | under 10 s each | |
 
-The whole clean-clone `bash .ci/run` of 14e5119 took 49 minutes of wall time and 346 CPU minutes on 8
-cores, with crossed-corner runs beside it for part of the time; `signoff run signoff/dowsa_vco_pair.toml`
-alone takes about 2.5 minutes.
+The whole run took 77 minutes of wall time and 511 CPU minutes on 8 cores, the three planted faults
+included (15 minutes). `signoff run signoff/dowsa_vco_pair.toml` alone takes about 2.5 minutes.
 
 ## Folders
 
@@ -174,8 +224,12 @@ alone takes about 2.5 minutes.
 |---|---|
 | cir/ | One subcircuit a file: the five leaf cells listed to signoff, and the three parents |
 | bench/ | ngspice decks and the scripts of the command benches, the crossed-corner and ss sweeps |
-| dowsa/ | Python: sizing tables, ngspice runner, decimator arithmetic, loop, ring and sampler measurements, the ideal-loop reference |
+| dowsa/ | Python: sizing tables, ngspice runner, decimator arithmetic, loop, ring and sampler measurements, the block runs of the model's parameters, the model runner, the ideal-loop reference, records and datasheet |
+| model/ | The real-number SystemVerilog model, its decimator and its testbench |
+| rtl/ | The decimator and calibration logic |
+| tb/ | The Icarus testbenches of the logic |
+| flow/ | The OpenROAD flow configuration, its SDC and run script |
 | layout/ | The gdstk script of the ring pair and its picture |
 | signoff/ | dowsa.toml, dowsa_vco_pair.toml, the copies of the locked limits, the pending list |
 | tests/ | pytest cases, and tests/faults/ with the deliberate test-bug patches |
-| doc/ | design_review.rst, design_notes.md, the crossed-corner and ss sweep results, the layout picture |
+| doc/ | datasheet.md and its plots, design_review.rst, design_notes.md, the crossed-corner and ss sweep results, the layout picture, records/ with the figures of the run that the datasheet cites |
