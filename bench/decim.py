@@ -4,7 +4,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from dowsa import ideal, loop
+from dowsa import ideal, loop, model
 
 FCLK = loop.FCLK
 VDD = 1.8
@@ -20,13 +20,9 @@ FIGURES = ["clocks", "words_compared", "word_failures", "valid_failures", "advan
 FAILURES = ["word_failures", "valid_failures", "advance_failures", "lock_failures", "count_failures"]
 
 
-def scale(code):
-    return (16 + code) / 27
-
-
 def lc_frequency(c_int, code, vdd=VDD, td=TD, vh=VH):
     """Zero-input limit cycle of the ideal loop at a TRIM_LC code."""
-    return 1 / (4 * vh * loop.R_FB * c_int * scale(code) / vdd + 4 * td)
+    return 1 / (4 * vh * loop.R_FB * c_int * model.trim_scale(code) / vdd + 4 * td)
 
 
 def expected_lc_code(c_int, vdd=VDD, td=TD):
@@ -35,13 +31,13 @@ def expected_lc_code(c_int, vdd=VDD, td=TD):
 
 def expected_vco_code(f_low, f_high):
     """The code nearest 33 states a clock for both rings together, rings alike."""
-    return min(range(32), key=lambda code: abs(30 * (f_low + f_high) * scale(code) / FCLK - VCO_STATES))
+    return min(range(32), key=lambda code: abs(30 * (f_low + f_high) * model.trim_scale(code) / FCLK - VCO_STATES))
 
 
 def trim_parameters(lc_code, vco_code):
     """Model parameters whose ideal limit cycle and ring sum land exactly on the given trim codes."""
-    c_int = ideal.trimmed_c_int(VDD, TD) * scale(TYPICAL_CODE) / scale(lc_code)
-    ring = scale(TYPICAL_CODE) / scale(vco_code)
+    c_int = ideal.trimmed_c_int(VDD, TD) * model.trim_scale(TYPICAL_CODE) / model.trim_scale(lc_code)
+    ring = model.trim_scale(TYPICAL_CODE) / model.trim_scale(vco_code)
     return {"c_int": c_int, "f_low_p": 0.3 * FCLK * ring, "f_high_p": 0.8 * FCLK * ring,
             "f_low_n": 0.3 * FCLK * ring, "f_high_n": 0.8 * FCLK * ring}
 

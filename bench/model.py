@@ -4,8 +4,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy
-
 from dowsa import adc, blocks, ideal, model, spice
 
 PROCESSES = 4
@@ -29,10 +27,7 @@ def tone_figures(parameters, folder, near, trims):
 
 def idle(parameters, folder, trims):
     record = model.run(parameters, folder, words=WORDS, settle_words=SETTLE_WORDS, **trims)
-    swing = [(parameters[f"f_low_{name}"], parameters[f"f_high_{name}"]) for name in "pn"]
-    scale = blocks.trim_scale(trims["trim_vco"])
-    f_low, f_high = (numpy.mean([pair[k] for pair in swing]) * scale for k in (0, 1))
-    return model.idle_tone_dbfs(record.codes, f_low, f_high)
+    return model.idle_tone_dbfs(record.codes, *model.mean_levels(parameters, trims["trim_vco"]))
 
 
 def main():

@@ -36,9 +36,7 @@ def parameters_from(figures_path, corner=CORNER):
 
 
 def full_scale_code(parameters, trims):
-    scale = (16 + trims["trim_vco"]) / 27
-    swing = numpy.mean([parameters[f"f_high_{ring}"] - parameters[f"f_low_{ring}"] for ring in "pn"]) * scale
-    return model.full_scale(0.0, swing)
+    return model.full_scale(*model.mean_levels(parameters, trims["trim_vco"]))
 
 
 def point(parameters, trims, folder, level, near):

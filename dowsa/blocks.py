@@ -220,14 +220,6 @@ def lc_trim(where, folder, pool):
     return code, found[code]["f_lc"]
 
 
-def aperture(where, folder, code):
-    return sampler.aperture(where, folder, code)
-
-
-def trim_scale(code):
-    return (16 + code) / 27
-
-
 def characterise(where, folder, pool, log=print):
     """Every block run that the model takes a parameter from, at this corner and sample.
 
@@ -248,7 +240,7 @@ def characterise(where, folder, pool, log=print):
     log(f"model parameters: TRIM_VCO {trim_vco}; ring responses, starve noise and sampler apertures started")
     response_job = pool.submit(response, where, folder / "response", trim_vco)
     starve_job = pool.submit(starve_noise, where, folder / "starve", trim_vco)
-    aperture_job = pool.submit(aperture, where, folder / "aperture", trim_vco)
+    aperture_job = pool.submit(sampler.aperture, where, folder / "aperture", trim_vco)
     trim_lc, f_lc = lc_job.result()
     log(f"model parameters: TRIM_LC {trim_lc}, limit cycle {f_lc / 1e6:.2f} MHz")
     amplifier, thresholds, frontend = opamp_job.result(), comparator_job.result(), noise_job.result()
@@ -260,7 +252,7 @@ def characterise(where, folder, pool, log=print):
     f_high = numpy.mean([levels[name][1] for name in "pn"])
     fm_own, fm_common = ring_noise(relative, f_low, f_high)
     c_int = c_int_for(1 / f_lc, thresholds, vdd, amplifier["r_fb"])
-    scale_vco, scale_lc = trim_scale(trim_vco), trim_scale(trim_lc)
+    scale_vco, scale_lc = model.trim_scale(trim_vco), model.trim_scale(trim_lc)
     parameters = {
         "vdd": vdd, "r_in": amplifier["r_in"], "r_fb": amplifier["r_fb"], "c_int": c_int / scale_lc,
         "a0": amplifier["a0"], "gbw": amplifier["gbw"],
@@ -288,7 +280,7 @@ def calibrated_c_int(parameters, folder, f_lc, trim_lc, trim_vco, words=8):
     record = model.run(parameters, folder, words=words, settle_words=4, trim_lc=trim_lc, trim_vco=trim_vco,
                        pwm_edges=True)
     period = 1 / loop.frequency(record.rises[len(record.rises) // 4:])
-    slope = 2 * (parameters["vth_high"] - parameters["vth_low"]) * parameters["r_fb"] / parameters["vdd"] * trim_scale(trim_lc)
+    slope = 2 * (parameters["vth_high"] - parameters["vth_low"]) * parameters["r_fb"] / parameters["vdd"] * model.trim_scale(trim_lc)
     rest = period - slope * parameters["c_int"]
     c_int = (1 / f_lc - rest) / slope
     if not c_int > 0:

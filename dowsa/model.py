@@ -82,6 +82,18 @@ def source_amplitude(dbfs=-3.0):
     return 0.5 * 10 ** (dbfs / 20)
 
 
+def trim_scale(code):
+    """Scale of a trimmed element at a TRIM_LC or TRIM_VCO code, against code 11."""
+    return (16 + code) / 27
+
+
+def mean_levels(parameters, trim_vco):
+    """The two rings' mean low and high frequency at a TRIM_VCO code, from the model's levels at code 11."""
+    merged = settings(parameters)
+    scale = trim_scale(trim_vco)
+    return (scale * (merged["f_low_p"] + merged["f_low_n"]) / 2, scale * (merged["f_high_p"] + merged["f_high_n"]) / 2)
+
+
 def full_scale(f_low=48e6, f_high=128e6):
     """Output code for M = 1 with rings of the given levels."""
     return CODE_PER_STATE * decim.STATES * (f_high - f_low) / loop.FCLK

@@ -232,3 +232,10 @@ def test_idle_tone_reads_the_largest_spur():
         model.idle_tone_dbfs(numpy.full(10, 1.0))
     with pytest.raises(ValueError):
         model.idle_tone_dbfs(numpy.concatenate([codes[:100], [numpy.nan]]))
+
+
+def test_trim_scale_and_mean_levels():
+    # Code 11 is the reference, code 0 gives 16 / 27 and code 31 gives 47 / 27 of it
+    assert [model.trim_scale(code) for code in (0, 11, 31)] == pytest.approx([16 / 27, 1.0, 47 / 27])
+    levels = model.mean_levels({"f_low_p": 40e6, "f_low_n": 44e6, "f_high_p": 120e6, "f_high_n": 130e6}, 0)
+    assert levels == pytest.approx((42e6 * 16 / 27, 125e6 * 16 / 27))
