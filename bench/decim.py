@@ -11,12 +11,14 @@ VDD = 1.8
 TD = 1e-9
 VH = 0.1
 TYPICAL_CODE = 11
+LOCK_TIMEOUT = 1024  # dowsa_cal's wait for locked before it ends with error
+VCO_SETTLE = 32
 LC_RATIO = 3.5
 VCO_STATES = 33
 SOURCES = ["tb/tb_decim.sv", "rtl/*.sv", "model/*.sv"]
 FIGURES = ["clocks", "words_compared", "word_failures", "valid_failures", "advance_failures", "lock_failures",
            "count_failures", "invalid_words", "model_invalid_words", "lock_clock", "cal_done_clock", "trim_lc",
-           "trim_vco", "unknown_outputs", "complete"]
+           "trim_vco", "cal_error", "unknown_outputs", "complete"]
 FAILURES = ["word_failures", "valid_failures", "advance_failures", "lock_failures", "count_failures"]
 
 
@@ -53,16 +55,19 @@ def expected_trims(parameters):
 
 
 def scenarios():
-    """Each run: its name, bench settings, model parameters and whether it calibrates."""
+    """Each run: its name, bench settings, model parameters and what its calibration must end in: None (no
+    calibration), "trims" (the expected codes) or "timeout" (error with the reset codes)."""
     tone = {"amplitude": tone_amplitude(), "tone": ideal.coherent_tone(0.67e6, 1024), "phase": 0.3}
     typical = trim_parameters(TYPICAL_CODE, TYPICAL_CODE)
     calibrate = {"words": 50, "cal_clock": 300, "clock_limit": 40000}
+    still = {**calibrate, "still_clock": calibrate["cal_clock"] + 8}
     return [
-        ("tone", {**tone, "words": 1000, "reset_clock": 20000, "clock_limit": 45000}, typical, False),
-        ("invalid", {**tone, "words": 300, "clock_limit": 14000}, {**typical, "three_edge_clocks": 200}, False),
-        ("cal_lc31_vco0", calibrate, trim_parameters(31, 0), True),
-        ("cal_lc0_vco31", calibrate, trim_parameters(0, 31), True),
-        ("cal_signal", {**tone, **calibrate, "words": 100, "cal_clock": 3000}, trim_parameters(7, 19), True),
+        ("tone", {**tone, "words": 1000, "reset_clock": 20000, "clock_limit": 45000}, typical, None),
+        ("invalid", {**tone, "words": 300, "clock_limit": 14000}, {**typical, "three_edge_clocks": 200}, None),
+        ("cal_lc31_vco0", calibrate, trim_parameters(31, 0), "trims"),
+        ("cal_lc0_vco31", calibrate, trim_parameters(0, 31), "trims"),
+        ("cal_signal", {**tone, **calibrate, "words": 100, "cal_clock": 3000}, trim_parameters(7, 19), "trims"),
+        ("cal_still", still, trim_parameters(7, 19), "timeout"),
     ]
 
 
@@ -121,8 +126,8 @@ def run(image, folder, name, settings, parameters):
     return figures
 
 
-def judge(figures, calibrates, parameters):
-    """Failures of one run, with the reasons."""
+def judge(figures, calibration, parameters, settings=None):
+    """Failures of one run, with the reasons. calibration is None, "trims" or "timeout", as in scenarios()."""
     failures = sum(figures[key] for key in FAILURES)
     reasons = [f"{key} {figures[key]}" for key in FAILURES if figures[key]]
     if not figures["complete"]:
@@ -134,15 +139,29 @@ def judge(figures, calibrates, parameters):
     if parameters.get("three_edge_clocks") and not figures["model_invalid_words"]:
         failures += 1
         reasons.append("no invalid word reached the decimators")
-    if calibrates:
+    found = (figures["trim_lc"], figures["trim_vco"])
+    if calibration not in (None, "trims", "timeout"):
+        raise ValueError(f"no calibration outcome {calibration!r}")
+    if calibration == "trims":
         trims = expected_trims(parameters)
-        found = (figures["trim_lc"], figures["trim_vco"])
         if not figures["cal_done_clock"] or found != trims:
             failures += 1
             reasons.append(f"trims {found} against {trims}")
-    elif (figures["trim_lc"], figures["trim_vco"]) != (TYPICAL_CODE, TYPICAL_CODE) or figures["cal_done_clock"]:
+    elif calibration == "timeout":
+        # The still ring stops before the first measurement, so the first wait for locked runs out
+        latest = (settings or {}).get("cal_clock", 0) + VCO_SETTLE + LOCK_TIMEOUT + 16
+        if not figures["cal_done_clock"] or figures["cal_done_clock"] > latest:
+            failures += 1
+            reasons.append(f"calibration ended at clock {figures['cal_done_clock']}, by clock {latest} expected")
+        if found != (TYPICAL_CODE, TYPICAL_CODE):
+            failures += 1
+            reasons.append(f"trims {found} after the time-out, the reset codes expected")
+    elif found != (TYPICAL_CODE, TYPICAL_CODE) or figures["cal_done_clock"]:
         failures += 1
         reasons.append("the trims left code 11 without a calibration")
+    if figures["cal_error"] != (calibration == "timeout"):
+        failures += 1
+        reasons.append(f"cal_error {figures['cal_error']}")
     return failures, reasons
 
 
@@ -156,8 +175,8 @@ def main():
         results = [job.result() for job in jobs]
 
     failures = unknown = compared = 0
-    for (name, _, parameters, calibrates), figures in zip(runs, results):
-        count, reasons = judge(figures, calibrates, parameters)
+    for (name, settings, parameters, calibration), figures in zip(runs, results):
+        count, reasons = judge(figures, calibration, parameters, settings)
         failures += count
         unknown += figures["unknown_outputs"]
         compared += figures["words_compared"]
@@ -166,12 +185,17 @@ def main():
               f"{figures['cpu_s']:.1f} s CPU" + (f", {'; '.join(reasons)}" if reasons else ""))
         for line in figures["notes"]:
             print(f"note: run {name}: {line.removeprefix('note: ')}")
-        if calibrates:
+        if calibration == "trims":
             trims = expected_trims(parameters)
             print(f"{name}_trim_lc = {figures['trim_lc']}")
             print(f"{name}_trim_vco = {figures['trim_vco']}")
             print(f"note: run {name}: expected TRIM_LC {trims[0]} and TRIM_VCO {trims[1]}, "
                   f"calibration done at clock {figures['cal_done_clock']}")
+        elif calibration == "timeout":
+            print(f"{name}_cal_error = {figures['cal_error']}")
+            print(f"note: run {name}: ring P stopped at clock {settings['still_clock']}, calibration started at clock "
+                  f"{settings['cal_clock']} ended at clock {figures['cal_done_clock']} with TRIM_LC {figures['trim_lc']} "
+                  f"and TRIM_VCO {figures['trim_vco']}")
 
     invalid = results[1]
     print(f"words_compared = {compared}")

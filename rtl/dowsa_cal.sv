@@ -10,7 +10,8 @@ module dowsa_cal (
   output logic [4:0] trim_lc,
   output logic [4:0] trim_vco,
   output logic       busy,
-  output logic       done
+  output logic       done,
+  output logic       error           // with done: no lock within LOCK_TIMEOUT clocks, reset codes kept
 );
 
   localparam logic [4:0] TYPICAL_CODE = 5'd11;
@@ -21,6 +22,7 @@ module dowsa_cal (
   localparam int LC_CLOCKS  = 1024;
   localparam int LC_WEIGHT  = 7;
   localparam int LC_TARGET  = LC_CLOCKS;         // fclk / 3.5 gives LC_CLOCKS / 7 cycles of the halved PWM
+  localparam int LOCK_TIMEOUT = 1024;            // ten times the clocks a three-edge start takes to lock
 
   typedef enum logic [2:0] {IDLE, SETTLE, COUNT, SUBTRACT, ABSOLUTE, COMPARE, DECIDE} mode_t;
 
@@ -48,6 +50,7 @@ module dowsa_cal (
   logic               start_last;
   logic [5:0]         increment;
   logic [9:0]         timer;
+  logic [9:0]         waited;                    // clocks spent waiting for locked
   logic [11:0]        total, distance, best_distance;
   logic signed [12:0] difference;
   logic               reached, above, nearer;
@@ -66,6 +69,7 @@ module dowsa_cal (
       start_last    <= 1'b0;
       increment     <= '0;
       timer         <= '0;
+      waited        <= '0;
       total         <= '0;
       difference    <= '0;
       distance      <= '0;
@@ -80,6 +84,7 @@ module dowsa_cal (
       trim_vco      <= TYPICAL_CODE;
       busy          <= 1'b0;
       done          <= 1'b0;
+      error         <= 1'b0;
     end else begin
       start_last <= start;
       increment  <= lc_search ? (half_rise ? 6'(LC_WEIGHT) : 6'd0) : advance_sum;
@@ -89,6 +94,7 @@ module dowsa_cal (
           if (start && !start_last) begin
             busy          <= 1'b1;
             done          <= 1'b0;
+            error         <= 1'b0;
             lc_search     <= 1'b0;
             trim_vco      <= '0;
             best_distance <= '1;
@@ -96,14 +102,25 @@ module dowsa_cal (
             mode          <= SETTLE;
           end
 
-        // The timer counts down to zero, which keeps its own path short
+        // The timer counts down to zero, which keeps its own path short. A ring that never gives 64 valid
+        // words in a row (stopped, or its supply out of range) ends the sequence with error and the reset codes.
         SETTLE:
           if (timer != 0) begin
-            timer <= timer - 10'd1;
+            timer  <= timer - 10'd1;
+            waited <= '0;
           end else if (locked) begin
             timer <= lc_search ? 10'(LC_CLOCKS - 1) : 10'(VCO_CLOCKS - 1);
             total <= '0;
             mode  <= COUNT;
+          end else if (waited == 10'(LOCK_TIMEOUT - 1)) begin
+            trim_lc  <= TYPICAL_CODE;
+            trim_vco <= TYPICAL_CODE;
+            busy     <= 1'b0;
+            done     <= 1'b1;
+            error    <= 1'b1;
+            mode     <= IDLE;
+          end else begin
+            waited <= waited + 10'd1;
           end
 
         COUNT: begin

@@ -12,7 +12,8 @@ module dowsa_logic (
   output logic [4:0]  trim_lc,
   output logic [4:0]  trim_vco,
   output logic        cal_busy,
-  output logic        cal_done
+  output logic        cal_done,
+  output logic        cal_error      // with cal_done: the rings never locked, trims left at their reset codes
 );
 
   logic [5:0] advance_sum;
@@ -23,7 +24,8 @@ module dowsa_logic (
   );
 
   dowsa_cal cal (
-    .clk, .rst_n, .start(cal_start), .pwm, .advance_sum, .locked, .trim_lc, .trim_vco, .busy(cal_busy), .done(cal_done)
+    .clk, .rst_n, .start(cal_start), .pwm, .advance_sum, .locked, .trim_lc, .trim_vco, .busy(cal_busy), .done(cal_done),
+    .error(cal_error)
   );
 
 endmodule

@@ -17,6 +17,7 @@ module tb_decim;
   int  cal_clock = 0;            // clock of cal_start, 0 for none
   int  reset_clock = 0;          // clock of a second reset, 0 for none
   int  unknown_clock = 0;        // clock at which tap 0 of ring P reaches the logic as x, 0 for none
+  int  still_clock = 0;          // clock from which ring P's taps stay low, 0 for never
 
   initial begin
     void'($value$plusargs("words=%d", words));
@@ -29,6 +30,7 @@ module tb_decim;
     void'($value$plusargs("cal_clock=%d", cal_clock));
     void'($value$plusargs("reset_clock=%d", reset_clock));
     void'($value$plusargs("unknown_clock=%d", unknown_clock));
+    void'($value$plusargs("still_clock=%d", still_clock));
   end
 
   // CONVERTER
@@ -39,20 +41,22 @@ module tb_decim;
   logic        idle = 1'b0;
   real         vin = 0.0;
   logic        pwm;
-  logic [29:0] tapq, tapq_logic;
+  logic [29:0] tapq, tapq_held, tapq_logic;
   logic [19:0] data;
   logic        data_valid;
   logic [15:0] invalid_count;
   logic [4:0]  trim_lc, trim_vco;
-  logic        cal_busy, cal_done;
+  logic        cal_busy, cal_done, cal_error;
 
   dowsa_model model (.vin, .clk, .trim_lc, .trim_vco, .pwm, .tapq);
 
-  assign tapq_logic = (unknown_clock > 0 && clock == unknown_clock) ? {tapq[29:1], 1'bx} : tapq;
+  // A stopped ring P, its taps all low: every word then holds 14 edges once the odd taps are inverted
+  assign tapq_held  = (still_clock > 0 && clock >= still_clock) ? {tapq[29:15], 15'd0} : tapq;
+  assign tapq_logic = (unknown_clock > 0 && clock == unknown_clock) ? {tapq_held[29:1], 1'bx} : tapq_held;
 
   dowsa_logic dut (
     .clk, .rst_n, .tapq(tapq_logic), .pwm, .cal_start, .data, .data_valid, .invalid_count, .trim_lc, .trim_vco,
-    .cal_busy, .cal_done
+    .cal_busy, .cal_done, .cal_error
   );
 
   logic signed [19:0] reference_data;
@@ -62,7 +66,7 @@ module tb_decim;
   logic               reference_locked;
 
   dowsa_decim_model reference (
-    .clk, .rst_n, .tapq, .data(reference_data), .data_valid(reference_valid), .invalid_count(reference_invalid),
+    .clk, .rst_n, .tapq(tapq_held), .data(reference_data), .data_valid(reference_valid), .invalid_count(reference_invalid),
     .advance_sum(reference_advance_sum), .locked(reference_locked)
   );
 
@@ -115,12 +119,12 @@ module tb_decim;
 
   int words_compared = 0, word_failures = 0, valid_failures = 0, advance_failures = 0, lock_failures = 0;
   int count_failures = 0, unknown_outputs = 0, done_clock = 0, lock_clock = 0;
-  logic [47:0] outputs;
+  logic [48:0] outputs;
 
-  assign outputs = {data, data_valid, invalid_count, trim_lc, trim_vco, cal_busy, cal_done};
+  assign outputs = {data, data_valid, invalid_count, trim_lc, trim_vco, cal_busy, cal_done, cal_error};
 
   always @(negedge clk) begin
-    for (int k = 0; k < 48; k++) if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1) unknown_outputs++;
+    for (int k = 0; k < 49; k++) if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1) unknown_outputs++;
 
     if (rst_n) begin
       if (data_valid !== model_valid) begin
@@ -165,6 +169,7 @@ module tb_decim;
     $display("cal_done_clock = %0d", done_clock);
     $display("trim_lc = %0d", known(16'(trim_lc)));
     $display("trim_vco = %0d", known(16'(trim_vco)));
+    $display("cal_error = %0d", known(16'(cal_error)));
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("complete = %0d", complete);
     $finish;

@@ -104,15 +104,41 @@ def test_judge_counts_each_wrong_result():
     parameters = bench.trim_parameters(7, 19)
     good = {name: 0 for name in bench.FIGURES}
     good.update(complete=1, trim_lc=7, trim_vco=19, cal_done_clock=9000, invalid_words=5, model_invalid_words=5)
-    assert bench.judge(good, True, parameters)[0] == 0
-    assert bench.judge({**good, "trim_vco": 18}, True, parameters)[0] == 1
-    assert bench.judge({**good, "cal_done_clock": 0}, True, parameters)[0] == 1
-    assert bench.judge({**good, "invalid_words": 4}, True, parameters)[0] == 1
-    assert bench.judge({**good, "complete": 0, "word_failures": 2}, True, parameters)[0] == 3
+    assert bench.judge(good, "trims", parameters)[0] == 0
+    assert bench.judge({**good, "trim_vco": 18}, "trims", parameters)[0] == 1
+    assert bench.judge({**good, "cal_done_clock": 0}, "trims", parameters)[0] == 1
+    assert bench.judge({**good, "invalid_words": 4}, "trims", parameters)[0] == 1
+    assert bench.judge({**good, "complete": 0, "word_failures": 2}, "trims", parameters)[0] == 3
+    assert bench.judge({**good, "cal_error": 1}, "trims", parameters)[0] == 1
     # Without a calibration the trims must stay at code 11
     typical = {**good, "trim_lc": 11, "trim_vco": 11, "cal_done_clock": 0}
-    assert bench.judge(typical, False, parameters)[0] == 0
-    assert bench.judge({**typical, "trim_lc": 7}, False, parameters)[0] == 1
+    assert bench.judge(typical, None, parameters)[0] == 0
+    assert bench.judge({**typical, "trim_lc": 7}, None, parameters)[0] == 1
+    with pytest.raises(ValueError):
+        bench.judge(typical, True, parameters)
+
+
+def test_judge_time_out_needs_error_reset_codes_and_an_early_end():
+    parameters = bench.trim_parameters(7, 19)
+    settings = {"cal_clock": 300}
+    ended = {name: 0 for name in bench.FIGURES}
+    ended.update(complete=1, trim_lc=11, trim_vco=11, cal_done_clock=300 + 32 + 1024 + 3, cal_error=1)
+    assert bench.judge(ended, "timeout", parameters, settings)[0] == 0
+    assert bench.judge({**ended, "cal_error": 0}, "timeout", parameters, settings)[0] == 1
+    assert bench.judge({**ended, "trim_vco": 19}, "timeout", parameters, settings)[0] == 1
+    assert bench.judge({**ended, "cal_done_clock": 0}, "timeout", parameters, settings)[0] == 1
+    assert bench.judge({**ended, "cal_done_clock": 3000}, "timeout", parameters, settings)[0] == 1
+
+
+def test_still_ring_ends_calibration_with_error(tmp_path):
+    image = bench.compile_bench(tmp_path)
+    name, settings, parameters, calibration = next(run for run in bench.scenarios() if run[3] == "timeout")
+    figures = bench.run(image, tmp_path / name, name, settings, parameters)
+    assert bench.judge(figures, calibration, parameters, settings)[0] == 0
+    assert figures["cal_error"] == 1 and (figures["trim_lc"], figures["trim_vco"]) == (11, 11)
+    # The same run with the ring running finds its trims and no error
+    running = bench.run(image, tmp_path / "running", "running", {**settings, "still_clock": 0}, parameters)
+    assert bench.judge(running, "trims", parameters)[0] == 0 and running["cal_error"] == 0
 
 
 def test_unknown_tap_reaches_the_outputs(tmp_path):
