@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -16,6 +17,8 @@ LAYERS = {
 PINS = {"met1": (68, 16, 5), "met2": (69, 16, 5)}
 
 GRID = 0.005
+# Tap 7 of each ring gets a met1 plate on its fold wire, long enough to bring it to the other taps' load
+FOLD_PLATE = {"p": 8.4, "n": 2.5}
 WMAX = 8.0  # widest finger, few fingers keep the extracted netlist quick to simulate
 SD = 0.48  # source or drain length between gates
 GAP = 0.6  # between device diffusions
@@ -102,6 +105,83 @@ def fingers(params):
     total = params["w"] * params.get("m", 1)
     count = max(1, math.ceil(total / WMAX - 1e-9))
     return count, snap(total / count)
+
+
+# EXTRACTED TAP LOADS
+
+EXTRACTED = ROOT / "build" / "extracted" / "dowsa_vco_pair.spice"
+# cap_mim_m3_1 per corner from the kit's r+c sets: area fF/um2, perimeter fF/um, drawn-to-real width change um
+MIM = {
+    "tt": (2.0, 0.19, -0.025),
+    "ss": (2.231, 0.35, -0.025 - 0.0455),
+    "ff": (1.778, 0.03, -0.025 + 0.0455),
+}
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+TAP_LIMIT = 0.2  # fF, widest spread of the 30 taps at tt
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumk])?\w*", word.lower())
+    if not match:
+        raise ValueError(f"not a number: {word!r}")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def net_loads(path, corner="tt"):
+    """Total capacitance on each net of an extracted netlist in fF: its wire capacitors and MIM capacitors."""
+    area, perimeter, shrink = MIM[corner]
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        text = raw.strip()
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:]
+        elif text and not text.startswith("*"):
+            lines.append(text)
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise ValueError(f"{path}: no .subckt, not an extracted netlist")
+
+    loads = {}
+    for line in lines:
+        words = line.split()
+        kind = words[0][0].lower()
+        if kind == "c":
+            if len(words) < 4:
+                raise ValueError(f"{path}: capacitor without a value: {line}")
+            nets, value = words[1:3], spice_number(words[3]) * 1e15
+        elif kind == "x" and any("cap_mim" in word for word in words):
+            params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            if "w" not in params or "l" not in params:
+                raise ValueError(f"{path}: MIM capacitor without w and l: {line}")
+            w, l = spice_number(params["w"]) + shrink, spice_number(params["l"]) + shrink
+            count = spice_number(params.get("m", "1")) * spice_number(params.get("mf", "1"))
+            nets, value = words[1:3], count * (area * w * l + perimeter * 2 * (w + l))
+        else:
+            continue
+        for net in nets:
+            loads[net] = loads.get(net, 0.0) + value
+    return loads
+
+
+def tap_loads(path, corner="tt"):
+    """Each ring's 15 tap loads in fF, tap 0 first."""
+    loads = net_loads(path, corner)
+    missing = [f"tap{ring}{k}" for ring in "pn" for k in range(15) if f"tap{ring}{k}" not in loads]
+    if missing:
+        raise ValueError(f"{path}: no capacitance on {', '.join(missing)}")
+    return {ring: [loads[f"tap{ring}{k}"] for k in range(15)] for ring in "pn"}
+
+
+def print_tap_loads(path, gds):
+    if Path(gds).exists() and Path(path).stat().st_mtime < Path(gds).stat().st_mtime:
+        raise SystemExit(f"{path} is older than {gds}: run signoff extract signoff/dowsa_vco_pair.toml first")
+    loads = {corner: tap_loads(path, corner) for corner in MIM}
+    print("tap  ring P  ring N  (fF, MIM at tt)")
+    for k in range(15):
+        print(f"{k:3d}  {loads['tt']['p'][k]:6.2f}  {loads['tt']['n'][k]:6.2f}")
+    spreads = {corner: max(taps["p"] + taps["n"]) - min(taps["p"] + taps["n"]) for corner, taps in loads.items()}
+    print("spread " + ", ".join(f"{corner} {spread:.2f} fF" for corner, spread in spreads.items()))
+    if spreads["tt"] > TAP_LIMIT:
+        raise SystemExit(f"tap loads spread by {spreads['tt']:.2f} fF at tt, more than {TAP_LIMIT} fF")
 
 
 # DEVICES
@@ -328,14 +408,9 @@ def stage_cells(schematic):
     cells["replica"] = row_cell("dowsa_vco_replica", width, mapped(prow, mapping), mapped(nrow, mapping),
                                 tracks(mapping, False, False))
 
-    # dummy, every terminal on its rail
-    dummy_tracks = [("top", 0, "vdda", None, None), ("center", 6, "vdda", None, None),
-                    ("center", 0, "vssa", None, None), ("bottom", 0, "vssa", None, None)]
-    prow_d = [(d, x, ["vdda"] * 3) for d, x, nets in prow]
+    # The dummy rows at the column ends face the array with their NMOS half only, every terminal on vssa
+    dummy_tracks = [("center", 0, "vssa", None, None), ("bottom", 0, "vssa", None, None)]
     nrow_d = [(d, x, ["vssa"] * 3) for d, x, nets in nrow]
-    cells["dummy"] = row_cell("dowsa_vco_dummy", width, prow_d, nrow_d, dummy_tracks)
-
-    # The dummy rows at the column ends face the array with their NMOS half only
     cells["edge"] = row_cell("dowsa_vco_edge", width, [], nrow_d, dummy_tracks)
     return cells, width, split, bare
 
@@ -434,9 +509,7 @@ def build(path):
         for col in range(8):
             if kind == "dummy":
                 place(cells["edge"], row, col)
-            elif row == 3 and col == 0:
-                place(cells["dummy"], row, col)
-            elif row == 4 and col == 0:
+            elif col == 0 and row in (3, 4):
                 place(cells["replica"], row, col)
             else:
                 stage = col if row in (1, 2) else 15 - col
@@ -458,6 +531,12 @@ def build(path):
             y = rows_y[row]
             box(top, "met1", right, y - TRACK / 2, far + 0.25, y + TRACK / 2)
             via_stack(top, x, y, 4)
+
+    # Each plate sits beside the array in an NMOS band, where no track runs
+    for ring, x, y in (("p", right + 1.0, 3 * HEIGHT - NDIFF - WMAX), ("n", far, 3 * HEIGHT + NDIFF)):
+        box(top, "met1", x - 0.5, y, x + 0.5, y + FOLD_PLATE[ring])
+        via_stack(top, x, y + 0.3, 4)
+
     far = -10.0
     for x, (first, last) in ((-1.0, (1, 4)), (far, (2, 3))):
         box(top, "met4", x - 0.15, low - 0.25, x + 0.15, high + 0.25)
@@ -530,8 +609,10 @@ def build(path):
         mim(top, x, base, cap[3]["w"], cap[3]["l"], int(cap[3].get("m", 1)))
     guard_top = snap(base + max(cap_m[2], cap_p[2], cap_n[2]) + 3.0)
 
-    # vm from the replica's tie
+    # vm from the replica's tie, and on to the twin's tie in ring N's row across the shared n-well
     x, y = vm_x
+    twin = xf(3, 0, 1.0, SLOTS["top"][STAGE_SLOTS["top"]["in"]])[1]
+    box(top, "met2", x - 0.15, twin - 0.16, x + 0.15, 2 * 4 * HEIGHT - twin + 0.16)
     pin(top, "met2", "vm", x, y - 1.0)
     square(top, "via2", x, y, 0.2)
     square(top, "met3", x, y, 0.5)
@@ -563,6 +644,10 @@ def build(path):
     for dx in (-0.6, 0, 0.6):
         via_stack(top, middle + dx, strap, 3)
 
+    # Ring N's switch buses run on over ring P's rows, so both rings' switch nets carry the same length of bus
+    for net in ("swn", "swp"):
+        ends[f"{net}n"] += [min(ends[f"{net}p"]), max(ends[f"{net}p"])]
+
     # bus wires
     for name, ys in ends.items():
         x = bus_x[name]
@@ -586,5 +671,11 @@ def build(path):
     print(f"{path}: {guard_right - guard_left + 0.41:.1f} x {guard_top - guard_bottom + 0.41:.1f} um, {area:.0f} um2")
 
 
+GDS = ROOT / "build" / "layout" / "dowsa_vco_pair.gds"
+
 if __name__ == "__main__":
-    build(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "layout" / "dowsa_vco_pair.gds")
+    # dowsa_vco_pair.py [GDS] draws the pair, dowsa_vco_pair.py --loads [NETLIST] prints its extracted tap loads
+    if sys.argv[1:2] == ["--loads"]:
+        print_tap_loads(sys.argv[2] if len(sys.argv) > 2 else EXTRACTED, GDS)
+    else:
+        build(sys.argv[1] if len(sys.argv) > 1 else GDS)
