@@ -91,9 +91,9 @@ xcbp vbp vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4 $ 7.2 pF to vdda, the pfe
 * slope is at the low level, so a threshold error costs the most time there.
 xrep vm vm vssa vdda vbp vbn vdda vssa vdda vssa dowsa_vco_stage
 * The second replica is drawn in ring N's rows where the first sits in ring P's, so both rings' end stages have the
-* same neighbour with the same wiring. A dummy can't keep that wiring: the replica's output track and ties join its
-* PMOS and NMOS terminals, so every device can't have its own terminals on one net. In parallel the two also halve
-* the source resistance of vm, for one more stage current at the fixed level.
+* same neighbour with the same wiring. A dummy can't keep that wiring, because the replica's output track and ties
+* join its PMOS and NMOS terminals while a dummy needs each device's terminals on one net. The two in parallel also
+* halve the source resistance of vm, for one more fixed-level stage current (31 uA at tt).
 xrep2 vm vm vssa vdda vbp vbn vdda vssa vdda vssa dowsa_vco_stage
 xcm vm vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, holds vm against SAFF kickback
 .ends

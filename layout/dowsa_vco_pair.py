@@ -7,6 +7,8 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cir" / "dowsa_vco_pair.sp"
+GDS = ROOT / "build" / "layout" / "dowsa_vco_pair.gds"
+EXTRACTED = ROOT / "build" / "extracted" / "dowsa_vco_pair.spice"
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -17,12 +19,12 @@ LAYERS = {
 PINS = {"met1": (68, 16, 5), "met2": (69, 16, 5)}
 
 GRID = 0.005
-# Tap 7 of each ring gets a met1 plate on its fold wire, long enough to bring it to the other taps' load
-FOLD_PLATE = {"p": 8.4, "n": 2.5}
 WMAX = 8.0  # widest finger, few fingers keep the extracted netlist quick to simulate
 SD = 0.48  # source or drain length between gates
 GAP = 0.6  # between device diffusions
 TRACK = 0.3  # met1 track width
+# Tap 7 of each ring carries a 1 um wide met1 plate on its fold wire, as long (um) as brings it to the other taps' load
+FOLD_PLATE = {"p": 8.4, "n": 2.5}
 
 # ROW FRAME
 # A cell is one row high, with the p-tap rail on y = 0 and the n-tap rail on y = HEIGHT.
@@ -109,7 +111,6 @@ def fingers(params):
 
 # EXTRACTED TAP LOADS
 
-EXTRACTED = ROOT / "build" / "extracted" / "dowsa_vco_pair.spice"
 # cap_mim_m3_1 per corner from the kit's r+c sets: area fF/um2, perimeter fF/um, drawn-to-real width change um
 MIM = {
     "tt": (2.0, 0.19, -0.025),
@@ -670,8 +671,6 @@ def build(path):
     area = (guard_right - guard_left + 0.41) * (guard_top - guard_bottom + 0.41)
     print(f"{path}: {guard_right - guard_left + 0.41:.1f} x {guard_top - guard_bottom + 0.41:.1f} um, {area:.0f} um2")
 
-
-GDS = ROOT / "build" / "layout" / "dowsa_vco_pair.gds"
 
 if __name__ == "__main__":
     # dowsa_vco_pair.py [GDS] draws the pair, dowsa_vco_pair.py --loads [NETLIST] prints its extracted tap loads
