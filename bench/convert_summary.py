@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 CODES = ("code_minus50", "code_zero", "code_plus50")
+MODELS = {"model_": "model from the block runs", "fit_model_": "model fitted to the DC runs"}
 TRIMS = {"trim_vco_code": "TRIM_VCO", "trim_lc_code": "TRIM_LC"}
 ROW = re.compile(r"^row (\w[\w.+-]*), ([a-z ]+): (.*)$", re.M)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(-?[\d.]+(?:[eE][-+]?\d+)?)\s*$", re.M)
@@ -56,6 +57,10 @@ def summary(sim_text, bench_text, pending_text, status, config="dowsa"):
     trims = " and ".join(f"{label} {printed[name]:.0f}" for name, label in TRIMS.items() if name in printed)
     codes = ", ".join(f"{printed[name]:.0f}" for name in CODES[:2]) + f" and {printed[CODES[2]]:.0f}"
     lines.append(f"convert: {trims or 'no trims printed'}, codes {codes} at -50 %, 0 and +50 %")
+    for prefix, label in MODELS.items():
+        names = [prefix + name for name in CODES]
+        if all(name in printed for name in names):
+            lines.append(f"convert: {label}: " + ", ".join(f"{printed[name]:.0f}" for name in names))
     judged = rows(sim_text)
     keys = pending(pending_text)
     missed = [(name, state, detail) for name, state, detail in judged if state not in PASSED]

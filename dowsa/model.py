@@ -63,6 +63,7 @@ class Record:
     rises: numpy.ndarray = field(default_factory=lambda: numpy.zeros(0))  # pwm edges in seconds, when asked
     falls: numpy.ndarray = field(default_factory=lambda: numpy.zeros(0))
     taps: numpy.ndarray = field(default_factory=lambda: numpy.zeros((0, 2), dtype=int))  # ring P and N words a clock
+    phases: numpy.ndarray = field(default_factory=lambda: numpy.zeros((0, 4)))  # pwm edge: seconds, level, P and N cycles
 
 
 def settings(parameters=None):
@@ -187,8 +188,27 @@ def _read_taps(path):
     return numpy.array(rows, dtype=int)
 
 
+def _read_phases(path):
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"the model wrote no ring phases in {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            values = []
+        if len(values) != 4 or fields[1] not in ("0", "1") or not numpy.all(numpy.isfinite(values)):
+            raise ValueError(f"{path}:{number} is not an edge time, a level and two ring phases: {line!r}")
+        rows.append(values)
+    if not rows:
+        raise ValueError(f"{path} holds no PWM edge")
+    return numpy.array(rows)
+
+
 def run(parameters, folder, amplitude=0.0, tone=0.0, dc=0.0, words=4096, settle_words=IDEAL_SETTLE, tone_phase=0.0,
-        trim_lc=11, trim_vco=11, pwm_edges=False, taps=False, vin_steps=4):
+        trim_lc=11, trim_vco=11, pwm_edges=False, taps=False, vin_steps=4, phases=False):
     """Runs the model on dc + amplitude sin(2 pi tone t + tone_phase) volts at the source (a constant
     amplitude where tone is 0) and returns its Record.
 
@@ -202,8 +222,8 @@ def run(parameters, folder, amplitude=0.0, tone=0.0, dc=0.0, words=4096, settle_
         raise ValueError("at least one word is needed")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    output, edges, tap_words = folder / "words.txt", folder / "pwm.txt", folder / "taps.txt"
-    for stale in (output, edges, tap_words):
+    output, edges, tap_words, ring_phases = folder / "words.txt", folder / "pwm.txt", folder / "taps.txt", folder / "phases.txt"
+    for stale in (output, edges, tap_words, ring_phases):
         stale.unlink(missing_ok=True)
     arguments = [f"+{name}={int(value) if name in WHOLE else repr(float(value))}" for name, value in merged.items()]
     arguments += [f"+amplitude={amplitude!r}", f"+tone={tone!r}", f"+tone_phase={tone_phase!r}", f"+dc={dc!r}",
@@ -213,6 +233,8 @@ def run(parameters, folder, amplitude=0.0, tone=0.0, dc=0.0, words=4096, settle_
         arguments.append(f"+pwm_output={edges.name}")
     if taps:
         arguments.append(f"+taps_output={tap_words.name}")
+    if phases:
+        arguments.append(f"+phase_output={ring_phases.name}")
     _simulate(folder, arguments)
     codes, invalid, locked = _read_words(output, words)
     record = Record(codes, invalid, locked)
@@ -220,6 +242,8 @@ def run(parameters, folder, amplitude=0.0, tone=0.0, dc=0.0, words=4096, settle_
         record.rises, record.falls = _read_edges(edges)
     if taps:
         record.taps = _read_taps(tap_words)
+    if phases:
+        record.phases = _read_phases(ring_phases)
     return record
 
 

@@ -12,7 +12,7 @@ module dowsa_model_run;
   int    lc_code = 11, vco_code = 11;
   int    words = 16, settle_words = 0;
   int    vin_steps = 4;                    // input updates a clock
-  string output_name = "", pwm_name = "", taps_name = "", replay_name = "";
+  string output_name = "", pwm_name = "", taps_name = "", replay_name = "", phase_name = "";
 
   logic        clk = 1'b0, rst_n = 1'b0;
   real         vin = 0.0;
@@ -37,7 +37,7 @@ module dowsa_model_run;
     .invalid_count(invalid_count), .advance_sum(advance_sum), .locked(locked)
   );
 
-  int output_file, pwm_file = 0, taps_file = 0, replay_file;
+  int output_file, pwm_file = 0, taps_file = 0, phase_file = 0, replay_file;
   int received = 0, clocks = 0, clock_limit;
 
   initial begin
@@ -53,6 +53,7 @@ module dowsa_model_run;
     void'($value$plusargs("pwm_output=%s", pwm_name));
     void'($value$plusargs("taps_output=%s", taps_name));
     void'($value$plusargs("replay=%s", replay_name));
+    void'($value$plusargs("phase_output=%s", phase_name));
     if (!$value$plusargs("output=%s", output_name)) $fatal(1, "+output=<file> is required");
     if (lc_code < 0 || lc_code > 31 || vco_code < 0 || vco_code > 31) $fatal(1, "trim codes run from 0 to 31");
     if (words < 1 || settle_words < 0 || vin_steps < 1) $fatal(1, "words, settle_words and vin_steps out of range");
@@ -61,6 +62,7 @@ module dowsa_model_run;
     if (output_file == 0) $fatal(1, "cannot write %s", output_name);
     if (pwm_name != "") pwm_file = $fopen(pwm_name, "w");
     if (taps_name != "") taps_file = $fopen(taps_name, "w");
+    if (phase_name != "") phase_file = $fopen(phase_name, "w");
     clock_limit = (settle_words + words + 2) * 40 + RESET_CLOCKS + 10;
     trim_lc <= 5'(lc_code);
     trim_vco <= 5'(vco_code);
@@ -143,11 +145,23 @@ module dowsa_model_run;
         $fclose(output_file);
         if (pwm_file != 0) $fclose(pwm_file);
         if (taps_file != 0) $fclose(taps_file);
+        if (phase_file != 0) $fclose(phase_file);
         $finish;
       end
     end
 
   always @(pwm)
     if (pwm_file != 0) $fdisplay(pwm_file, "%.17e %0d", model.pwm_time, pwm);
+
+  // Each ring's continuous phase in cycles at the PWM edge. The level changes exactly at pwm_time, so the
+  // checkpoint before it gives the phase there whether or not the switch has been checkpointed yet.
+  always @(pwm)
+    if (phase_file != 0 && model.ready) begin
+      real phase_p;
+      model.ring_at(0, model.pwm_time);
+      phase_p = model.ring_phase;
+      model.ring_at(1, model.pwm_time);
+      $fdisplay(phase_file, "%.17e %0d %.17e %.17e", model.pwm_time, pwm, phase_p, model.ring_phase);
+    end
 
 endmodule

@@ -11,8 +11,12 @@ trim_vco_code = 14
 trim_lc_code = 8
 code_minus50 = -172468
 advance_p_minus50 = 13.6860
+model_code_minus50 = -173448.8
 code_zero = 1936
+model_code_zero = 106.4
+fit_model_code_zero = 3008.9
 code_plus50 = 173042
+model_code_plus50 = 173751.2
 even_order_pct = 0.9545
 """
 
@@ -37,6 +41,15 @@ def test_pending_miss_passes_and_is_named():
     assert any("even_order missed" in line and "dowsa:spec:even_order" in line for line in lines)
     assert "-172468, 1936 and 173042" in lines[0] and "TRIM_VCO 14 and TRIM_LC 8" in lines[0]
     assert lines[-1].startswith("convert: 3 of 4 rows met")
+
+
+def test_models_codes_shown_only_when_all_three_printed():
+    lines, _ = convert_summary.summary(SIM, BENCH, PENDING, status=1)
+    assert lines[1] == "convert: model from the block runs: -173449, 106, 173751"
+    assert not any("fitted" in line for line in lines)
+    full = BENCH + "fit_model_code_minus50 = -170219.5\nfit_model_code_plus50 = 176220.3\n"
+    lines, _ = convert_summary.summary(SIM, full, PENDING, status=1)
+    assert lines[2] == "convert: model fitted to the DC runs: -170220, 3009, 176220"
 
 
 def test_miss_off_the_list_fails_in_both_orders():

@@ -4,7 +4,7 @@ import os
 import numpy
 import pytest
 
-from dowsa import decim, ideal, loop, model
+from dowsa import decim, ideal, loop, model, phase
 from test_decim import ring_words
 
 # One folder a pytest worker, because several cases reuse a run name
@@ -241,3 +241,31 @@ def test_trim_scale_and_mean_levels():
     assert [model.trim_scale(code) for code in (0, 11, 31)] == pytest.approx([16 / 27, 1.0, 47 / 27])
     levels = model.mean_levels({"f_low_p": 40e6, "f_low_n": 44e6, "f_high_p": 120e6, "f_high_n": 130e6}, 0)
     assert levels == pytest.approx((42e6 * 16 / 27, 125e6 * 16 / 27))
+
+
+@pytest.mark.parametrize("modulation", [0.5, -0.3])
+def test_ring_phases_at_the_pwm_edges(modulation):
+    plain = dc_record({"f_high_n": 120e6}, modulation, f"phases_plain_{modulation}", pwm_edges=True, taps=True)
+    record = dc_record({"f_high_n": 120e6}, modulation, f"phases_{modulation}", pwm_edges=True, taps=True, phases=True)
+    assert numpy.array_equal(plain.codes, record.codes) and numpy.array_equal(plain.rises, record.rises)
+    assert numpy.array_equal(plain.taps, record.taps)
+
+    # Ring P is high (1 + M) / 2 of the time and ring N (1 - M) / 2, ring N's swing 72 MHz here
+    reading = phase.model_reading(record.phases, 22 * decim.DECIMATION / loop.FCLK)
+    mean_p = 48e6 + 80e6 * (1 + modulation) / 2
+    mean_n = 48e6 + 72e6 * (1 - modulation) / 2
+    per_clock = decim.STATES / loop.FCLK
+    assert reading["sum"] == pytest.approx((mean_p + mean_n) * per_clock, rel=1e-3)
+    assert reading["difference"] == pytest.approx((mean_p - mean_n) * per_clock, rel=1e-3)
+    rising = record.phases[record.phases[:, 1] == 1, 0]
+    assert numpy.abs(rising[-len(record.rises):] - record.rises[-len(rising):]).max() < 1e-15
+
+
+def test_garbled_or_missing_phases_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        model._read_phases(tmp_path / "none.txt")
+    garbled = tmp_path / "phases.txt"
+    for text in ("1e-9 1 0.5\n", "1e-9 2 0.5 0.25\n", "1e-9 1 nan 0.25\n", ""):
+        garbled.write_text(text)
+        with pytest.raises(ValueError):
+            model._read_phases(garbled)
