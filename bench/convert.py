@@ -36,6 +36,7 @@ STEP = "100p"
 C_INT_GUESS = 2.6e-12  # sets only the comparator's input slope, ahead of the trims
 MODEL_WORDS = 32  # the model's code is the mean of these, so its limit-cycle residue averages out
 MODEL_SETTLE_WORDS = 8
+MODEL_PROCESSES = 3
 
 
 def progress(line):
@@ -145,7 +146,7 @@ def model_codes(parameters, folder, trim_vco, trim_lc, shares=INPUTS):
                            settle_words=MODEL_SETTLE_WORDS, trim_lc=trim_lc, trim_vco=trim_vco, phases=True)
         return float(numpy.mean(record.codes)), phase.model_reading(record.phases, start)
 
-    with ThreadPoolExecutor(len(shares)) as pool:
+    with ThreadPoolExecutor(min(len(shares), MODEL_PROCESSES)) as pool:
         results = list(pool.map(one, shares))
     return {share: result[0] for share, result in zip(shares, results)}, {share: result[1] for share, result in zip(shares, results)}
 

@@ -50,6 +50,17 @@ def tag(share):
     return f"{share * 100:+.0f}".replace("+0", "0")
 
 
+def dc_runs(where, folder, shares, trim_vco, trim_lc, settled, processes=PROCESSES):
+    """The convert bench's DC run at each share, a failed run kept as its reason, and each run's CPU seconds."""
+    def dc_run(share):
+        return attempt(lambda: convert.convert(where, folder / f"dc{tag(share)}", share, trim_vco, trim_lc, settled))
+
+    with ThreadPoolExecutor(processes) as pool:
+        runs = list(pool.map(dc_run, shares))
+    cpu = {share: seconds for share in shares for path, seconds in spice.CPU_SECONDS.items() if f"/dc{tag(share)}/" in path}
+    return runs, cpu
+
+
 def advance_table(runs, levels):
     lines = ["| Input (%) | Ring | D | Measured | Predicted | Mean difference | RMS difference | Worst clock |",
              "|---|---|---|---|---|---|---|---|"]
@@ -118,12 +129,7 @@ def main():
         levels = {**searched[trim_vco]["levels"], **low_job.result()["levels"]}
     print(f"trim_vco_code = {trim_vco}\ntrim_lc_code = {trim_lc}")
 
-    def dc_run(share):
-        return attempt(lambda: convert.convert(where, folder / f"dc{tag(share)}", share, trim_vco, trim_lc, settled))
-
-    with ThreadPoolExecutor(PROCESSES) as pool:
-        runs = list(pool.map(dc_run, SHARES))
-    cpu = {share: seconds for share in SHARES for path, seconds in spice.CPU_SECONDS.items() if f"/dc{tag(share)}/" in path}
+    runs, cpu = dc_runs(where, folder, SHARES, trim_vco, trim_lc, settled)
 
     target.write_text(report(where, (trim_vco, trim_lc), levels, runs, cpu))
     for share, run in zip(SHARES, runs):
