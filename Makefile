@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup tables convert test check signoff pending clean crossed layout even-order model rtl flow record sweeps datasheet
+.PHONY: all setup tables convert test check signoff pending clean crossed layout even-order linearity model rtl flow record sweeps datasheet
 
 all: tables layout model rtl
 
@@ -67,6 +67,10 @@ crossed: setup
 even-order: setup
 	SIGNOFF_PROCESS=ss SIGNOFF_VDD=1.71 SIGNOFF_VDDD=1.71 SIGNOFF_TEMP=-40 SIGNOFF_CORNER=ss_1v71_m40C \
 	SIGNOFF_DIR=build/even_order/sweep $(PYTHON) bench/even_order.py doc/even_order_ss.md
+
+# Converter at -75 % to +75 % of full scale at tt, ss and ff, ring phases at the PWM edges against the model; writes doc/linearity.md
+linearity: setup layout
+	$(PYTHON) bench/linearity.py doc/linearity.md
 
 test: setup
 	$(PYTHON) -m pytest -q -n auto tests

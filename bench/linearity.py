@@ -49,8 +49,8 @@ def harmonics(coefficients, peak=PEAK):
     a1, a2 = coefficients[1], coefficients[2]
     a3 = coefficients[3] if len(coefficients) > 3 else None
     fundamental = a1 * peak + 0.75 * (a3 or 0.0) * peak ** 3
-    if fundamental == 0:
-        raise ValueError("the static transfer has no slope")
+    if not fundamental > 0:
+        raise ValueError("P - N does not rise with the input")
 
     def dbc(amplitude):
         return 20 * math.log10(abs(amplitude / fundamental)) if amplitude else -math.inf
