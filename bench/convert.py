@@ -241,7 +241,7 @@ def main():
     progress("convert: DC runs done; model started")
     before = children_minutes()
     found = models(where, setup, folder, runs)
-    parameters, fitted, expected = found["parameters"], found["fitted"], found["codes"]
+    parameters, fitted, expected, fitted_codes = found["parameters"], found["fitted"], found["codes"], found["fitted_codes"]
     model_minutes = children_minutes() - before
     progress("convert: model done")
 
@@ -250,11 +250,11 @@ def main():
     for share, run in zip(INPUTS, runs):
         print(f"code_{tag(share)} = {run['code']}")
         print(f"model_code_{tag(share)} = {expected[share]:.1f}")
-        print(f"fit_model_code_{tag(share)} = {found['fitted_codes'][share]:.1f}")
+        print(f"fit_model_code_{tag(share)} = {fitted_codes[share]:.1f}")
         print(f"advance_p_{tag(share)} = {run['advance_p']:.4f}\nadvance_n_{tag(share)} = {run['advance_n']:.4f}")
     print(f"code_step_min = {decim.code_steps([run['code'] for run in runs])}")
     print(f"gain_error_pct = {adc.gain_error(runs[0]['code'], runs[-1]['code'], expected[-0.5], expected[0.5]):.4f}")
-    print(f"fit_gain_error_pct = {adc.gain_error(runs[0]['code'], runs[-1]['code'], *[found['fitted_codes'][share] for share in (-0.5, 0.5)]):.4f}")
+    print(f"fit_gain_error_pct = {adc.gain_error(runs[0]['code'], runs[-1]['code'], fitted_codes[-0.5], fitted_codes[0.5]):.4f}")
     print(f"even_order_codes_pct = {adc.even_order(*[run['code'] for run in runs]):.4f}")
 
     # RING PHASES AT THE PWM EDGES
