@@ -5,10 +5,14 @@ Simulated besides the three DC runs (about 8 CPU-min each at tt, run side by sid
 - the settling run, 12 clocks from the start conditions at the confirming run's codes and side by side with it,
   about 1 CPU-min
 - the ring pair held at each level and stepped between them (blocks.response) at the confirming run's TRIM_VCO,
-  beside the settling run, about 1.7 CPU-min
+  beside the settling run, about 1.6 CPU-min; where a third trims run moves TRIM_VCO, both it and the settling run
+  are made again at the kept codes
 - the op-amp (blocks.opamp: a0, GBW, R_in, R_fb) and the comparator (blocks.comparator: thresholds and delays),
   0.2 CPU-min together, side by side with the trims
 - the model in Icarus: one short run for C_int and six DC runs of 40 words, a few CPU-seconds in all
+
+Each DC run also saves the 30 ring taps and vm, from which each ring's phase is read at every rising PWM edge
+(dowsa.phase), so that P + N and P - N cover whole PWM periods.
 
 The model that gain_error_pct and the phase figures compare with takes each ring's levels and lags from the ring
 pair's own run, the feedback levels at the rails, and C_int from the trims' loop run, as the model bench does. A

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from dowsa import adc, phase, spice
+from dowsa import adc, spice
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import convert  # noqa: E402
