@@ -1,3 +1,6 @@
+import sys
+from pathlib import Path
+
 import numpy
 import pytest
 
@@ -235,3 +238,24 @@ def test_ring_levels_follow_the_run_means_not_each_clock():
         runs.append(run)
     found = adc.ring_levels(runs)
     assert [value / 160e6 for value in found["p"]] == pytest.approx([0.30, 0.76], abs=1e-9)
+
+
+def test_fitted_model_takes_the_dc_levels_and_drops_the_lags():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+    import convert
+
+    held = {"f_low_p": 48e6, "f_high_p": 110e6, "f_low_n": 49e6, "f_high_n": 112e6, "c_int": 2.26e-12,
+            "tau_fast_p_up": 4.6e-10, "tau_fast_n_down": 5.1e-10, "slow_share_p": 0.1, "tau_slow": 2e-8}
+    # Levels at code 11: TRIM_VCO 16 scales them by 32 / 27
+    levels = (0.30 * 160e6, 0.76 * 160e6, 0.32 * 160e6, 0.74 * 160e6)
+    runs = [dc_run(numpy.full(10, duty), *levels) for duty in (0.25, 0.5, 0.75)]
+    fitted = convert.fitted_parameters(held, runs, 16)
+    assert fitted["f_low_p"] == pytest.approx(0.30 * 160e6 * 27 / 32)
+    assert fitted["f_high_n"] == pytest.approx(0.74 * 160e6 * 27 / 32)
+    assert fitted["c_int"] == held["c_int"] and fitted["tau_slow"] == 0 and fitted["tau_fast_p_up"] == 0
+    assert fitted["slow_share_p"] == 0 and held["tau_fast_p_up"] == 4.6e-10
+
+    # Ring P's span 62 MHz held, 70 fitted; ring N's 63 held, 56 fitted
+    spans = {"f_low_p": 40e6, "f_high_p": 110e6, "f_low_n": 50e6, "f_high_n": 106e6}
+    assert convert.span_difference(spans, held, "p") == pytest.approx(8 / 62 * 100)
+    assert convert.span_difference(spans, held, "n") == pytest.approx(-7 / 63 * 100)
