@@ -95,11 +95,11 @@ def convert(where, folder, share, trim_vco, trim_lc, settled):
     feedback = adc.feedback_levels(moment[window], [columns[36][window], columns[37][window]], where["vdd"])
     reading = phase.record_reading(moment, columns[38:68], columns[35], control, where["vdd"] / 2,
                                    adc.CLOCK_DELAY + WARM_UP_CLOCKS * adc.PERIOD)
-    return {"phase": reading, "code": int(codes[-1]), "power_mw": supply * 1e3, "advance_p": numpy.mean(decim.advance(states_p[keep])),
+    return {"code": int(codes[-1]), "power_mw": supply * 1e3, "advance_p": numpy.mean(decim.advance(states_p[keep])),
             "advance_n": numpy.mean(decim.advance(states_n[keep])), "delay_min": delays.min(), "delay_max": delays.max(),
             "invalid": invalid, "advances_p": decim.advance(states_p[keep]), "advances_n": decim.advance(states_n[keep]),
             "duty_p": duty["p"], "duty_n": duty["n"], "vm_ripple": numpy.ptp(columns[35][window]), "f_lc": f_lc,
-            "feedback": feedback}
+            "feedback": feedback, "phase": reading}
 
 
 def ring_response(where, folder, trim_vco):
@@ -152,7 +152,8 @@ def model_codes(parameters, folder, trim_vco, trim_lc, shares=INPUTS):
 
     with ThreadPoolExecutor(min(len(shares), MODEL_PROCESSES)) as pool:
         results = list(pool.map(one, shares))
-    return {share: result[0] for share, result in zip(shares, results)}, {share: result[1] for share, result in zip(shares, results)}
+    codes = {share: result[0] for share, result in zip(shares, results)}
+    return codes, {share: result[1] for share, result in zip(shares, results)}
 
 
 def tag(share):
