@@ -5,8 +5,8 @@ Simulated besides the three DC runs (about 8 CPU-min each at tt, run side by sid
 - the settling run, 12 clocks from the start conditions at the confirming run's codes and side by side with it,
   about 1 CPU-min
 - the ring pair held at each level and stepped between them (blocks.response) at the confirming run's TRIM_VCO,
-  beside the settling run, about 1.6 CPU-min; where a third trims run moves TRIM_VCO, both it and the settling run
-  are made again at the kept codes
+  beside the settling run, about 1.6 CPU-min; where a third trims run moves the codes, the settling run and the
+  response run are made again at the kept ones, after the trims
 - the op-amp (blocks.opamp: a0, GBW, R_in, R_fb) and the comparator (blocks.comparator: thresholds and delays),
   0.2 CPU-min together, side by side with the trims
 - the model in Icarus: one short run for C_int and six DC runs of 40 words, a few CPU-seconds in all
@@ -178,9 +178,10 @@ def phase_figures(prefix, readings):
 
 def prepare(where, folder, log=progress):
     """Trims, op-amp, comparator, the settling run and the ring pair's response, as every DC run and model here
-    needs them. The settling run and the response run start with each confirming run of the trims, at its codes,
-    because those are nearly always the codes kept."""
-    with ThreadPoolExecutor(4) as pool:
+    needs them. The settling run and the response run start with the trims' confirming run, at its codes, because
+    those are nearly always the codes kept. A third trims run starts nothing: its codes are run after it, so that
+    no more than three simulations run at once."""
+    with ThreadPoolExecutor(3) as pool:
         settling, responses = {}, {}
 
         def start(trim_lc, trim_vco):
@@ -193,7 +194,7 @@ def prepare(where, folder, log=progress):
                 responses[trim_vco] = pool.submit(ring_response, where, folder / "response" / f"vco{trim_vco}", trim_vco)
 
         def started(codes):
-            if codes != limit_cycle.START:
+            if codes != limit_cycle.START and not settling:
                 start(*codes)
 
         opamp_job = pool.submit(blocks.opamp, where, folder / "opamp")
