@@ -150,6 +150,14 @@ def sweep(corner, shares):
     return result
 
 
+def stored(corner):
+    """The results of an earlier sweep of one corner, or the reason that there are none."""
+    path = BUILD / f"{corner}.json"
+    if not path.exists():
+        return {"corner": corner, "failure": f"no stored results in {path.relative_to(ROOT)}"}
+    return json.loads(path.read_text())
+
+
 def percent(share):
     return f"{share * 100:+.0f}".replace("+0", "0")
 
@@ -227,12 +235,17 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--shares", nargs="+", type=float, default=list(SHARES))
     parser.add_argument("--run", action="store_true", help="measure the corner that signoff set, as its bench")
+    parser.add_argument("--stored", action="store_true",
+                        help="write the report from the results already stored under build/linearity, running nothing")
     args = parser.parse_args(argv)
     shares = sorted(args.shares)
     if args.run:
         spice.bench_main(lambda: measure(shares), "linearity")
         return 0
-    results = [sweep(corner, shares) for corner in args.corners]
+    if args.stored:
+        results = [stored(corner) for corner in args.corners]
+    else:
+        results = [sweep(corner, shares) for corner in args.corners]
     args.target.write_text(report(results, shares))
     failed = [result["corner"] for result in results if "failure" in result or "note" in result]
     print(f"linearity: {args.target} written; " + (f"failed at {', '.join(failed)}" if failed else "every corner ran"))

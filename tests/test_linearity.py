@@ -73,3 +73,14 @@ def test_report_names_a_failed_corner_and_run():
     assert "| +75 | failed: ngspice failed |" in text
     assert "The sweep failed: no results." in text
     assert "no fit" in text
+
+
+def test_stored_results_are_read_back_or_named_missing(tmp_path, monkeypatch):
+    monkeypatch.setattr(linearity, "BUILD", tmp_path)
+    monkeypatch.setattr(linearity, "ROOT", tmp_path.parent)
+    (tmp_path / "tt_1v80_27C.json").write_text('{"corner": "tt_1v80_27C", "trim_vco": 14}')
+    assert linearity.stored("tt_1v80_27C")["trim_vco"] == 14
+    assert "no stored results" in linearity.stored("ss_1v71_m40C")["failure"]
+    (tmp_path / "ff_1v89_85C.json").write_text('{"corner": ')
+    with pytest.raises(ValueError):
+        linearity.stored("ff_1v89_85C")
