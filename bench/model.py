@@ -68,6 +68,7 @@ def main():
     print(f"frontend_noise_uvrms = {figures['frontend_noise'] * 1e6:.3f}")
     print(f"noise_uvrms = {figures['noise'] * 1e6:.3f}")
     print(f"common_fm_noise_ppm = {figures['common_noise_rms'] * 1e6:.1f}")
+    print(f"common_fm_noise_carried_ppm = {figures['common_noise_carried'] * 1e6:.1f}")
     # The loop runs give both trims, so TRIM_VCO has no runs of its own
     for name, stage in (("trim_vco", None), ("trim_lc", "trims"), ("response", "response"), ("aperture", "aperture")):
         spent = sum(seconds for path, seconds in spice.CPU_SECONDS.items() if stage and f"/{stage}/" in path)

@@ -15,6 +15,20 @@ cwvbp vbp 0 20f
 * The ring pair's decoupling on each bias line
 xdcn vbn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 xdcp vbp vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+
+* GATE LOADS OF THE PAIR
+* One ring at the high level and one at the low level, as the PWM holds them, so each line carries 30 fixed,
+* 15 conducting and 15 clamped switched gates, and the replica stage one fixed and one clamped. The sensed
+* devices below take two of the fixed places and one conducting switched place. A clamped leg has its drain
+* and source on its rail.
+vldn ldn 0 0.5
+vldp ldp 0 {vdd - 0.5}
+xlnfixed ldn vbn 0 0 sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.204 as=2.204 pd=15.78 ps=15.78 m=29
+xlnon ldn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=14
+xlnoff 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16
+xlpfixed ldp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=22.8 l=1 ad=6.612 as=6.612 pd=46.18 ps=46.18 m=29
+xlpon ldp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=14
+xlpoff vdda vbp vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=16
 vref ref 0 dc 0 ac 1
 rref ref 0 1k noisy=0
 

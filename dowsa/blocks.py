@@ -101,20 +101,43 @@ def noise_corner(at_1mhz, at_10mhz):
     return 1e6 * math.sqrt((100 - ratio) / (ratio - 1))
 
 
-def ring_noise(relative, f_low, f_high):
+def common_band_share(corner, step=model.PARAMETERS["step"], start=NOISE_START, stop=BAND, points=4001):
+    """Mean power gain over the band of the filter that the model puts on the common ring noise.
+
+    The model holds each white sample for step and passes it through a first-order low-pass of unity DC gain at
+    corner, discretised at step (white where the corner is 0), so the gain is that filter's and the hold's.
+    """
+    if not corner >= 0 or not step > 0 or not 0 < start < stop:
+        raise ValueError(f"no band share for a {corner:.3g} Hz corner, a {step:.3g} s step over {start:.3g} to {stop:.3g} Hz")
+    frequency = numpy.linspace(start, stop, points)
+    gain = numpy.sinc(frequency * step) ** 2
+    if corner > 0:
+        pole = math.exp(-2 * math.pi * corner * step)
+        gain = gain * (1 - pole) ** 2 / numpy.abs(1 - pole * numpy.exp(-2j * math.pi * frequency * step)) ** 2
+    return float(numpy.trapezoid(gain, frequency) / (stop - start))
+
+
+def common_in_band(relative):
+    """Relative in-band noise that the bias lines bring to both rings, the mean over both devices and levels."""
+    return float(numpy.mean([(relative[("n", level, "common")] + relative[("p", level, "common")]) / 2
+                             for level in ("low", "high")]))
+
+
+def ring_noise(relative, f_low, f_high, corner=0.0):
     """White-equivalent frequency noise densities from the starve devices' relative noise, over the band.
 
     A ring's frequency is the mean of its 30 starve devices' currents, each alone in its own transition, so their
     own noise adds in power over 30 squared. The bias lines move every stage of both rings together. Each ring spends
-    half its time at each level. Returns (own, in Hz/sqrt(Hz) for each ring, and common, relative per sqrt(Hz)).
+    half its time at each level. The common density is sized so that, after the model's filter at corner, the band
+    holds the .noise figure. Returns (own, in Hz/sqrt(Hz) for each ring, and common, relative per sqrt(Hz)).
     """
     span = BAND - NOISE_START
     own = 0.0
     for level, frequency in (("low", f_low), ("high", f_high)):
         share = (relative[("n", level, "own")] ** 2 + relative[("p", level, "own")] ** 2) * (STARVE_DEVICES / 2)
         own += frequency ** 2 * share / STARVE_DEVICES ** 2 / 2
-    common = numpy.mean([(relative[("n", level, "common")] + relative[("p", level, "common")]) / 2 for level in ("low", "high")])
-    return math.sqrt(own / span), common / math.sqrt(span)
+    common = common_in_band(relative) / math.sqrt(span * common_band_share(corner))
+    return math.sqrt(own / span), common
 
 
 def response(where, folder, code):
@@ -255,7 +278,7 @@ def characterise(where, folder, pool, log=print):
         f"target {ring.SUM_TARGET}")
     f_low = numpy.mean([levels[name][0] for name in "pn"])
     f_high = numpy.mean([levels[name][1] for name in "pn"])
-    fm_own, fm_common = ring_noise(relative, f_low, f_high)
+    fm_own, fm_common = ring_noise(relative, f_low, f_high, relative["corner"])
     c_int = c_int_for(1 / f_lc, thresholds, vdd, amplifier["r_fb"])
     scale_vco, scale_lc = model.trim_scale(trim_vco), model.trim_scale(trim_lc)
     parameters = {
@@ -272,7 +295,8 @@ def characterise(where, folder, pool, log=print):
     }
     figures = {"trim_vco": trim_vco, "trim_lc": trim_lc, "f_lc": f_lc, "frontend_noise": frontend,
                "noise": noise_referred(frontend, fm_own, f_low, f_high, vdd),
-               "common_noise_rms": fm_common * math.sqrt(BAND - NOISE_START)}
+               "common_noise_rms": common_in_band(relative),
+               "common_noise_carried": fm_common * math.sqrt((BAND - NOISE_START) * common_band_share(relative["corner"]))}
     return parameters, figures
 
 

@@ -28,7 +28,11 @@ def test_ring_noise_of_known_devices():
     span = blocks.BAND - blocks.NOISE_START
     expected_own = math.sqrt((48e6 ** 2 + 128e6 ** 2) / 2 * 2 * (1e-3) ** 2 * 15 / 900 / span)
     assert own == pytest.approx(expected_own, rel=1e-9)
-    assert common == pytest.approx(2e-3 / math.sqrt(span), rel=1e-9)
+    # white, only the model's hold on each noise sample takes its 4e-5 of the band's power
+    assert common == pytest.approx(2e-3 / math.sqrt(span), rel=1e-4)
+    assert common != pytest.approx(2e-3 / math.sqrt(span), rel=1e-6)
+    _, filtered = blocks.ring_noise(relative, 48e6, 128e6, 2.4e6)
+    assert filtered == pytest.approx(common / math.sqrt(1.2 * math.atan(2 / 2.4)), rel=1e-3)
 
 
 def test_c_int_for_a_known_period():
