@@ -193,6 +193,32 @@ def response(where, folder, code):
     return found
 
 
+def lag_asymmetry(readings, swings):
+    """Each ring's tau_down - tau_up and the pair's asymmetry from its mean frequencies at two PWM rates.
+
+    A ring's mean over whole PWM periods is f_low + swing (share + (tau_down - tau_up) rate), where share is the
+    duty for ring P and one minus it for ring N. readings holds, for each rate, "rate", "duty" and each ring's
+    (mean frequency, standard error) under "p" and "n". swings maps each ring to its high minus low level.
+    Returns {ring: (difference, error)} and "delta": (ring P's difference minus ring N's, error).
+    """
+    if len(readings) != 2:
+        raise ValueError(f"two PWM rates needed, {len(readings)} given")
+    first, second = readings
+    spread = second["rate"] - first["rate"]
+    if not abs(spread) > 0.1 * max(first["rate"], second["rate"]):
+        raise ValueError(f"PWM rates of {first['rate'] / 1e6:.4g} and {second['rate'] / 1e6:.4g} MHz are too close")
+    found = {}
+    for name in "pn":
+        if not swings[name] > 0:
+            raise ValueError(f"ring {name}'s swing is not positive")
+        shares = [reading["duty"] if name == "p" else 1 - reading["duty"] for reading in readings]
+        change = (second[name][0] - first[name][0]) / swings[name] - (shares[1] - shares[0])
+        error = math.hypot(first[name][1], second[name][1]) / swings[name] / abs(spread)
+        found[name] = (change / spread, error)
+    found["delta"] = (found["p"][0] - found["n"][0], math.hypot(found["p"][1], found["n"][1]))
+    return found
+
+
 def settling_parameters(found):
     """The model's settling parameters from the measured responses: one slow part a ring (its mean over both steps),
     one slow time constant, and a fast time constant a ring and direction that gives the rest of each area."""

@@ -338,3 +338,56 @@ def phase_lag(crossings, edge, stop, share=0.0, tau_slow=0.0):
     start = numpy.mean(early / count + old * (edge - crossings[early]))
     final = numpy.mean(late / count - step * share * tau_slow * decay(since) - new * since)
     return (start - final) / step
+
+
+PWM_HARMONICS = 40  # the phase's periodic part has corners as sharp as the fast pole, about T / 50
+LEAST_PWM_PERIODS = 6
+
+
+def pwm_mean_frequency(crossings, rises, start, stop, harmonics=PWM_HARMONICS, least_periods=LEAST_PWM_PERIODS):
+    """A ring's mean frequency over the whole PWM periods between the first and last rising PWM edge within
+    [start, stop], and its standard error.
+
+    Every state crossing in the window is one thirtieth of a cycle further on. Its phase is fitted as a line in time
+    plus a periodic part of the PWM period (a Fourier series) and one offset for each of the 30 states, so unequal
+    stages and the level switching both drop out of the slope. The error is taken from the residuals of whole PWM
+    periods as clusters, because the residuals within a period are not independent. Returns (frequency, error).
+    """
+    crossings, rises = numpy.asarray(crossings, float), numpy.asarray(rises, float)
+    if crossings.ndim != 1 or numpy.any(numpy.diff(crossings) <= 0) or not numpy.all(numpy.isfinite(crossings)):
+        raise ValueError("state crossings must be finite and rising")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if len(rises) < least_periods + 1:
+        raise ValueError(f"{len(rises) - 1} whole PWM periods between {start * 1e9:.4g} and {stop * 1e9:.4g} ns, "
+                         f"{least_periods} needed")
+    period = (rises[-1] - rises[0]) / (len(rises) - 1)
+    index = numpy.nonzero((crossings >= rises[0]) & (crossings < rises[-1]))[0]
+    count = 2 * STAGES
+    if len(index) < 2 * harmonics + count + 2 or crossings[0] >= rises[0] or crossings[-1] <= rises[-1]:
+        raise ValueError(f"{len(index)} state crossings in the PWM periods, or the ring's record does not span them")
+    position = (crossings[index] - rises[0]) / period
+
+    # LEAST SQUARES
+    columns = [numpy.ones(len(index)), position]
+    for harmonic in range(1, harmonics + 1):
+        columns += [numpy.cos(2 * numpy.pi * harmonic * position), numpy.sin(2 * numpy.pi * harmonic * position)]
+    state = index % count
+    columns += [(state == k).astype(float) for k in range(1, count)]
+    matrix = numpy.column_stack(columns)
+    phase = index / count
+    solution, _, rank, _ = numpy.linalg.lstsq(matrix, phase, rcond=None)
+    if rank < matrix.shape[1]:
+        raise ValueError("the state crossings do not fill the PWM period, so the fit has no single solution")
+    residual = phase - matrix @ solution
+
+    # ERROR, WHOLE PERIODS AS CLUSTERS
+    inverse = numpy.linalg.inv(matrix.T @ matrix)
+    cluster = numpy.floor(position).astype(int)
+    clusters = numpy.unique(cluster)
+    meat = numpy.zeros((matrix.shape[1],) * 2)
+    for label in clusters:
+        score = matrix[cluster == label].T @ residual[cluster == label]
+        meat += numpy.outer(score, score)
+    scale = len(clusters) / (len(clusters) - 1) * (len(index) - 1) / (len(index) - matrix.shape[1])
+    variance = scale * (inverse @ meat @ inverse)[1, 1]
+    return float(solution[1] / period), float(numpy.sqrt(variance) / period)
