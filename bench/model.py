@@ -11,6 +11,7 @@ TONES = (0.67e6, 0.3e6)
 LEVEL_DBFS = -3.0
 WORDS = 4096
 SETTLE_WORDS = 22
+BOUND_WORDS = 2048  # the SFDR at the asymmetry's two-error bounds, worse tone only
 
 
 def progress(line):
@@ -30,6 +31,21 @@ def tone_figures(parameters, folder, near, trims):
     return tone, sndr, sfdr, int(record.invalid[-1])
 
 
+def asymmetry_moved(parameters, change):
+    """The parameters with ring P's tau_down - tau_up, and so the pair's asymmetry, moved by change."""
+    moved = dict(parameters)
+    half = change / 2 / (1 - parameters["slow_share_p"])
+    moved["tau_fast_p_down"] = max(parameters["tau_fast_p_down"] + half, 0.0)
+    moved["tau_fast_p_up"] = max(parameters["tau_fast_p_up"] - half, 0.0)
+    return moved
+
+
+def bound_sfdr(parameters, folder, tone, trims):
+    record = model.run(parameters, folder, amplitude=model.source_amplitude(LEVEL_DBFS), tone=tone, words=BOUND_WORDS,
+                       settle_words=SETTLE_WORDS, **trims)
+    return ideal.spectrum_figures(record.codes, tone)[1]
+
+
 def idle(parameters, folder, trims):
     record = model.run(parameters, folder, words=WORDS, settle_words=SETTLE_WORDS, **trims)
     return model.idle_tone_dbfs(record.codes, *model.mean_levels(parameters, trims["trim_vco"]))
@@ -38,6 +54,7 @@ def idle(parameters, folder, trims):
 def main():
     where = adc.corner()
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
     with ThreadPoolExecutor(PROCESSES) as pool:
         parameters, figures = blocks.characterise(where, folder, pool, log=progress)
         trims = {"trim_lc": figures["trim_lc"], "trim_vco": figures["trim_vco"]}
@@ -47,9 +64,15 @@ def main():
         progress(f"model: C_int at code 11 {guess * 1e12:.4f} pF from the delays, {parameters['c_int'] * 1e12:.4f} pF "
                  "from the model's own limit cycle; tones and idle record started")
         tones = [pool.submit(tone_figures, parameters, folder / f"model_tone{k}", near, trims) for k, near in enumerate(TONES)]
-        idle_job = pool.submit(idle, parameters, folder / "model_idle", trims)
+        # A mismatch sample's idle tone gates nothing, so its record is left out
+        idle_job = None if sample else pool.submit(idle, parameters, folder / "model_idle", trims)
         results = [job.result() for job in tones]
-        idle_tone = idle_job.result()
+        worse = min(results, key=lambda result: result[2])[0]
+        delta, error = figures["lags"]["delta"]
+        bounds = [pool.submit(bound_sfdr, asymmetry_moved(parameters, sign * 2 * error), folder / f"model_bound{k}", worse, trims)
+                  for k, sign in enumerate((-1, 1))]
+        idle_tone = idle_job.result() if idle_job else None
+        bounds = [job.result() for job in bounds]
         icarus = children_seconds() - before
     progress("model: done")
 
@@ -64,7 +87,15 @@ def main():
         print(f"sndr_{tag}_db = {sndr:.2f}\nsfdr_{tag}_db = {sfdr:.2f}\ninvalid_words_{tag} = {invalid}")
     print(f"sndr_db = {min(result[1] for result in results):.2f}")
     print(f"sfdr_db = {min(result[2] for result in results):.2f}")
-    print(f"idle_tone_dbfs = {idle_tone:.2f}")
+    print(f"sfdr_delta_minus_2se_db = {bounds[0]:.2f}")
+    print(f"sfdr_delta_plus_2se_db = {bounds[1]:.2f}")
+    if idle_tone is not None:
+        print(f"idle_tone_dbfs = {idle_tone:.2f}")
+    lags = figures["lags"]
+    for name in "pn":
+        print(f"lag_difference_{name}_ps = {lags[name][0] * 1e12:.2f}\nlag_difference_{name}_se_ps = {lags[name][1] * 1e12:.2f}")
+    print(f"delta_ps = {delta * 1e12:.2f}\ndelta_se_ps = {error * 1e12:.2f}")
+    print(f"delta_steps_ps = {figures['steps_delta'] * 1e12:.2f}")
     print(f"frontend_noise_uvrms = {figures['frontend_noise'] * 1e6:.3f}")
     print(f"noise_uvrms = {figures['noise'] * 1e6:.3f}")
     print(f"common_fm_noise_ppm = {figures['common_noise_rms'] * 1e6:.1f}")

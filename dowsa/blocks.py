@@ -13,10 +13,14 @@ CMP_SLOW = 200e-9  # ramp time across the swing for the static thresholds, 3 mV/
 CMP_SETTLE = 20e-9
 WARM_UP = 10e-9
 HOLD = 80e-9  # 3 of the slowest time constants of the bias lines that the slow part can tell
-SHORT_HOLDS = 6
+SHORT_HOLDS = 2
 SHORT_HOLD = 46e-9  # two cycles of the slowest ring and its fast part
 SHORT_HOLD_STEP = 0.77e-9  # moves each edge to another phase of the rings
 RESPONSE_STEP = "50p"
+LAG_RATES = (31e6, 46e6)  # the loop's own span, from near full scale to zero input
+LAG_PERIODS = (6, 8)  # whole PWM periods read at each rate
+LAG_SETTLE_PERIODS = 1
+LAG_TAIL = 2e-9
 STARVE_DEVICES = 30  # 15 pull-up and 15 pull-down starve devices a ring, each alone in its transition
 
 
@@ -140,20 +144,29 @@ def ring_noise(relative, f_low, f_high, corner=0.0):
     return math.sqrt(own / span), common
 
 
-def response(where, folder, code):
-    """Both rings' levels and level-change responses from the comparator's drivers, as the model takes them.
+def response(where, folder, code, slope, vth_high, vth_low):
+    """Both rings' levels, level-change responses and lag asymmetry from the comparator's drivers, in one run.
 
-    The comparator input steps up, then down and up with each level held 80 ns, then six times more with shorter,
-    unequal holds. The first step only brings the bias lines to their running state. The two long holds give the
-    slow part. A ring's response depends on where in its stage transition the edge lands, so each area is the mean
-    over the four edges of its direction, which land at different phases. Each response is timed from the feedback
-    drivers' edge, which is the model's PWM edge.
+    The comparator input steps up, then down and up with each level held 80 ns, then SHORT_HOLDS times more with
+    shorter, unequal holds. The first step only brings the bias lines to their running state. The two long holds
+    give the levels and the slow part, and every step after the first an area, timed from the feedback drivers'
+    edge, which is the model's PWM edge. A step's area moves with the phase at which the edge lands, so it gives
+    each ring's mean lag only. The input then ramps through the thresholds at slope as the integrator drives it,
+    at each of LAG_RATES, and each ring's mean frequency over whole PWM periods gives its tau_down - tau_up.
     """
     edges = [WARM_UP + k * HOLD for k in range(3)]
     for k in range(SHORT_HOLDS):
         edges.append(edges[-1] + SHORT_HOLD + k * SHORT_HOLD_STEP)
-    stop = edges[-1] + SHORT_HOLD + SHORT_HOLDS * SHORT_HOLD_STEP
-    text = pair.netlist(where, code, "average") + pair.comparator_input(where, edges, False)
+    steps_stop = edges[-1] + SHORT_HOLD + SHORT_HOLDS * SHORT_HOLD_STEP
+    points = pair.step_points(edges, False)
+    moment, level, windows = steps_stop, points[-1][1], []
+    for rate, periods in zip(LAG_RATES, LAG_PERIODS):
+        # one period more than read, so the last one read ends before the next rate starts
+        more, end, level = pair.pwm_points(moment, level, rate, periods + LAG_SETTLE_PERIODS + 1, slope, vth_high, vth_low)
+        windows.append((moment + LAG_SETTLE_PERIODS / rate, end))
+        points, moment = points + more, end
+    stop = moment + LAG_TAIL
+    text = pair.netlist(where, code, "average") + pair.differential_source(points, where["vdd"])
     text += pair.start_conditions(where["vdd"], False)
     saved = ["v(fbp)", "v(fbn)", "v(vm)"] + pair.rail_currents() + [f"v({name})" for name in pair.TAPS_P + pair.TAPS_N]
     columns = pair.run_deck(text, saved, folder, "response", stop, RESPONSE_STEP)
@@ -167,13 +180,15 @@ def response(where, folder, code):
         if any(len(times) != 1 for times in near):
             raise spice.SimulationError(f"the feedback drivers did not follow the comparator input's step at {edge * 1e9:.1f} ns")
         switched.append(float(numpy.mean([times[0] for times in near])))
-    ends = edges[2:] + [moment[-1]]
+    ends = edges[2:] + [steps_stop]
+    rises, falls = pwm_edges(moment, fbp, fbn, half, steps_stop)
 
     found = {}
+    crossings = {}
     for k, name in enumerate("pn"):
         current = ring.supply_current(columns[4 + 2 * k], columns[5 + 2 * k])
         taps = columns[8 + 15 * k:23 + 15 * k]
-        crossings = ring.state_crossings(moment, taps, vm)
+        crossings[name] = ring.state_crossings(moment, taps, vm)
         after = [ring.tap_frequency(moment, taps, vm, end - 30e-9, end) for end in [edges[1]] + ends]
         low, high = (after[1], after[2]) if name == "p" else (after[2], after[1])
         slow = {}
@@ -185,43 +200,71 @@ def response(where, folder, code):
         for index, (edge, end) in enumerate(zip(switched, ends)):
             pwm_rising = index % 2 == 1
             direction = "up" if pwm_rising == (name == "p") else "down"
-            areas[direction].append(ring.phase_lag(crossings, edge, end, share, tau_slow))
+            areas[direction].append(ring.phase_lag(crossings[name], edge, end, share, tau_slow))
         for direction in ("up", "down"):
             found[(name, direction)] = {"area": float(numpy.mean(areas[direction])), "spread": float(numpy.ptp(areas[direction])),
                                         "share": share, "tau_slow": tau_slow}
         found[(name, "levels")] = (low, high)
+
+    rates, duties, periods = [], [], []
+    for (start, end), count in zip(windows, LAG_PERIODS):
+        inside = rises[rises >= start][:count + 1]
+        if len(inside) < count + 1 or inside[-1] > end:
+            raise spice.SimulationError(f"the feedback drivers gave fewer than {count} PWM periods from {start * 1e9:.4g} ns")
+        rates.append((len(inside) - 1) / (inside[-1] - inside[0]))
+        duties.append(loop.duty(rises, falls, inside[0], inside[-1]))
+        periods.append((inside[0] - 1e-12, inside[-1] + 1e-12))
+    frequencies = {name: ring.pwm_mean_frequencies(crossings[name], rises, falls, periods) for name in "pn"}
+    swings = {name: found[(name, "levels")][1] - found[(name, "levels")][0] for name in "pn"}
+    found["lags"] = lag_asymmetry(rates, duties, frequencies, swings)
+    found["lag_runs"] = {"rates": rates, "duties": duties, "frequencies": frequencies}
     return found
 
 
-def lag_asymmetry(readings, swings):
+def pwm_edges(moment, fbp, fbn, half, start):
+    """Rising and falling PWM edges after start, each the mean of the two feedback drivers' crossings."""
+    edges = []
+    for direction in (+1, -1):
+        found = [loop.crossings(moment, fbn, half, direction), loop.crossings(moment, fbp, half, -direction)]
+        found = [times[times > start] for times in found]
+        if len(found[0]) != len(found[1]) or not len(found[0]) or numpy.any(numpy.abs(found[0] - found[1]) > 2e-9):
+            raise spice.SimulationError("the feedback drivers do not switch together in the PWM runs")
+        edges.append((found[0] + found[1]) / 2)
+    return edges[0], edges[1]
+
+
+def lag_asymmetry(rates, duties, frequencies, swings):
     """Each ring's tau_down - tau_up and the pair's asymmetry from its mean frequencies at two PWM rates.
 
     A ring's mean over whole PWM periods is f_low + swing (share + (tau_down - tau_up) rate), where share is the
-    duty for ring P and one minus it for ring N. readings holds, for each rate, "rate", "duty" and each ring's
-    (mean frequency, standard error) under "p" and "n". swings maps each ring to its high minus low level.
-    Returns {ring: (difference, error)} and "delta": (ring P's difference minus ring N's, error).
+    duty for ring P and one minus it for ring N. frequencies maps each ring to its two means and their covariance,
+    and swings each ring to its high minus low level. Returns {ring: (difference, error)} and "delta": (ring P's
+    difference minus ring N's, error).
     """
-    if len(readings) != 2:
-        raise ValueError(f"two PWM rates needed, {len(readings)} given")
-    first, second = readings
-    spread = second["rate"] - first["rate"]
-    if not abs(spread) > 0.1 * max(first["rate"], second["rate"]):
-        raise ValueError(f"PWM rates of {first['rate'] / 1e6:.4g} and {second['rate'] / 1e6:.4g} MHz are too close")
+    if len(rates) != 2 or len(duties) != 2:
+        raise ValueError(f"two PWM rates and duties needed, {len(rates)} and {len(duties)} given")
+    spread = rates[1] - rates[0]
+    if not abs(spread) > 0.1 * max(rates):
+        raise ValueError(f"PWM rates of {rates[0] / 1e6:.4g} and {rates[1] / 1e6:.4g} MHz are too close")
     found = {}
     for name in "pn":
         if not swings[name] > 0:
             raise ValueError(f"ring {name}'s swing is not positive")
-        shares = [reading["duty"] if name == "p" else 1 - reading["duty"] for reading in readings]
-        change = (second[name][0] - first[name][0]) / swings[name] - (shares[1] - shares[0])
-        error = math.hypot(first[name][1], second[name][1]) / swings[name] / abs(spread)
-        found[name] = (change / spread, error)
+        means, covariance = numpy.asarray(frequencies[name][0], float), numpy.asarray(frequencies[name][1], float)
+        if means.shape != (2,) or covariance.shape != (2, 2):
+            raise ValueError(f"ring {name} needs a mean frequency at each rate and their covariance")
+        shares = [duty if name == "p" else 1 - duty for duty in duties]
+        change = (means[1] - means[0]) / swings[name] - (shares[1] - shares[0])
+        variance = covariance[0, 0] + covariance[1, 1] - 2 * covariance[0, 1]
+        found[name] = (float(change / spread), float(math.sqrt(max(variance, 0.0)) / swings[name] / abs(spread)))
     found["delta"] = (found["p"][0] - found["n"][0], math.hypot(found["p"][1], found["n"][1]))
     return found
 
 
 def settling_parameters(found):
     """The model's settling parameters from the measured responses: one slow part a ring (its mean over both steps),
-    one slow time constant, and a fast time constant a ring and direction that gives the rest of each area."""
+    one slow time constant, and a fast time constant a ring and direction. The steps' areas give each ring's mean,
+    and its tau_down - tau_up from the PWM runs splits it."""
     parameters, slow_taus = {}, []
     for name in "pn":
         shares = [found[(name, direction)]["share"] for direction in ("up", "down")]
@@ -232,9 +275,11 @@ def settling_parameters(found):
     parameters["tau_slow"] = tau_slow
     for name in "pn":
         share = parameters[f"slow_share_{name}"]
-        for direction in ("up", "down"):
-            fast = (found[(name, direction)]["area"] - share * tau_slow) / (1 - share)
-            parameters[f"tau_fast_{name}_{direction}"] = max(fast, 0.0)
+        area = numpy.mean([found[(name, direction)]["area"] for direction in ("up", "down")])
+        fast = (area - share * tau_slow) / (1 - share)
+        difference = found["lags"][name][0] / (1 - share)
+        parameters[f"tau_fast_{name}_up"] = max(fast - difference / 2, 0.0)
+        parameters[f"tau_fast_{name}_down"] = max(fast + difference / 2, 0.0)
     return parameters
 
 
@@ -293,10 +338,11 @@ def characterise(where, folder, pool, log=print):
     trim_lc, trim_vco, f_lc, runs = trims_job.result()
     log(f"model parameters: TRIM_LC {trim_lc}, TRIM_VCO {trim_vco} from {len(runs)} loop runs, limit cycle "
         f"{f_lc / 1e6:.2f} MHz; ring responses, starve noise and sampler apertures started")
-    response_job = pool.submit(response, where, folder / "response", trim_vco)
+    amplifier, thresholds = opamp_job.result(), comparator_job.result()
+    response_job = pool.submit(response, where, folder / "response", trim_vco, slope, thresholds["vth_high"], thresholds["vth_low"])
     aperture_job = pool.submit(sampler.aperture, where, folder / "aperture", trim_vco)
     starve_job = pool.submit(starve_noise, where, folder / "starve", trim_vco)
-    amplifier, thresholds, frontend = opamp_job.result(), comparator_job.result(), noise_job.result()
+    frontend = noise_job.result()
     responses, relative, apertures = response_job.result(), starve_job.result(), aperture_job.result()
 
     levels = {name: responses[(name, "levels")] for name in "pn"}
@@ -321,7 +367,9 @@ def characterise(where, folder, pool, log=print):
     }
     figures = {"trim_vco": trim_vco, "trim_lc": trim_lc, "f_lc": f_lc, "frontend_noise": frontend,
                "noise": noise_referred(frontend, fm_own, f_low, f_high, vdd),
-               "common_noise_rms": common_in_band(relative),
+               "common_noise_rms": common_in_band(relative), "lags": responses["lags"],
+               "steps_delta": sum(sign * (responses[(name, "down")]["area"] - responses[(name, "up")]["area"])
+                                  for name, sign in (("p", 1), ("n", -1))),
                "common_noise_carried": fm_common * math.sqrt((BAND - NOISE_START) * common_band_share(relative["corner"]))}
     return parameters, figures
 

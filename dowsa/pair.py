@@ -163,3 +163,53 @@ def search(where, folder):
 
     codes, _ = trims.find(run, (ring.SUM_TARGET,), (adc.TYPICAL_CODE,), powers=(limit_cycle.SUM_POWER,))
     return codes[0], runs
+
+
+def differential_source(points, vdd):
+    """Differential input from (time, volts) points, through 1 kOhm a side. B sources with pwl(time) carry it,
+    because a PWL source makes ngspice cut its step tenfold after each of its points."""
+    kept = [points[0]]
+    for moment, volts in points[1:]:
+        if moment > kept[-1][0]:
+            kept.append((moment, volts))
+        elif volts != kept[-1][1]:
+            raise ValueError(f"the input jumps at {moment * 1e9:.4g} ns")
+    values = ", ".join(f"{moment:.6e}, {volts:.5f}" for moment, volts in kept)
+    return (f"bdiff diff 0 v = pwl(time, {values})\n"
+            f"bsrcp srcp 0 v = {vdd / 2:.4f} + 0.5*v(diff)\nbsrcn srcn 0 v = {vdd / 2:.4f} - 0.5*v(diff)\n"
+            "rsrcp srcp inp 1k\nrsrcn srcn inn 1k\n")
+
+
+def step_points(edges, start_high):
+    """The comparator_input steps as (time, differential volts) points."""
+    level = 1 if start_high else -1
+    points = [(0.0, level * DIFFERENTIAL)]
+    for moment in edges:
+        points.append((moment, level * DIFFERENTIAL))
+        level = -level
+        points.append((moment + EDGE, level * DIFFERENTIAL))
+    return points
+
+
+def pwm_points(start, level, rate, periods, slope, vth_high, vth_low, before=3e-9, after=2e-9):
+    """A PWM at rate from the comparator, its input ramping at slope through each threshold as the integrator
+    drives it, from before a crossing to after it, and held in between.
+
+    The input holds level (differential volts) at start, and the first crossing comes before + EDGE later, falling
+    where the level is above the thresholds. Returns the points, the time at which the next crossing of the same
+    schedule would start its ramp, and the level held there.
+    """
+    half = 1 / (2 * rate)
+    before = min(before, 0.8 * (vth_high - vth_low) / slope, half - after - 2 * EDGE)
+    if before < 0.5e-9:
+        raise ValueError(f"a {rate / 1e6:.4g} MHz PWM leaves no ramp at {slope * 1e-9:.3g} V/ns across the thresholds")
+    points, held, high = [], level, level > (vth_high + vth_low) / 2
+    for k in range(2 * periods):
+        direction = -1 if high else 1
+        threshold = vth_low if high else vth_high
+        crossing = start + before + EDGE + k * half
+        points += [(crossing - before - EDGE, held), (crossing - before, threshold - direction * slope * before),
+                   (crossing + after, threshold + direction * slope * after)]
+        held = threshold + direction * slope * after
+        high = not high
+    return points, start + 2 * periods * half, held

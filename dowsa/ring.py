@@ -340,54 +340,114 @@ def phase_lag(crossings, edge, stop, share=0.0, tau_slow=0.0):
     return (start - final) / step
 
 
-PWM_HARMONICS = 40  # the phase's periodic part has corners as sharp as the fast pole, about T / 50
+PWM_HARMONICS = 25  # 15 to 40 read the same asymmetry within 1 ps at tt, more only add to its error
+LANDING_HARMONICS = 2
 LEAST_PWM_PERIODS = 6
+FAST_GUESS = 0.5e-9  # time shape of a landing phase's extra lag, only its first ns matter
 
 
-def pwm_mean_frequency(crossings, rises, start, stop, harmonics=PWM_HARMONICS, least_periods=LEAST_PWM_PERIODS):
-    """A ring's mean frequency over the whole PWM periods between the first and last rising PWM edge within
-    [start, stop], and its standard error.
+def landing_phases(crossings, edges, offsets=None):
+    """Where each edge lands in the ring's two-state cycle (one rising and one falling tap crossing), 0 to 1.
 
-    Every state crossing in the window is one thirtieth of a cycle further on. Its phase is fitted as a line in time
-    plus a periodic part of the PWM period (a Fourier series) and one offset for each of the 30 states, so unequal
-    stages and the level switching both drop out of the slope. The error is taken from the residuals of whole PWM
-    periods as clusters, because the residuals within a period are not independent. Returns (frequency, error).
+    offsets, where given, are the 30 states' own phase offsets in cycles, taken off each crossing first.
     """
-    crossings, rises = numpy.asarray(crossings, float), numpy.asarray(rises, float)
-    if crossings.ndim != 1 or numpy.any(numpy.diff(crossings) <= 0) or not numpy.all(numpy.isfinite(crossings)):
-        raise ValueError("state crossings must be finite and rising")
-    rises = rises[(rises >= start) & (rises <= stop)]
-    if len(rises) < least_periods + 1:
-        raise ValueError(f"{len(rises) - 1} whole PWM periods between {start * 1e9:.4g} and {stop * 1e9:.4g} ns, "
-                         f"{least_periods} needed")
-    period = (rises[-1] - rises[0]) / (len(rises) - 1)
-    index = numpy.nonzero((crossings >= rises[0]) & (crossings < rises[-1]))[0]
+    after = numpy.searchsorted(crossings, edges)
+    if numpy.any(after < 1) or numpy.any(after >= len(crossings)):
+        raise ValueError("an edge lies outside the ring's state crossings")
     count = 2 * STAGES
-    if len(index) < 2 * harmonics + count + 2 or crossings[0] >= rises[0] or crossings[-1] <= rises[-1]:
-        raise ValueError(f"{len(index)} state crossings in the PWM periods, or the ring's record does not span them")
-    position = (crossings[index] - rises[0]) / period
+    states = numpy.arange(len(crossings), dtype=float)
+    if offsets is not None:
+        states -= count * numpy.asarray(offsets)[numpy.arange(len(crossings)) % count]
+    position = numpy.interp(edges, crossings, states)
+    return position % 2 / 2
+
+
+def pwm_mean_frequencies(crossings, rises, falls, windows, harmonics=PWM_HARMONICS, landing=LANDING_HARMONICS,
+                         least_periods=LEAST_PWM_PERIODS):
+    """A ring's mean frequency over the whole PWM periods of each window, and their covariance.
+
+    Each window takes the rising PWM edges within it, and every state crossing between its first and last is one
+    thirtieth of a cycle further on. The phase is fitted as a line in time and a periodic part (a Fourier series of
+    the PWM period) for each window, one offset for each of the 30 states, and, after every PWM edge, an extra lag
+    that depends on where the edge lands in the ring's two-state cycle. That lag moves one step's area by tens of ps,
+    and its mean over landing phases is kept in the slope. The error comes from the residuals with whole PWM periods
+    as clusters, because the residuals within a period are not independent. Returns (frequencies, covariance).
+    """
+    crossings = numpy.asarray(crossings, float)
+    rises, falls = numpy.asarray(rises, float), numpy.asarray(falls, float)
+    if crossings.ndim != 1 or len(crossings) < 2 or numpy.any(numpy.diff(crossings) <= 0) \
+            or not numpy.all(numpy.isfinite(crossings)):
+        raise ValueError("state crossings must be finite and rising")
+    count = 2 * STAGES
+    blocks, times, indices, clusters = [], [], [], []
+    for number, (start, stop) in enumerate(windows):
+        inside = rises[(rises >= start) & (rises <= stop)]
+        if len(inside) < least_periods + 1:
+            raise ValueError(f"{len(inside) - 1} whole PWM periods between {start * 1e9:.4g} and {stop * 1e9:.4g} ns, "
+                             f"{least_periods} needed")
+        if crossings[0] >= inside[0] or crossings[-1] <= inside[-1]:
+            raise ValueError(f"the ring's state crossings do not span the PWM periods from {inside[0] * 1e9:.4g} ns")
+        period = (inside[-1] - inside[0]) / (len(inside) - 1)
+        index = numpy.nonzero((crossings >= inside[0]) & (crossings < inside[-1]))[0]
+        position = (crossings[index] - inside[0]) / period
+        columns = [numpy.ones(len(index)), position]
+        for harmonic in range(1, harmonics + 1):
+            columns += [numpy.cos(2 * numpy.pi * harmonic * position), numpy.sin(2 * numpy.pi * harmonic * position)]
+        blocks.append((numpy.column_stack(columns), period))
+        times.append(crossings[index])
+        indices.append(index)
+        clusters.append(number * 100000 + numpy.floor(position).astype(int))
+    time, index, cluster = numpy.concatenate(times), numpy.concatenate(indices), numpy.concatenate(clusters)
 
     # LEAST SQUARES
-    columns = [numpy.ones(len(index)), position]
-    for harmonic in range(1, harmonics + 1):
-        columns += [numpy.cos(2 * numpy.pi * harmonic * position), numpy.sin(2 * numpy.pi * harmonic * position)]
+    width = sum(block.shape[1] for block, _ in blocks)
+    matrix = numpy.zeros((len(index), width))
+    row = column = 0
+    for block, _ in blocks:
+        matrix[row:row + len(block), column:column + block.shape[1]] = block
+        row, column = row + len(block), column + block.shape[1]
     state = index % count
-    columns += [(state == k).astype(float) for k in range(1, count)]
-    matrix = numpy.column_stack(columns)
+    states = [(state == k).astype(float) for k in range(1, count)]
+    first = min(start for start, _ in windows) - 2 * max(period for _, period in blocks)
+    edges = [edges[(edges > first) & (edges < time[-1])] for edges in (rises, falls)]
+    shapes = []
+    for moments in edges:
+        since = time[:, None] - moments[None, :]
+        shapes.append(numpy.where(since > 0, -numpy.expm1(-numpy.clip(since, 0, None) / FAST_GUESS), 0.0))
     phase = index / count
-    solution, _, rank, _ = numpy.linalg.lstsq(matrix, phase, rcond=None)
-    if rank < matrix.shape[1]:
-        raise ValueError("the state crossings do not fill the PWM period, so the fit has no single solution")
+
+    # The landing phases come from the crossings, whose unequal states bend them, so a second pass takes them
+    # with the states' offsets from the first.
+    offsets = None
+    for _ in range(2):
+        extra = list(states)
+        for moments, shape in zip(edges, shapes):
+            phases = landing_phases(crossings, moments, offsets)
+            for harmonic in range(1, landing + 1):
+                extra += [shape @ numpy.cos(2 * numpy.pi * harmonic * phases), shape @ numpy.sin(2 * numpy.pi * harmonic * phases)]
+        design = numpy.column_stack([matrix] + extra)
+        if len(index) < 2 * design.shape[1]:
+            raise ValueError(f"{len(index)} state crossings in the PWM periods, too few for the fit")
+        solution, _, rank, _ = numpy.linalg.lstsq(design, phase, rcond=None)
+        if rank < design.shape[1]:
+            raise ValueError("the state crossings do not fill the PWM periods, so the fit has no single solution")
+        offsets = numpy.concatenate(([0.0], solution[width:width + count - 1]))
+    matrix = design
     residual = phase - matrix @ solution
 
     # ERROR, WHOLE PERIODS AS CLUSTERS
     inverse = numpy.linalg.inv(matrix.T @ matrix)
-    cluster = numpy.floor(position).astype(int)
-    clusters = numpy.unique(cluster)
+    labels = numpy.unique(cluster)
     meat = numpy.zeros((matrix.shape[1],) * 2)
-    for label in clusters:
+    for label in labels:
         score = matrix[cluster == label].T @ residual[cluster == label]
         meat += numpy.outer(score, score)
-    scale = len(clusters) / (len(clusters) - 1) * (len(index) - 1) / (len(index) - matrix.shape[1])
-    variance = scale * (inverse @ meat @ inverse)[1, 1]
-    return float(solution[1] / period), float(numpy.sqrt(variance) / period)
+    scale = len(labels) / (len(labels) - 1) * (len(index) - 1) / (len(index) - matrix.shape[1])
+    covariance = scale * (inverse @ meat @ inverse)
+    slopes, column = [], 1
+    for block, _ in blocks:
+        slopes.append(column)
+        column += block.shape[1]
+    periods = numpy.array([period for _, period in blocks])
+    frequencies = solution[slopes] / periods
+    return frequencies, covariance[numpy.ix_(slopes, slopes)] / numpy.outer(periods, periods)

@@ -9,34 +9,42 @@ LEVELS = {"p": (55e6, 125e6), "n": (53e6, 121e6)}
 START = 6e-9
 
 
-def pwm_edges(rate, periods, duty):
-    rises = START + numpy.arange(periods + 3) / rate
+def pwm_edges(rate, periods, duty, start=START):
+    rises = start + numpy.arange(periods + 3) / rate
     return rises, rises + duty / rate
 
 
-def synthetic_crossings(rises, falls, levels, tau_up, tau_down, high_when_up, seed, jitter=0.3e-12):
+def synthetic_crossings(rises, falls, levels, tau_up, tau_down, high_when_up, seed, scatter=40e-12, jitter=0.3e-12):
     """State crossings of a ring whose frequency relaxes to each PWM level with a first-order pole of its own for
-    each direction, with unequal states and some timing noise."""
+    each direction, with unequal states and some timing noise. Each edge takes effect up to scatter late, by where
+    in the two-state cycle it lands."""
     low, high = levels
-    edges = numpy.sort(numpy.concatenate(([0.0], rises, falls)))
-    targets = [0.0 if high_when_up else 1.0] + [1.0 if (edge in rises) == high_when_up else 0.0 for edge in edges[1:]]
-    stop = edges[-1] + 2 / RATES[0]
-    time = numpy.arange(0.0, stop, 2e-12)
-    segment = numpy.searchsorted(edges, time, side="right") - 1
+    edges = numpy.sort(numpy.concatenate((rises, falls)))
+    targets = [0.0 if high_when_up else 1.0] + [1.0 if (edge in rises) == high_when_up else 0.0 for edge in edges]
 
-    # each segment's start value and phase, then the closed form inside it
-    values, phases = [targets[0]], [0.0]
-    for k in range(len(edges) - 1):
+    def advance(phase, value, target, tau, length):
+        gap = value - target
+        return (phase + low * length + (high - low) * (target * length + gap * tau * -numpy.expm1(-length / tau)),
+                target + gap * numpy.exp(-length / tau))
+
+    # each switching instant, its start value and phase, the edge delayed by its landing phase
+    switches, values, phases = [0.0], [targets[0]], [0.0]
+    for k, edge in enumerate(edges):
         tau = tau_up if targets[k] > 0.5 else tau_down
-        length = edges[k + 1] - edges[k]
-        gap = values[k] - targets[k]
-        phases.append(phases[k] + low * length + (high - low) * (targets[k] * length + gap * tau * (1 - numpy.exp(-length / tau))))
-        values.append(targets[k] + gap * numpy.exp(-length / tau))
+        landing, _ = advance(phases[-1], values[-1], targets[k], tau, edge - switches[-1])
+        landing = (30 * landing) % 2 / 2
+        moment = edge + scatter * (1 + numpy.cos(2 * numpy.pi * landing + targets[k + 1])) / 2
+        phase, value = advance(phases[-1], values[-1], targets[k], tau, moment - switches[-1])
+        switches.append(moment)
+        values.append(value)
+        phases.append(phase)
+
+    time = numpy.arange(0.0, edges[-1] + 2 / RATES[0], 2e-12)
+    segment = numpy.searchsorted(switches, time, side="right") - 1
     target = numpy.array(targets)[segment]
     tau = numpy.where(target > 0.5, tau_up, tau_down)
-    since = time - edges[segment]
-    gap = numpy.array(values)[segment] - target
-    phase = numpy.array(phases)[segment] + low * since + (high - low) * (target * since + gap * tau * (1 - numpy.exp(-since / tau)))
+    phase, _ = advance(numpy.array(phases)[segment], numpy.array(values)[segment], target, tau,
+                       time - numpy.array(switches)[segment])
 
     rng = numpy.random.default_rng(seed)
     unequal = 0.03 * (numpy.arange(30) % 2 - 0.5) + rng.normal(0, 0.01, 30)
@@ -49,36 +57,45 @@ def mean_frequency(levels, duty, rate, tau_up, tau_down):
     return levels[0] + (levels[1] - levels[0]) * (duty + (tau_down - tau_up) * rate)
 
 
-def readings(taus, duties=(0.497, 0.496), periods=PERIODS):
-    found = []
-    for k, (rate, count) in enumerate(zip(RATES, periods)):
-        rises, falls = pwm_edges(rate, count, duties[k])
-        reading = {"rate": rate, "duty": duties[k]}
-        for name in "pn":
-            crossings = synthetic_crossings(rises, falls, LEVELS[name], *taus[name], name == "p", seed=k)
-            reading[name] = ring.pwm_mean_frequency(crossings, rises, rises[0], rises[-1] + 1e-12)
-        found.append(reading)
-    return found
+def two_rates(duties, periods):
+    """PWM edges at both rates one after the other in one record, and the windows of whole periods to read."""
+    rises, falls, windows, start = [], [], [], START
+    for rate, duty, count in zip(RATES, duties, periods):
+        more_rises, more_falls = pwm_edges(rate, count, duty, start)
+        rises.append(more_rises)
+        falls.append(more_falls)
+        windows.append((more_rises[1] - 1e-12, more_rises[count + 1] + 1e-12))
+        start = more_rises[-1] + 1 / rate
+    return numpy.concatenate(rises), numpy.concatenate(falls), windows
+
+
+def lags(taus, duties=(0.497, 0.496), periods=PERIODS, scatter=40e-12):
+    rises, falls, windows = two_rates(duties, periods)
+    frequencies = {}
+    for name in "pn":
+        crossings = synthetic_crossings(rises, falls, LEVELS[name], *taus[name], name == "p", seed=ord(name), scatter=scatter)
+        frequencies[name] = ring.pwm_mean_frequencies(crossings, rises, falls, windows)
+    return blocks.lag_asymmetry(RATES, duties, frequencies, SWINGS)
 
 
 SWINGS = {name: high - low for name, (low, high) in LEVELS.items()}
 
 
 def test_mean_frequency_of_a_synthetic_ring():
-    rises, falls = pwm_edges(RATES[0], PERIODS[0], 0.497)
-    crossings = synthetic_crossings(rises, falls, LEVELS["p"], 0.45e-9, 0.5e-9, True, seed=3)
-    found, error = ring.pwm_mean_frequency(crossings, rises, rises[0], rises[-1] + 1e-12)
-    expected = mean_frequency(LEVELS["p"], 0.497, RATES[0], 0.45e-9, 0.5e-9)
+    rises, falls, windows = two_rates((0.497, 0.496), PERIODS)
+    crossings = synthetic_crossings(rises, falls, LEVELS["p"], 0.45e-9, 0.5e-9, True, seed=3, scatter=0.0)
+    found, covariance = ring.pwm_mean_frequencies(crossings, rises, falls, windows)
+    expected = [mean_frequency(LEVELS["p"], duty, rate, 0.45e-9, 0.5e-9) for rate, duty in zip(RATES, (0.497, 0.496))]
     assert found == pytest.approx(expected, abs=3e3)
-    assert 0 < error < 3e3
+    assert numpy.all(numpy.sqrt(numpy.diag(covariance)) < 3e3)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_lag_asymmetry_of_poles_5_ps_apart(sign):
     # ring P's down pole is 5 ps slower than its up pole (or faster), ring N's are equal; unequal duties at the two
-    # rates must not read as a lag
+    # rates and a lag that moves by 40 ps with the landing phase must not read as an asymmetry
     taus = {"p": (0.45e-9, 0.45e-9 + sign * 5e-12), "n": (0.47e-9, 0.47e-9)}
-    found = blocks.lag_asymmetry(readings(taus), SWINGS)
+    found = lags(taus)
     assert found["delta"][0] == pytest.approx(sign * 5e-12, abs=2e-12)
     assert found["p"][0] == pytest.approx(sign * 5e-12, abs=2e-12)
     assert found["n"][0] == pytest.approx(0.0, abs=2e-12)
@@ -88,32 +105,34 @@ def test_lag_asymmetry_of_poles_5_ps_apart(sign):
 def test_lag_asymmetry_of_ring_n():
     # the same 5 ps on ring N enters the pair's asymmetry with the other sign, and a common one cancels
     taus = {"p": (0.45e-9, 0.46e-9), "n": (0.47e-9, 0.485e-9)}
-    found = blocks.lag_asymmetry(readings(taus), SWINGS)
+    found = lags(taus)
     assert found["p"][0] == pytest.approx(10e-12, abs=2e-12)
     assert found["n"][0] == pytest.approx(15e-12, abs=2e-12)
     assert found["delta"][0] == pytest.approx(-5e-12, abs=2e-12)
 
 
 def test_too_few_pwm_periods_fail():
-    rises, falls = pwm_edges(RATES[1], 2, 0.5)
+    rises, falls, windows = two_rates((0.5, 0.5), (3, 3))
     crossings = synthetic_crossings(rises, falls, LEVELS["p"], 0.45e-9, 0.45e-9, True, seed=1)
     with pytest.raises(ValueError):
-        ring.pwm_mean_frequency(crossings, rises, rises[0], rises[-1] + 1e-12)
+        ring.pwm_mean_frequencies(crossings, rises, falls, windows)
     with pytest.raises(ValueError):
-        readings({"p": (0.45e-9, 0.45e-9), "n": (0.45e-9, 0.45e-9)}, periods=(3, 3))
+        lags({"p": (0.45e-9, 0.45e-9), "n": (0.45e-9, 0.45e-9)}, periods=(8, 4))
 
 
 def test_garbled_readings_fail():
-    rises, falls = pwm_edges(RATES[1], 8, 0.5)
+    rises, falls, windows = two_rates((0.5, 0.5), PERIODS)
     crossings = synthetic_crossings(rises, falls, LEVELS["p"], 0.45e-9, 0.45e-9, True, seed=1)
     with pytest.raises(ValueError):
-        ring.pwm_mean_frequency(crossings[::-1], rises, rises[0], rises[-1] + 1e-12)
+        ring.pwm_mean_frequencies(crossings[::-1], rises, falls, windows)
     with pytest.raises(ValueError):
-        ring.pwm_mean_frequency(crossings[crossings > rises[2]], rises, rises[0], rises[-1] + 1e-12)
-    reading = {"rate": 46e6, "duty": 0.5, "p": (88e6, 1e3), "n": (88e6, 1e3)}
+        ring.pwm_mean_frequencies(crossings[crossings > windows[0][0] + 5e-9], rises, falls, windows)
+    means = {name: ([88e6, 88.1e6], numpy.eye(2) * 1e6) for name in "pn"}
     with pytest.raises(ValueError):
-        blocks.lag_asymmetry([reading], SWINGS)
+        blocks.lag_asymmetry([46e6], [0.5], means, SWINGS)
     with pytest.raises(ValueError):
-        blocks.lag_asymmetry([reading, dict(reading, rate=45e6)], SWINGS)
+        blocks.lag_asymmetry([46e6, 45e6], [0.5, 0.5], means, SWINGS)
     with pytest.raises(ValueError):
-        blocks.lag_asymmetry([reading, dict(reading, rate=31e6)], {"p": 70e6, "n": 0.0})
+        blocks.lag_asymmetry(RATES, [0.5, 0.5], means, {"p": 70e6, "n": 0.0})
+    with pytest.raises(ValueError):
+        blocks.lag_asymmetry(RATES, [0.5, 0.5], {"p": means["p"], "n": ([88e6], numpy.eye(1))}, SWINGS)
