@@ -40,7 +40,8 @@ def asymmetry_moved(parameters, change):
     return moved
 
 
-def bound_sfdr(parameters, folder, tone, trims):
+def bound_sfdr(parameters, folder, near, trims):
+    tone = ideal.coherent_tone(near, BOUND_WORDS)
     record = model.run(parameters, folder, amplitude=model.source_amplitude(LEVEL_DBFS), tone=tone, words=BOUND_WORDS,
                        settle_words=SETTLE_WORDS, **trims)
     return ideal.spectrum_figures(record.codes, tone)[1]
@@ -67,7 +68,7 @@ def main():
         # A mismatch sample's idle tone gates nothing, so its record is left out
         idle_job = None if sample else pool.submit(idle, parameters, folder / "model_idle", trims)
         results = [job.result() for job in tones]
-        worse = min(results, key=lambda result: result[2])[0]
+        worse = min(zip(TONES, results), key=lambda pair: pair[1][2])[0]
         delta, error = figures["lags"]["delta"]
         bounds = [pool.submit(bound_sfdr, asymmetry_moved(parameters, sign * 2 * error), folder / f"model_bound{k}", worse, trims)
                   for k, sign in enumerate((-1, 1))]

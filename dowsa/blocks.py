@@ -144,7 +144,7 @@ def ring_noise(relative, f_low, f_high, corner=0.0):
     return math.sqrt(own / span), common
 
 
-def response(where, folder, code, slope, vth_high, vth_low):
+def response(where, folder, code, slope, vth_high, vth_low, load="average"):
     """Both rings' levels, level-change responses and lag asymmetry from the comparator's drivers, in one run.
 
     The comparator input steps up, then down and up with each level held 80 ns, then SHORT_HOLDS times more with
@@ -153,6 +153,7 @@ def response(where, folder, code, slope, vth_high, vth_low):
     edge, which is the model's PWM edge. A step's area moves with the phase at which the edge lands, so it gives
     each ring's mean lag only. The input then ramps through the thresholds at slope as the integrator drives it,
     at each of LAG_RATES, and each ring's mean frequency over whole PWM periods gives its tau_down - tau_up.
+    load is the taps' load as pair.netlist takes it.
     """
     edges = [WARM_UP + k * HOLD for k in range(3)]
     for k in range(SHORT_HOLDS):
@@ -166,8 +167,10 @@ def response(where, folder, code, slope, vth_high, vth_low):
         windows.append((moment + LAG_SETTLE_PERIODS / rate, end))
         points, moment = points + more, end
     stop = moment + LAG_TAIL
-    text = pair.netlist(where, code, "average") + pair.differential_source(points, where["vdd"])
+    text = pair.netlist(where, code, load) + pair.differential_source(points, where["vdd"])
     text += pair.start_conditions(where["vdd"], False)
+    if load == "clocked":
+        text += pair.sampler_conditions(where["vdd"], where["vddd"])
     saved = ["v(fbp)", "v(fbn)", "v(vm)"] + pair.rail_currents() + [f"v({name})" for name in pair.TAPS_P + pair.TAPS_N]
     columns = pair.run_deck(text, saved, folder, "response", stop, RESPONSE_STEP)
     moment, fbp, fbn, vm = columns[:4]
@@ -237,27 +240,34 @@ def lag_asymmetry(rates, duties, frequencies, swings):
     """Each ring's tau_down - tau_up and the pair's asymmetry from its mean frequencies at two PWM rates.
 
     A ring's mean over whole PWM periods is f_low + swing (share + (tau_down - tau_up) rate), where share is the
-    duty for ring P and one minus it for ring N. frequencies maps each ring to its two means and their covariance,
-    and swings each ring to its high minus low level. Returns {ring: (difference, error)} and "delta": (ring P's
-    difference minus ring N's, error).
+    duty for ring P and one minus it for ring N. frequencies maps each ring to its two means and their jackknife
+    replicates (ring.pwm_mean_frequencies), both rings read over the same PWM periods, and swings each ring to its
+    high minus low level. Returns {ring: (difference, error)} and "delta": (ring P's difference minus ring N's,
+    error), each error the jackknife's over the PWM periods.
     """
     if len(rates) != 2 or len(duties) != 2:
         raise ValueError(f"two PWM rates and duties needed, {len(rates)} and {len(duties)} given")
     spread = rates[1] - rates[0]
     if not abs(spread) > 0.1 * max(rates):
         raise ValueError(f"PWM rates of {rates[0] / 1e6:.4g} and {rates[1] / 1e6:.4g} MHz are too close")
-    found = {}
+    differences = {}
     for name in "pn":
         if not swings[name] > 0:
             raise ValueError(f"ring {name}'s swing is not positive")
-        means, covariance = numpy.asarray(frequencies[name][0], float), numpy.asarray(frequencies[name][1], float)
-        if means.shape != (2,) or covariance.shape != (2, 2):
-            raise ValueError(f"ring {name} needs a mean frequency at each rate and their covariance")
-        shares = [duty if name == "p" else 1 - duty for duty in duties]
-        change = (means[1] - means[0]) / swings[name] - (shares[1] - shares[0])
-        variance = covariance[0, 0] + covariance[1, 1] - 2 * covariance[0, 1]
-        found[name] = (float(change / spread), float(math.sqrt(max(variance, 0.0)) / swings[name] / abs(spread)))
-    found["delta"] = (found["p"][0] - found["n"][0], math.hypot(found["p"][1], found["n"][1]))
+        means, replicates = numpy.asarray(frequencies[name][0], float), numpy.asarray(frequencies[name][1], float)
+        if means.shape != (2,) or replicates.ndim != 2 or replicates.shape[1] != 2 or len(replicates) < 4:
+            raise ValueError(f"ring {name} needs a mean frequency at each rate and at least 4 jackknife replicates")
+        shares = numpy.array([duty if name == "p" else 1 - duty for duty in duties])
+        values = numpy.vstack([means, replicates])
+        differences[name] = ((values[:, 1] - values[:, 0]) / swings[name] - (shares[1] - shares[0])) / spread
+    if len(differences["p"]) != len(differences["n"]):
+        raise ValueError("both rings must be read over the same PWM periods")
+    differences["delta"] = differences["p"] - differences["n"]
+    found = {}
+    for name, values in differences.items():
+        count = len(values) - 1
+        error = math.sqrt((count - 1) / count * numpy.sum((values[1:] - values[1:].mean()) ** 2))
+        found[name] = (float(values[0]), error)
     return found
 
 

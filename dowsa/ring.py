@@ -363,15 +363,17 @@ def landing_phases(crossings, edges, offsets=None):
 
 
 def pwm_mean_frequencies(crossings, rises, falls, windows, harmonics=PWM_HARMONICS, landing=LANDING_HARMONICS,
-                         least_periods=LEAST_PWM_PERIODS):
+                         least_periods=LEAST_PWM_PERIODS, other=None):
     """A ring's mean frequency over the whole PWM periods of each window, and their covariance.
 
     Each window takes the rising PWM edges within it, and every state crossing between its first and last is one
     thirtieth of a cycle further on. The phase is fitted as a line in time and a periodic part (a Fourier series of
     the PWM period) for each window, one offset for each of the 30 states, and, after every PWM edge, an extra lag
     that depends on where the edge lands in the ring's two-state cycle. That lag moves one step's area by tens of ps,
-    and its mean over landing phases is kept in the slope. The error comes from the residuals with whole PWM periods
-    as clusters, because the residuals within a period are not independent. Returns (frequencies, covariance).
+    and its mean over landing phases is kept in the slope. Returns the frequencies and, for the error, the same fit
+    with each PWM period left out in turn (one row each, in the order of the windows and their periods), because
+    the residuals within a period are not independent and neighbouring windows disagree by more than the
+    residuals alone would give.
     """
     crossings = numpy.asarray(crossings, float)
     rises, falls = numpy.asarray(rises, float), numpy.asarray(falls, float)
@@ -406,14 +408,20 @@ def pwm_mean_frequencies(crossings, rises, falls, windows, harmonics=PWM_HARMONI
     for block, _ in blocks:
         matrix[row:row + len(block), column:column + block.shape[1]] = block
         row, column = row + len(block), column + block.shape[1]
-    state = index % count
-    states = [(state == k).astype(float) for k in range(1, count)]
     first = min(start for start, _ in windows) - 2 * max(period for _, period in blocks)
     edges = [edges[(edges > first) & (edges < time[-1])] for edges in (rises, falls)]
     shapes = []
     for moments in edges:
         since = time[:, None] - moments[None, :]
         shapes.append(numpy.where(since > 0, -numpy.expm1(-numpy.clip(since, 0, None) / FAST_GUESS), 0.0))
+
+    # A state's offset moves with the level, because the rising and falling transitions do not scale alike with
+    # the starve current, so each state has one offset and one more in proportion to the PWM level.
+    level = shapes[0].sum(axis=1) - shapes[1].sum(axis=1)
+    level -= numpy.floor(level.min())
+    state = index % count
+    states = [(state == k).astype(float) for k in range(1, count)]
+    states += [(state == k) * level for k in range(1, count)]
     phase = index / count
 
     # The landing phases come from the crossings, whose unequal states bend them, so a second pass takes them
@@ -422,9 +430,12 @@ def pwm_mean_frequencies(crossings, rises, falls, windows, harmonics=PWM_HARMONI
     for _ in range(2):
         extra = list(states)
         for moments, shape in zip(edges, shapes):
-            phases = landing_phases(crossings, moments, offsets)
-            for harmonic in range(1, landing + 1):
-                extra += [shape @ numpy.cos(2 * numpy.pi * harmonic * phases), shape @ numpy.sin(2 * numpy.pi * harmonic * phases)]
+            sets = [landing_phases(crossings, moments, offsets)]
+            if other is not None:
+                sets.append(landing_phases(numpy.asarray(other, float), moments))
+            for phases in sets:
+                for harmonic in range(1, landing + 1):
+                    extra += [shape @ numpy.cos(2 * numpy.pi * harmonic * phases), shape @ numpy.sin(2 * numpy.pi * harmonic * phases)]
         design = numpy.column_stack([matrix] + extra)
         if len(index) < 2 * design.shape[1]:
             raise ValueError(f"{len(index)} state crossings in the PWM periods, too few for the fit")
@@ -433,21 +444,16 @@ def pwm_mean_frequencies(crossings, rises, falls, windows, harmonics=PWM_HARMONI
             raise ValueError("the state crossings do not fill the PWM periods, so the fit has no single solution")
         offsets = numpy.concatenate(([0.0], solution[width:width + count - 1]))
     matrix = design
-    residual = phase - matrix @ solution
 
-    # ERROR, WHOLE PERIODS AS CLUSTERS
-    inverse = numpy.linalg.inv(matrix.T @ matrix)
-    labels = numpy.unique(cluster)
-    meat = numpy.zeros((matrix.shape[1],) * 2)
-    for label in labels:
-        score = matrix[cluster == label].T @ residual[cluster == label]
-        meat += numpy.outer(score, score)
-    scale = len(labels) / (len(labels) - 1) * (len(index) - 1) / (len(index) - matrix.shape[1])
-    covariance = scale * (inverse @ meat @ inverse)
+    # ERROR, ONE PWM PERIOD LEFT OUT AT A TIME
     slopes, column = [], 1
     for block, _ in blocks:
         slopes.append(column)
         column += block.shape[1]
     periods = numpy.array([period for _, period in blocks])
-    frequencies = solution[slopes] / periods
-    return frequencies, covariance[numpy.ix_(slopes, slopes)] / numpy.outer(periods, periods)
+    replicates = []
+    for label in numpy.unique(cluster):
+        kept = cluster != label
+        partial, *_ = numpy.linalg.lstsq(matrix[kept], phase[kept], rcond=None)
+        replicates.append(partial[slopes] / periods)
+    return solution[slopes] / periods, numpy.array(replicates)

@@ -1,3 +1,5 @@
+import math
+
 import numpy
 import pytest
 
@@ -84,10 +86,12 @@ SWINGS = {name: high - low for name, (low, high) in LEVELS.items()}
 def test_mean_frequency_of_a_synthetic_ring():
     rises, falls, windows = two_rates((0.497, 0.496), PERIODS)
     crossings = synthetic_crossings(rises, falls, LEVELS["p"], 0.45e-9, 0.5e-9, True, seed=3, scatter=0.0)
-    found, covariance = ring.pwm_mean_frequencies(crossings, rises, falls, windows)
+    found, replicates = ring.pwm_mean_frequencies(crossings, rises, falls, windows)
     expected = [mean_frequency(LEVELS["p"], duty, rate, 0.45e-9, 0.5e-9) for rate, duty in zip(RATES, (0.497, 0.496))]
     assert found == pytest.approx(expected, abs=3e3)
-    assert numpy.all(numpy.sqrt(numpy.diag(covariance)) < 3e3)
+    # one replicate for each PWM period read, each close to the whole record's reading
+    assert replicates.shape == (sum(PERIODS), 2)
+    assert numpy.abs(replicates - found).max() < 3e3
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -127,7 +131,7 @@ def test_garbled_readings_fail():
         ring.pwm_mean_frequencies(crossings[::-1], rises, falls, windows)
     with pytest.raises(ValueError):
         ring.pwm_mean_frequencies(crossings[crossings > windows[0][0] + 5e-9], rises, falls, windows)
-    means = {name: ([88e6, 88.1e6], numpy.eye(2) * 1e6) for name in "pn"}
+    means = {name: ([88e6, 88.1e6], numpy.full((8, 2), 88e6)) for name in "pn"}
     with pytest.raises(ValueError):
         blocks.lag_asymmetry([46e6], [0.5], means, SWINGS)
     with pytest.raises(ValueError):
@@ -135,4 +139,42 @@ def test_garbled_readings_fail():
     with pytest.raises(ValueError):
         blocks.lag_asymmetry(RATES, [0.5, 0.5], means, {"p": 70e6, "n": 0.0})
     with pytest.raises(ValueError):
-        blocks.lag_asymmetry(RATES, [0.5, 0.5], {"p": means["p"], "n": ([88e6], numpy.eye(1))}, SWINGS)
+        blocks.lag_asymmetry(RATES, [0.5, 0.5], {"p": means["p"], "n": ([88e6], numpy.full((8, 1), 88e6))}, SWINGS)
+    with pytest.raises(ValueError):
+        blocks.lag_asymmetry(RATES, [0.5, 0.5], {"p": means["p"], "n": ([88e6, 88e6], numpy.full((7, 2), 88e6))}, SWINGS)
+
+
+def test_jackknife_error_of_a_known_spread():
+    # replicates that scatter by 1 kHz at the second rate give (n - 1) / sqrt(n) kHz of the mean's error there
+    count = 16
+    scatter = numpy.where(numpy.arange(count) % 2, 1e3, -1e3)
+    frequencies = {"p": ([88e6, 88.1e6], numpy.column_stack([numpy.full(count, 88e6), 88.1e6 + scatter])),
+                   "n": ([88e6, 88e6], numpy.full((count, 2), 88e6))}
+    found = blocks.lag_asymmetry(RATES, [0.5, 0.5], frequencies, SWINGS)
+    spread = RATES[1] - RATES[0]
+    assert found["p"][0] == pytest.approx(0.1e6 / SWINGS["p"] / spread)
+    assert found["p"][1] == pytest.approx(math.sqrt((count - 1) / count * count) * 1e3 / SWINGS["p"] / spread)
+    assert found["n"] == (0.0, 0.0)
+    assert found["delta"][1] == pytest.approx(found["p"][1])
+
+
+def test_settling_parameters_split_the_mean_lag():
+    # mean areas of 0.5 and 0.6 ns, ring P 20 ps slower down than up and ring N 10 ps faster; ring N's slow part
+    # takes 10 % of its step with 30 ns, so its fast part carries the rest of each figure
+    found = {("p", "up"): {"area": 0.49e-9, "share": 0.0, "tau_slow": 0.0},
+             ("p", "down"): {"area": 0.51e-9, "share": 0.0, "tau_slow": 0.0},
+             ("n", "up"): {"area": 0.62e-9, "share": 0.1, "tau_slow": 30e-9},
+             ("n", "down"): {"area": 0.58e-9, "share": 0.1, "tau_slow": 30e-9},
+             "lags": {"p": (20e-12, 1e-12), "n": (-10e-12, 1e-12), "delta": (30e-12, 1.4e-12)}}
+    parameters = blocks.settling_parameters(found)
+    assert parameters["tau_fast_p_up"] == pytest.approx(0.49e-9, rel=1e-9)
+    assert parameters["tau_fast_p_down"] == pytest.approx(0.51e-9, rel=1e-9)
+    fast = (0.6e-9 - 0.1 * 30e-9) / 0.9
+    assert fast < 0
+    assert parameters["tau_fast_n_up"] == 0.0 and parameters["tau_fast_n_down"] == 0.0
+    found[("n", "up")]["tau_slow"] = found[("n", "down")]["tau_slow"] = 3e-9
+    parameters = blocks.settling_parameters(found)
+    fast = (0.6e-9 - 0.1 * 3e-9) / 0.9
+    assert parameters["tau_fast_n_up"] == pytest.approx(fast + 10e-12 / 0.9 / 2, rel=1e-9)
+    assert parameters["tau_fast_n_down"] == pytest.approx(fast - 10e-12 / 0.9 / 2, rel=1e-9)
+    assert parameters["slow_share_n"] == pytest.approx(0.1) and parameters["tau_slow"] == pytest.approx(3e-9)
