@@ -17,8 +17,9 @@ SHORT_HOLDS = 2
 SHORT_HOLD = 46e-9  # two cycles of the slowest ring and its fast part
 SHORT_HOLD_STEP = 0.77e-9  # moves each edge to another phase of the rings
 RESPONSE_STEP = "50p"
-LAG_RATES = (31e6, 46e6)  # the loop's own span, from near full scale to zero input
-LAG_PERIODS = (6, 8)  # whole PWM periods read at each rate
+# The loop's own span of rates, from near full scale to zero input, in whole PWM periods read. The slow rate
+# comes before and after the fast one, so a drift of a ring over the run cancels in the difference.
+LAG_SCHEDULE = ((31e6, 3), (46e6, 6), (31e6, 3))
 LAG_SETTLE_PERIODS = 1
 LAG_TAIL = 2e-9
 STARVE_DEVICES = 30  # 15 pull-up and 15 pull-down starve devices a ring, each alone in its transition
@@ -152,7 +153,7 @@ def response(where, folder, code, slope, vth_high, vth_low, load="average"):
     give the levels and the slow part, and every step after the first an area, timed from the feedback drivers'
     edge, which is the model's PWM edge. A step's area moves with the phase at which the edge lands, so it gives
     each ring's mean lag only. The input then ramps through the thresholds at slope as the integrator drives it,
-    at each of LAG_RATES, and each ring's mean frequency over whole PWM periods gives its tau_down - tau_up.
+    at each rate of LAG_SCHEDULE, and each ring's mean frequency over whole PWM periods gives its tau_down - tau_up.
     load is the taps' load as pair.netlist takes it.
     """
     edges = [WARM_UP + k * HOLD for k in range(3)]
@@ -161,7 +162,7 @@ def response(where, folder, code, slope, vth_high, vth_low, load="average"):
     steps_stop = edges[-1] + SHORT_HOLD + SHORT_HOLDS * SHORT_HOLD_STEP
     points = pair.step_points(edges, False)
     moment, level, windows = steps_stop, points[-1][1], []
-    for rate, periods in zip(LAG_RATES, LAG_PERIODS):
+    for rate, periods in LAG_SCHEDULE:
         # one period more than read, so the last one read ends before the next rate starts
         more, end, level = pair.pwm_points(moment, level, rate, periods + LAG_SETTLE_PERIODS + 1, slope, vth_high, vth_low)
         windows.append((moment + LAG_SETTLE_PERIODS / rate, end))
@@ -210,14 +211,24 @@ def response(where, folder, code, slope, vth_high, vth_low, load="average"):
         found[(name, "levels")] = (low, high)
 
     rates, duties, periods = [], [], []
-    for (start, end), count in zip(windows, LAG_PERIODS):
+    for (start, end), (_, count) in zip(windows, LAG_SCHEDULE):
         inside = rises[rises >= start][:count + 1]
         if len(inside) < count + 1 or inside[-1] > end:
             raise spice.SimulationError(f"the feedback drivers gave fewer than {count} PWM periods from {start * 1e9:.4g} ns")
         rates.append((len(inside) - 1) / (inside[-1] - inside[0]))
         duties.append(loop.duty(rises, falls, inside[0], inside[-1]))
         periods.append((inside[0] - 1e-12, inside[-1] + 1e-12))
-    frequencies = {name: ring.pwm_mean_frequencies(crossings[name], rises, falls, periods) for name in "pn"}
+
+    # windows at one rate are averaged, with each jackknife replicate
+    labels = sorted(set(rate for rate, _ in LAG_SCHEDULE))
+    groups = [labels.index(rate) for rate, _ in LAG_SCHEDULE]
+    share = numpy.array([[float(group == label) for label in range(len(labels))] for group in groups])
+    share /= share.sum(axis=0)
+    frequencies = {}
+    for name in "pn":
+        means, replicates = ring.pwm_mean_frequencies(crossings[name], rises, falls, periods, groups)
+        frequencies[name] = (means @ share, replicates @ share)
+    rates, duties = list(numpy.array(rates) @ share), list(numpy.array(duties) @ share)
     swings = {name: found[(name, "levels")][1] - found[(name, "levels")][0] for name in "pn"}
     found["lags"] = lag_asymmetry(rates, duties, frequencies, swings)
     found["lag_runs"] = {"rates": rates, "duties": duties, "frequencies": frequencies}

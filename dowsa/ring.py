@@ -362,95 +362,99 @@ def landing_phases(crossings, edges, offsets=None):
     return position % 2 / 2
 
 
-def pwm_mean_frequencies(crossings, rises, falls, windows, harmonics=PWM_HARMONICS, landing=LANDING_HARMONICS,
-                         least_periods=LEAST_PWM_PERIODS, other=None):
-    """A ring's mean frequency over the whole PWM periods of each window, and their covariance.
+def pwm_mean_frequencies(crossings, rises, falls, windows, groups=None, harmonics=PWM_HARMONICS,
+                         landing=LANDING_HARMONICS, least_periods=LEAST_PWM_PERIODS):
+    """A ring's mean frequency over the whole PWM periods of each window, and its jackknife replicates.
 
     Each window takes the rising PWM edges within it, and every state crossing between its first and last is one
-    thirtieth of a cycle further on. The phase is fitted as a line in time and a periodic part (a Fourier series of
-    the PWM period) for each window, one offset for each of the 30 states, and, after every PWM edge, an extra lag
-    that depends on where the edge lands in the ring's two-state cycle. That lag moves one step's area by tens of ps,
-    and its mean over landing phases is kept in the slope. Returns the frequencies and, for the error, the same fit
-    with each PWM period left out in turn (one row each, in the order of the windows and their periods), because
-    the residuals within a period are not independent and neighbouring windows disagree by more than the
-    residuals alone would give.
+    thirtieth of a cycle further on. The phase is fitted as a line in time for each window, a periodic part (a
+    Fourier series of the PWM period) for each group of windows at one rate (groups, one label a window, each
+    window its own group where None), one offset for each of the 30 states, and, after every PWM edge, an extra lag
+    that depends on where the edge lands in the ring's two-state cycle. That lag moves one step's area by tens of
+    ps, and its mean over landing phases is kept in the slope. Each group needs least_periods in all. Returns the
+    frequencies and, for the error, the same fit with each PWM period left out in turn (one row each, in the order
+    of the windows and their periods), because the residuals within a period are not independent and neighbouring
+    windows disagree by more than the residuals alone would give.
     """
     crossings = numpy.asarray(crossings, float)
     rises, falls = numpy.asarray(rises, float), numpy.asarray(falls, float)
     if crossings.ndim != 1 or len(crossings) < 2 or numpy.any(numpy.diff(crossings) <= 0) \
             or not numpy.all(numpy.isfinite(crossings)):
         raise ValueError("state crossings must be finite and rising")
+    groups = list(range(len(windows))) if groups is None else list(groups)
+    if len(groups) != len(windows) or not windows:
+        raise ValueError(f"{len(groups)} group labels for {len(windows)} windows")
     count = 2 * STAGES
-    blocks, times, indices, clusters = [], [], [], []
+    periods, indices, clusters, positions, wholes = [], [], [], [], []
     for number, (start, stop) in enumerate(windows):
         inside = rises[(rises >= start) & (rises <= stop)]
-        if len(inside) < least_periods + 1:
-            raise ValueError(f"{len(inside) - 1} whole PWM periods between {start * 1e9:.4g} and {stop * 1e9:.4g} ns, "
-                             f"{least_periods} needed")
+        if len(inside) < 3:
+            raise ValueError(f"{max(len(inside) - 1, 0)} whole PWM periods between {start * 1e9:.4g} and "
+                             f"{stop * 1e9:.4g} ns, 2 needed in each window")
         if crossings[0] >= inside[0] or crossings[-1] <= inside[-1]:
             raise ValueError(f"the ring's state crossings do not span the PWM periods from {inside[0] * 1e9:.4g} ns")
-        period = (inside[-1] - inside[0]) / (len(inside) - 1)
+        periods.append((inside[-1] - inside[0]) / (len(inside) - 1))
+        wholes.append(len(inside) - 1)
         index = numpy.nonzero((crossings >= inside[0]) & (crossings < inside[-1]))[0]
-        position = (crossings[index] - inside[0]) / period
-        columns = [numpy.ones(len(index)), position]
-        for harmonic in range(1, harmonics + 1):
-            columns += [numpy.cos(2 * numpy.pi * harmonic * position), numpy.sin(2 * numpy.pi * harmonic * position)]
-        blocks.append((numpy.column_stack(columns), period))
-        times.append(crossings[index])
+        positions.append((crossings[index] - inside[0]) / periods[-1])
         indices.append(index)
-        clusters.append(number * 100000 + numpy.floor(position).astype(int))
-    time, index, cluster = numpy.concatenate(times), numpy.concatenate(indices), numpy.concatenate(clusters)
+        clusters.append(number * 100000 + numpy.floor(positions[-1]).astype(int))
+    for label in set(groups):
+        whole = sum(wholes[k] for k in range(len(windows)) if groups[k] == label)
+        if whole < least_periods:
+            raise ValueError(f"{whole} whole PWM periods at one rate, {least_periods} needed")
+    index, cluster, position = numpy.concatenate(indices), numpy.concatenate(clusters), numpy.concatenate(positions)
+    time = crossings[index]
+    periods = numpy.array(periods)
 
-    # LEAST SQUARES
-    width = sum(block.shape[1] for block, _ in blocks)
-    matrix = numpy.zeros((len(index), width))
-    row = column = 0
-    for block, _ in blocks:
-        matrix[row:row + len(block), column:column + block.shape[1]] = block
-        row, column = row + len(block), column + block.shape[1]
-    first = min(start for start, _ in windows) - 2 * max(period for _, period in blocks)
+    # LINES AND PERIODIC PARTS
+    rows = numpy.repeat(numpy.arange(len(windows)), [len(part) for part in indices])
+    columns = []
+    for number in range(len(windows)):
+        inside = rows == number
+        columns += [inside.astype(float), inside * position]
+    for label in sorted(set(groups)):
+        inside = numpy.isin(rows, [k for k in range(len(windows)) if groups[k] == label])
+        for harmonic in range(1, harmonics + 1):
+            columns += [inside * numpy.cos(2 * numpy.pi * harmonic * position),
+                        inside * numpy.sin(2 * numpy.pi * harmonic * position)]
+    width = len(columns)
+    slopes = [2 * number + 1 for number in range(len(windows))]
+
+    # LANDING PHASES AND STATES
+    first = min(start for start, _ in windows) - 2 * periods.max()
     edges = [edges[(edges > first) & (edges < time[-1])] for edges in (rises, falls)]
     shapes = []
     for moments in edges:
         since = time[:, None] - moments[None, :]
         shapes.append(numpy.where(since > 0, -numpy.expm1(-numpy.clip(since, 0, None) / FAST_GUESS), 0.0))
-
     # A state's offset moves with the level, because the rising and falling transitions do not scale alike with
     # the starve current, so each state has one offset and one more in proportion to the PWM level.
     level = shapes[0].sum(axis=1) - shapes[1].sum(axis=1)
     level -= numpy.floor(level.min())
     state = index % count
-    states = [(state == k).astype(float) for k in range(1, count)]
-    states += [(state == k) * level for k in range(1, count)]
+    columns += [(state == k).astype(float) for k in range(1, count)]
+    columns += [(state == k) * level for k in range(1, count)]
     phase = index / count
 
     # The landing phases come from the crossings, whose unequal states bend them, so a second pass takes them
     # with the states' offsets from the first.
     offsets = None
     for _ in range(2):
-        extra = list(states)
+        extra = []
         for moments, shape in zip(edges, shapes):
-            sets = [landing_phases(crossings, moments, offsets)]
-            if other is not None:
-                sets.append(landing_phases(numpy.asarray(other, float), moments))
-            for phases in sets:
-                for harmonic in range(1, landing + 1):
-                    extra += [shape @ numpy.cos(2 * numpy.pi * harmonic * phases), shape @ numpy.sin(2 * numpy.pi * harmonic * phases)]
-        design = numpy.column_stack([matrix] + extra)
-        if len(index) < 2 * design.shape[1]:
+            phases = landing_phases(crossings, moments, offsets)
+            for harmonic in range(1, landing + 1):
+                extra += [shape @ numpy.cos(2 * numpy.pi * harmonic * phases), shape @ numpy.sin(2 * numpy.pi * harmonic * phases)]
+        matrix = numpy.column_stack(columns + extra)
+        if len(index) < 2 * matrix.shape[1]:
             raise ValueError(f"{len(index)} state crossings in the PWM periods, too few for the fit")
-        solution, _, rank, _ = numpy.linalg.lstsq(design, phase, rcond=None)
-        if rank < design.shape[1]:
+        solution, _, rank, _ = numpy.linalg.lstsq(matrix, phase, rcond=None)
+        if rank < matrix.shape[1]:
             raise ValueError("the state crossings do not fill the PWM periods, so the fit has no single solution")
         offsets = numpy.concatenate(([0.0], solution[width:width + count - 1]))
-    matrix = design
 
     # ERROR, ONE PWM PERIOD LEFT OUT AT A TIME
-    slopes, column = [], 1
-    for block, _ in blocks:
-        slopes.append(column)
-        column += block.shape[1]
-    periods = numpy.array([period for _, period in blocks])
     replicates = []
     for label in numpy.unique(cluster):
         kept = cluster != label

@@ -178,3 +178,22 @@ def test_settling_parameters_split_the_mean_lag():
     assert parameters["tau_fast_n_up"] == pytest.approx(fast + 10e-12 / 0.9 / 2, rel=1e-9)
     assert parameters["tau_fast_n_down"] == pytest.approx(fast - 10e-12 / 0.9 / 2, rel=1e-9)
     assert parameters["slow_share_n"] == pytest.approx(0.1) and parameters["tau_slow"] == pytest.approx(3e-9)
+
+
+def test_pwm_input_ramps_through_each_threshold_on_schedule():
+    from dowsa import pair
+
+    slope, rate = 25e6, 31e6
+    points, end, held = pair.pwm_points(100e-9, 0.3, rate, 2, slope, 0.1, -0.1)
+    time, volts = numpy.array(points).T
+    assert numpy.all(numpy.diff(time) >= 0) and end == pytest.approx(100e-9 + 2 / rate)
+    # falls through vth_low first, since the input starts above both thresholds, then alternates
+    for k, threshold in enumerate((-0.1, 0.1, -0.1, 0.1)):
+        crossing = 100e-9 + 3e-9 + pair.EDGE + k / (2 * rate)
+        assert numpy.interp(crossing, time, volts) == pytest.approx(threshold, abs=1e-9)
+        assert (numpy.interp(crossing + 1e-9, time, volts) - threshold) == pytest.approx((-1) ** (k + 1) * slope * 1e-9)
+    assert held == pytest.approx(0.1 + slope * 2e-9)
+    with pytest.raises(ValueError):
+        pair.pwm_points(0.0, 0.3, 200e6, 2, slope, 0.1, -0.1)
+    with pytest.raises(ValueError):
+        pair.differential_source([(0.0, 0.0), (1e-9, 0.1), (1e-9, 0.2)], 1.8)
