@@ -21,6 +21,15 @@ RESPONSE_STEP = "50p"
 # comes before and after the fast one, so a drift of a ring over the run cancels in the difference.
 LAG_SCHEDULE = ((31e6, 3), (46e6, 6), (31e6, 3))
 LAG_SETTLE_PERIODS = 1
+# Each rate is moved so that a ring at its mean advances a whole number of its two-state cycles and 0.3 more in a
+# PWM period, because at a whole number every edge lands at one phase, and the lag of that one phase is read.
+LANDING_STEP = 0.3
+
+
+def lag_rate(nominal, mean_frequency, step=LANDING_STEP):
+    """The PWM rate next to nominal at which a ring at mean_frequency advances step past whole two-state cycles."""
+    cycles = STARVE_DEVICES / 2 * mean_frequency / nominal
+    return STARVE_DEVICES / 2 * mean_frequency / (round(cycles - step) + step)
 LAG_TAIL = 2e-9
 STARVE_DEVICES = 30  # 15 pull-up and 15 pull-down starve devices a ring, each alone in its transition
 
@@ -145,7 +154,7 @@ def ring_noise(relative, f_low, f_high, corner=0.0):
     return math.sqrt(own / span), common
 
 
-def response(where, folder, code, slope, vth_high, vth_low, load="average"):
+def response(where, folder, code, slope, vth_high, vth_low, mean_frequency, load="average"):
     """Both rings' levels, level-change responses and lag asymmetry from the comparator's drivers, in one run.
 
     The comparator input steps up, then down and up with each level held 80 ns, then SHORT_HOLDS times more with
@@ -154,7 +163,8 @@ def response(where, folder, code, slope, vth_high, vth_low, load="average"):
     edge, which is the model's PWM edge. A step's area moves with the phase at which the edge lands, so it gives
     each ring's mean lag only. The input then ramps through the thresholds at slope as the integrator drives it,
     at each rate of LAG_SCHEDULE, and each ring's mean frequency over whole PWM periods gives its tau_down - tau_up.
-    load is the taps' load as pair.netlist takes it.
+    mean_frequency is the rings' expected mean at half duty, which sets the rates (lag_rate), and load is the taps'
+    load as pair.netlist takes it.
     """
     edges = [WARM_UP + k * HOLD for k in range(3)]
     for k in range(SHORT_HOLDS):
@@ -162,7 +172,8 @@ def response(where, folder, code, slope, vth_high, vth_low, load="average"):
     steps_stop = edges[-1] + SHORT_HOLD + SHORT_HOLDS * SHORT_HOLD_STEP
     points = pair.step_points(edges, False)
     moment, level, windows = steps_stop, points[-1][1], []
-    for rate, periods in LAG_SCHEDULE:
+    for nominal, periods in LAG_SCHEDULE:
+        rate = lag_rate(nominal, mean_frequency)
         # one period more than read, so the last one read ends before the next rate starts
         more, end, level = pair.pwm_points(moment, level, rate, periods + LAG_SETTLE_PERIODS + 1, slope, vth_high, vth_low)
         windows.append((moment + LAG_SETTLE_PERIODS / rate, end))
@@ -360,7 +371,9 @@ def characterise(where, folder, pool, log=print):
     log(f"model parameters: TRIM_LC {trim_lc}, TRIM_VCO {trim_vco} from {len(runs)} loop runs, limit cycle "
         f"{f_lc / 1e6:.2f} MHz; ring responses, starve noise and sampler apertures started")
     amplifier, thresholds = opamp_job.result(), comparator_job.result()
-    response_job = pool.submit(response, where, folder / "response", trim_vco, slope, thresholds["vth_high"], thresholds["vth_low"])
+    mean_frequency = numpy.mean(loop.mean_frequencies(runs[(trim_lc, trim_vco)]["levels"], 0.5))
+    response_job = pool.submit(response, where, folder / "response", trim_vco, slope, thresholds["vth_high"],
+                               thresholds["vth_low"], mean_frequency)
     aperture_job = pool.submit(sampler.aperture, where, folder / "aperture", trim_vco)
     starve_job = pool.submit(starve_noise, where, folder / "starve", trim_vco)
     frontend = noise_job.result()

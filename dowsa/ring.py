@@ -343,6 +343,7 @@ def phase_lag(crossings, edge, stop, share=0.0, tau_slow=0.0):
 PWM_HARMONICS = 25  # 15 to 40 read the same asymmetry within 1 ps at tt, more only add to its error
 LANDING_HARMONICS = 2
 LEAST_PWM_PERIODS = 6
+LANDING_SPREAD = 0.8  # largest resultant of the landing phases, 1 where every edge lands at one phase
 FAST_GUESS = 0.5e-9  # time shape of a landing phase's extra lag, only its first ns matter
 
 
@@ -444,6 +445,10 @@ def pwm_mean_frequencies(crossings, rises, falls, windows, groups=None, harmonic
         extra = []
         for moments, shape in zip(edges, shapes):
             phases = landing_phases(crossings, moments, offsets)
+            for harmonic in range(1, landing + 1):
+                if abs(numpy.mean(numpy.exp(2j * numpy.pi * harmonic * phases))) > LANDING_SPREAD:
+                    raise ValueError("the PWM edges land at nearly one phase of the ring (or two opposite ones), so "
+                                     "their lag is that phase's")
             for harmonic in range(1, landing + 1):
                 extra += [shape @ numpy.cos(2 * numpy.pi * harmonic * phases), shape @ numpy.sin(2 * numpy.pi * harmonic * phases)]
         matrix = numpy.column_stack(columns + extra)

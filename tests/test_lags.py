@@ -5,7 +5,7 @@ import pytest
 
 from dowsa import blocks, ring
 
-RATES = (31e6, 46e6)
+RATES = tuple(blocks.lag_rate(rate, 88.5e6) for rate in (31e6, 46e6))
 PERIODS = (8, 10)
 LEVELS = {"p": (55e6, 125e6), "n": (53e6, 121e6)}
 START = 6e-9
@@ -97,22 +97,32 @@ def test_mean_frequency_of_a_synthetic_ring():
 @pytest.mark.parametrize("sign", [1, -1])
 def test_lag_asymmetry_of_poles_5_ps_apart(sign):
     # ring P's down pole is 5 ps slower than its up pole (or faster), ring N's are equal; unequal duties at the two
-    # rates and a lag that moves by 40 ps with the landing phase must not read as an asymmetry
+    # rates must not read as an asymmetry
     taus = {"p": (0.45e-9, 0.45e-9 + sign * 5e-12), "n": (0.47e-9, 0.47e-9)}
-    found = lags(taus)
+    found = lags(taus, scatter=0.0)
     assert found["delta"][0] == pytest.approx(sign * 5e-12, abs=2e-12)
     assert found["p"][0] == pytest.approx(sign * 5e-12, abs=2e-12)
     assert found["n"][0] == pytest.approx(0.0, abs=2e-12)
-    assert 0 < found["delta"][1] < 3e-12
+    assert 0 < found["delta"][1] < 1e-12
 
 
 def test_lag_asymmetry_of_ring_n():
     # the same 5 ps on ring N enters the pair's asymmetry with the other sign, and a common one cancels
     taus = {"p": (0.45e-9, 0.46e-9), "n": (0.47e-9, 0.485e-9)}
-    found = lags(taus)
+    found = lags(taus, scatter=0.0)
     assert found["p"][0] == pytest.approx(10e-12, abs=2e-12)
     assert found["n"][0] == pytest.approx(15e-12, abs=2e-12)
     assert found["delta"][0] == pytest.approx(-5e-12, abs=2e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_landing_phase_scatter_stays_within_the_error(sign):
+    # each edge takes effect up to 40 ps late by where it lands, as a single step's area scatters on the pair;
+    # the reading must stay within three of its own errors, which must stay below 4 ps
+    taus = {"p": (0.45e-9, 0.45e-9 + sign * 5e-12), "n": (0.47e-9, 0.47e-9)}
+    found = lags(taus)
+    assert abs(found["delta"][0] - sign * 5e-12) < 3 * found["delta"][1]
+    assert 0 < found["delta"][1] < 4e-12
 
 
 def test_too_few_pwm_periods_fail():
@@ -122,6 +132,23 @@ def test_too_few_pwm_periods_fail():
         ring.pwm_mean_frequencies(crossings, rises, falls, windows)
     with pytest.raises(ValueError):
         lags({"p": (0.45e-9, 0.45e-9), "n": (0.45e-9, 0.45e-9)}, periods=(8, 4))
+
+
+def test_edges_landing_at_one_phase_fail():
+    # 30.6 MHz puts 45 two-state cycles of a ring at 91.8 MHz in each PWM period
+    rate = 15 * 91.8e6 / 45
+    rises, falls = pwm_edges(rate, 8, 0.5)
+    crossings = synthetic_crossings(rises, falls, (61.6e6, 122e6), 0.45e-9, 0.45e-9, True, seed=1, scatter=0.0)
+    with pytest.raises(ValueError):
+        ring.pwm_mean_frequencies(crossings, rises, falls, [(rises[1] - 1e-12, rises[-2])])
+
+
+def test_rates_spread_the_landing_phases():
+    for mean in (86e6, 88e6, 88.87e6, 90e6):
+        for nominal in (31e6, 46e6):
+            rate = blocks.lag_rate(nominal, mean)
+            assert rate == pytest.approx(nominal, rel=0.04)
+            assert (15 * mean / rate) % 1 == pytest.approx(0.3)
 
 
 def test_garbled_readings_fail():
