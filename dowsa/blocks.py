@@ -18,8 +18,8 @@ SHORT_HOLD = 46e-9  # two cycles of the slowest ring and its fast part
 SHORT_HOLD_STEP = 0.77e-9  # moves each edge to another phase of the rings
 RESPONSE_STEP = "50p"
 # The loop's own span of rates, from near full scale to zero input, in whole PWM periods read. The slow rate
-# comes before and after the fast one, so a drift of a ring over the run cancels in the difference.
-LAG_SCHEDULE = ((31e6, 3), (46e6, 6), (31e6, 3))
+# before and after the fast one, 3 periods each, read a tt run to 9 ps against 2.3 ps for this order.
+LAG_SCHEDULE = ((31e6, 6), (46e6, 8))
 LAG_SETTLE_PERIODS = 1
 # Each rate is moved so that a ring at its mean advances a whole number of its two-state cycles and 0.3 more in a
 # PWM period, because at a whole number every edge lands at one phase, and the lag of that one phase is read.
