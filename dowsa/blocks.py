@@ -17,21 +17,21 @@ SHORT_HOLDS = 2
 SHORT_HOLD = 46e-9  # two cycles of the slowest ring and its fast part
 SHORT_HOLD_STEP = 0.77e-9  # moves each edge to another phase of the rings
 RESPONSE_STEP = "50p"
-# The loop's own span of rates, from near full scale to zero input, in whole PWM periods read. The slow rate
-# before and after the fast one, 3 periods each, read a tt run to 9 ps against 2.3 ps for this order.
+# The loop's own span of rates, from near full scale to zero input, in whole PWM periods read. The slow rate read
+# before and after the fast one, 3 periods each, gave 9 to 14 ps of error at tt, against 2.3 ps for one window a rate.
 LAG_SCHEDULE = ((31e6, 6), (46e6, 8))
 LAG_SETTLE_PERIODS = 1
+LAG_TAIL = 2e-9
 # Each rate is moved so that a ring at its mean advances a whole number of its two-state cycles and 0.3 more in a
 # PWM period, because at a whole number every edge lands at one phase, and the lag of that one phase is read.
 LANDING_STEP = 0.3
+STARVE_DEVICES = 30  # 15 pull-up and 15 pull-down starve devices a ring, each alone in its transition
 
 
 def lag_rate(nominal, mean_frequency, step=LANDING_STEP):
     """The PWM rate next to nominal at which a ring at mean_frequency advances step past whole two-state cycles."""
-    cycles = STARVE_DEVICES / 2 * mean_frequency / nominal
-    return STARVE_DEVICES / 2 * mean_frequency / (round(cycles - step) + step)
-LAG_TAIL = 2e-9
-STARVE_DEVICES = 30  # 15 pull-up and 15 pull-down starve devices a ring, each alone in its transition
+    cycles = ring.STAGES * mean_frequency / nominal
+    return ring.STAGES * mean_frequency / (round(cycles - step) + step)
 
 
 def deck(name, where, values, parents=()):
