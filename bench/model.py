@@ -69,7 +69,7 @@ def main():
         idle_job = None if sample else pool.submit(idle, parameters, folder / "model_idle", trims)
         results = [job.result() for job in tones]
         worse = min(zip(TONES, results), key=lambda pair: pair[1][2])[0]
-        delta, error = figures["lags"]["delta"]
+        error = figures["lags_used"]["delta"][1]
         bounds = [pool.submit(bound_sfdr, asymmetry_moved(parameters, sign * 2 * error), folder / f"model_bound{k}", worse, trims)
                   for k, sign in enumerate((-1, 1))]
         idle_tone = idle_job.result() if idle_job else None
@@ -92,11 +92,13 @@ def main():
     print(f"sfdr_delta_plus_2se_db = {bounds[1]:.2f}")
     if idle_tone is not None:
         print(f"idle_tone_dbfs = {idle_tone:.2f}")
-    lags = figures["lags"]
-    for name in "pn":
-        print(f"lag_difference_{name}_ps = {lags[name][0] * 1e12:.2f}\nlag_difference_{name}_se_ps = {lags[name][1] * 1e12:.2f}")
-    print(f"delta_ps = {delta * 1e12:.2f}\ndelta_se_ps = {error * 1e12:.2f}")
-    print(f"delta_steps_ps = {figures['steps_delta'] * 1e12:.2f}")
+    for source, lags in (("", figures["lags"]), ("_steps", figures["step_lags"])):
+        for name in "pn":
+            print(f"lag_difference_{name}{source}_ps = {lags[name][0] * 1e12:.2f}\n"
+                  f"lag_difference_{name}{source}_se_ps = {lags[name][1] * 1e12:.2f}")
+        print(f"delta{source}_ps = {lags['delta'][0] * 1e12:.2f}\ndelta{source}_se_ps = {lags['delta'][1] * 1e12:.2f}")
+    # 1 where the PWM reading's error left the model with the steps' asymmetry
+    print(f"lag_from_steps = {int(figures['lags_used'] is figures['step_lags'])}")
     print(f"frontend_noise_uvrms = {figures['frontend_noise'] * 1e6:.3f}")
     print(f"noise_uvrms = {figures['noise'] * 1e6:.3f}")
     print(f"common_fm_noise_ppm = {figures['common_noise_rms'] * 1e6:.1f}")

@@ -25,6 +25,8 @@ LAG_TAIL = 2e-9
 # Each rate is moved so that a ring at its mean advances a whole number of its two-state cycles and 0.3 more in a
 # PWM period, because at a whole number every edge lands at one phase, and the lag of that one phase is read.
 LANDING_STEP = 0.3
+# A PWM reading less certain than this leaves the split to the steps' own areas, whose scatter gives their error
+LAG_ERROR_LIMIT = 10e-12
 STARVE_DEVICES = 30  # 15 pull-up and 15 pull-down starve devices a ring, each alone in its transition
 
 
@@ -242,6 +244,7 @@ def response(where, folder, code, slope, vth_high, vth_low, mean_frequency, load
     rates, duties = list(numpy.array(rates) @ share), list(numpy.array(duties) @ share)
     swings = {name: found[(name, "levels")][1] - found[(name, "levels")][0] for name in "pn"}
     found["lags"] = lag_asymmetry(rates, duties, frequencies, swings)
+    found["step_lags"] = step_asymmetry(found)
     found["lag_runs"] = {"rates": rates, "duties": duties, "frequencies": frequencies}
     return found
 
@@ -293,10 +296,22 @@ def lag_asymmetry(rates, duties, frequencies, swings):
     return found
 
 
+def step_asymmetry(found):
+    """Each ring's tau_down - tau_up and the pair's asymmetry from the steps' mean areas, with errors from the
+    spread of each direction's areas (half the spread of two)."""
+    result = {}
+    for name in "pn":
+        up, down = found[(name, "up")], found[(name, "down")]
+        result[name] = (down["area"] - up["area"], math.hypot(up["spread"], down["spread"]) / 2)
+    result["delta"] = (result["p"][0] - result["n"][0], math.hypot(result["p"][1], result["n"][1]))
+    return result
+
+
 def settling_parameters(found):
     """The model's settling parameters from the measured responses: one slow part a ring (its mean over both steps),
     one slow time constant, and a fast time constant a ring and direction. The steps' areas give each ring's mean,
-    and its tau_down - tau_up from the PWM runs splits it."""
+    and its tau_down - tau_up from the PWM runs splits it, or the steps' own difference where the PWM reading's
+    error passes LAG_ERROR_LIMIT."""
     parameters, slow_taus = {}, []
     for name in "pn":
         shares = [found[(name, direction)]["share"] for direction in ("up", "down")]
@@ -309,10 +324,15 @@ def settling_parameters(found):
         share = parameters[f"slow_share_{name}"]
         area = numpy.mean([found[(name, direction)]["area"] for direction in ("up", "down")])
         fast = (area - share * tau_slow) / (1 - share)
-        difference = found["lags"][name][0] / (1 - share)
+        difference = lag_source(found)[name][0] / (1 - share)
         parameters[f"tau_fast_{name}_up"] = max(fast - difference / 2, 0.0)
         parameters[f"tau_fast_{name}_down"] = max(fast + difference / 2, 0.0)
     return parameters
+
+
+def lag_source(found):
+    """The asymmetry reading that the model takes: the PWM runs', or the steps' where the former is too uncertain."""
+    return found["lags"] if found["lags"]["delta"][1] <= LAG_ERROR_LIMIT else found["step_lags"]
 
 
 def integrator_slope(vdd, r_fb, c_int):
@@ -402,8 +422,7 @@ def characterise(where, folder, pool, log=print):
     figures = {"trim_vco": trim_vco, "trim_lc": trim_lc, "f_lc": f_lc, "frontend_noise": frontend,
                "noise": noise_referred(frontend, fm_own, f_low, f_high, vdd),
                "common_noise_rms": common_in_band(relative), "lags": responses["lags"],
-               "steps_delta": sum(sign * (responses[(name, "down")]["area"] - responses[(name, "up")]["area"])
-                                  for name, sign in (("p", 1), ("n", -1))),
+               "step_lags": responses["step_lags"], "lags_used": lag_source(responses),
                "common_noise_carried": fm_common * math.sqrt((BAND - NOISE_START) * common_band_share(relative["corner"]))}
     return parameters, figures
 

@@ -192,7 +192,8 @@ def test_settling_parameters_split_the_mean_lag():
              ("p", "down"): {"area": 0.51e-9, "share": 0.0, "tau_slow": 0.0},
              ("n", "up"): {"area": 0.62e-9, "share": 0.1, "tau_slow": 30e-9},
              ("n", "down"): {"area": 0.58e-9, "share": 0.1, "tau_slow": 30e-9},
-             "lags": {"p": (20e-12, 1e-12), "n": (-10e-12, 1e-12), "delta": (30e-12, 1.4e-12)}}
+             "lags": {"p": (20e-12, 1e-12), "n": (-10e-12, 1e-12), "delta": (30e-12, 1.4e-12)},
+             "step_lags": {"p": (20e-12, 5e-12), "n": (-40e-12, 5e-12), "delta": (60e-12, 7e-12)}}
     parameters = blocks.settling_parameters(found)
     assert parameters["tau_fast_p_up"] == pytest.approx(0.49e-9, rel=1e-9)
     assert parameters["tau_fast_p_down"] == pytest.approx(0.51e-9, rel=1e-9)
@@ -224,3 +225,19 @@ def test_pwm_input_ramps_through_each_threshold_on_schedule():
         pair.pwm_points(0.0, 0.3, 200e6, 2, slope, 0.1, -0.1)
     with pytest.raises(ValueError):
         pair.differential_source([(0.0, 0.0), (1e-9, 0.1), (1e-9, 0.2)], 1.8)
+
+
+def test_uncertain_pwm_reading_leaves_the_split_to_the_steps():
+    areas = {("p", "up"): {"area": 0.40e-9, "spread": 60e-12, "share": 0.0, "tau_slow": 0.0},
+             ("p", "down"): {"area": 0.46e-9, "spread": 20e-12, "share": 0.0, "tau_slow": 0.0},
+             ("n", "up"): {"area": 0.50e-9, "spread": 0.0, "share": 0.0, "tau_slow": 0.0},
+             ("n", "down"): {"area": 0.48e-9, "spread": 0.0, "share": 0.0, "tau_slow": 0.0}}
+    steps = blocks.step_asymmetry(areas)
+    assert steps["p"][0] == pytest.approx(60e-12) and steps["n"][0] == pytest.approx(-20e-12)
+    assert steps["delta"][0] == pytest.approx(80e-12)
+    assert steps["p"][1] == pytest.approx(math.hypot(60e-12, 20e-12) / 2) and steps["n"][1] == 0.0
+    for error, used in ((2e-12, 10e-12), (blocks.LAG_ERROR_LIMIT * 1.5, 60e-12)):
+        found = dict(areas, step_lags=steps, lags={"p": (10e-12, error), "n": (0.0, error), "delta": (10e-12, error)})
+        parameters = blocks.settling_parameters(found)
+        assert parameters["tau_fast_p_down"] - parameters["tau_fast_p_up"] == pytest.approx(used)
+        assert parameters["tau_fast_p_down"] + parameters["tau_fast_p_up"] == pytest.approx(0.86e-9)
