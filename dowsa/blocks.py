@@ -13,11 +13,27 @@ CMP_SLOW = 200e-9  # ramp time across the swing for the static thresholds, 3 mV/
 CMP_SETTLE = 20e-9
 WARM_UP = 10e-9
 HOLD = 80e-9  # 3 of the slowest time constants of the bias lines that the slow part can tell
-SHORT_HOLDS = 6
+SHORT_HOLDS = 2
 SHORT_HOLD = 46e-9  # two cycles of the slowest ring and its fast part
 SHORT_HOLD_STEP = 0.77e-9  # moves each edge to another phase of the rings
 RESPONSE_STEP = "50p"
+# The loop's own span of rates, from near full scale to zero input, in whole PWM periods read. The slow rate read
+# before and after the fast one, 3 periods each, gave 9 to 14 ps of error at tt, against 2.3 ps for one window a rate.
+LAG_SCHEDULE = ((31e6, 6), (46e6, 8))
+LAG_SETTLE_PERIODS = 1
+LAG_TAIL = 2e-9
+# Each rate is moved so that a ring at its mean advances a whole number of its two-state cycles and 0.3 more in a
+# PWM period, because at a whole number every edge lands at one phase, and the lag of that one phase is read.
+LANDING_STEP = 0.3
+# A PWM reading less certain than this leaves the split to the steps' own areas, whose scatter gives their error
+LAG_ERROR_LIMIT = 10e-12
 STARVE_DEVICES = 30  # 15 pull-up and 15 pull-down starve devices a ring, each alone in its transition
+
+
+def lag_rate(nominal, mean_frequency, step=LANDING_STEP):
+    """The PWM rate next to nominal at which a ring at mean_frequency advances step past whole two-state cycles."""
+    cycles = ring.STAGES * mean_frequency / nominal
+    return ring.STAGES * mean_frequency / (round(cycles - step) + step)
 
 
 def deck(name, where, values, parents=()):
@@ -101,37 +117,74 @@ def noise_corner(at_1mhz, at_10mhz):
     return 1e6 * math.sqrt((100 - ratio) / (ratio - 1))
 
 
-def ring_noise(relative, f_low, f_high):
+def common_band_share(corner, step=model.PARAMETERS["step"], start=NOISE_START, stop=BAND, points=4001):
+    """Mean power gain over the band of the filter that the model puts on the common ring noise.
+
+    The model holds each white sample for step and passes it through a first-order low-pass of unity DC gain at
+    corner, discretised at step (white where the corner is 0), so the gain is that filter's and the hold's.
+    """
+    if not corner >= 0 or not step > 0 or not 0 < start < stop:
+        raise ValueError(f"no band share for a {corner:.3g} Hz corner, a {step:.3g} s step over {start:.3g} to {stop:.3g} Hz")
+    frequency = numpy.linspace(start, stop, points)
+    gain = numpy.sinc(frequency * step) ** 2
+    if corner > 0:
+        pole = math.exp(-2 * math.pi * corner * step)
+        gain = gain * (1 - pole) ** 2 / numpy.abs(1 - pole * numpy.exp(-2j * math.pi * frequency * step)) ** 2
+    return float(numpy.trapezoid(gain, frequency) / (stop - start))
+
+
+def common_in_band(relative):
+    """Relative in-band noise that the bias lines bring to both rings, the mean over both devices and levels."""
+    return float(numpy.mean([(relative[("n", level, "common")] + relative[("p", level, "common")]) / 2
+                             for level in ("low", "high")]))
+
+
+def ring_noise(relative, f_low, f_high, corner=0.0):
     """White-equivalent frequency noise densities from the starve devices' relative noise, over the band.
 
     A ring's frequency is the mean of its 30 starve devices' currents, each alone in its own transition, so their
     own noise adds in power over 30 squared. The bias lines move every stage of both rings together. Each ring spends
-    half its time at each level. Returns (own, in Hz/sqrt(Hz) for each ring, and common, relative per sqrt(Hz)).
+    half its time at each level. The common density is sized so that, after the model's filter at corner, the band
+    holds the .noise figure. Returns (own, in Hz/sqrt(Hz) for each ring, and common, relative per sqrt(Hz)).
     """
     span = BAND - NOISE_START
     own = 0.0
     for level, frequency in (("low", f_low), ("high", f_high)):
         share = (relative[("n", level, "own")] ** 2 + relative[("p", level, "own")] ** 2) * (STARVE_DEVICES / 2)
         own += frequency ** 2 * share / STARVE_DEVICES ** 2 / 2
-    common = numpy.mean([(relative[("n", level, "common")] + relative[("p", level, "common")]) / 2 for level in ("low", "high")])
-    return math.sqrt(own / span), common / math.sqrt(span)
+    common = common_in_band(relative) / math.sqrt(span * common_band_share(corner))
+    return math.sqrt(own / span), common
 
 
-def response(where, folder, code):
-    """Both rings' levels and level-change responses from the comparator's drivers, as the model takes them.
+def response(where, folder, code, slope, vth_high, vth_low, mean_frequency, load="average"):
+    """Both rings' levels, level-change responses and lag asymmetry from the comparator's drivers, in one run.
 
-    The comparator input steps up, then down and up with each level held 80 ns, then six times more with shorter,
-    unequal holds. The first step only brings the bias lines to their running state. The two long holds give the
-    slow part. A ring's response depends on where in its stage transition the edge lands, so each area is the mean
-    over the four edges of its direction, which land at different phases. Each response is timed from the feedback
-    drivers' edge, which is the model's PWM edge.
+    The comparator input steps up, then down and up with each level held 80 ns, then SHORT_HOLDS times more with
+    shorter, unequal holds. The first step only brings the bias lines to their running state. The two long holds
+    give the levels and the slow part, and every step after the first an area, timed from the feedback drivers'
+    edge, which is the model's PWM edge. A step's area moves with the phase at which the edge lands, so it gives
+    each ring's mean lag only. The input then ramps through the thresholds at slope as the integrator drives it,
+    at each rate of LAG_SCHEDULE, and each ring's mean frequency over whole PWM periods gives its tau_down - tau_up.
+    mean_frequency is the rings' expected mean at half duty, which sets the rates (lag_rate), and load is the taps'
+    load as pair.netlist takes it.
     """
     edges = [WARM_UP + k * HOLD for k in range(3)]
     for k in range(SHORT_HOLDS):
         edges.append(edges[-1] + SHORT_HOLD + k * SHORT_HOLD_STEP)
-    stop = edges[-1] + SHORT_HOLD + SHORT_HOLDS * SHORT_HOLD_STEP
-    text = pair.netlist(where, code, "average") + pair.comparator_input(where, edges, False)
+    steps_stop = edges[-1] + SHORT_HOLD + SHORT_HOLDS * SHORT_HOLD_STEP
+    points = pair.step_points(edges, False)
+    moment, level, windows = steps_stop, points[-1][1], []
+    for nominal, periods in LAG_SCHEDULE:
+        rate = lag_rate(nominal, mean_frequency)
+        # one period more than read, so the last one read ends before the next rate starts
+        more, end, level = pair.pwm_points(moment, level, rate, periods + LAG_SETTLE_PERIODS + 1, slope, vth_high, vth_low)
+        windows.append((moment + LAG_SETTLE_PERIODS / rate, end))
+        points, moment = points + more, end
+    stop = moment + LAG_TAIL
+    text = pair.netlist(where, code, load) + pair.differential_source(points, where["vdd"])
     text += pair.start_conditions(where["vdd"], False)
+    if load == "clocked":
+        text += pair.sampler_conditions(where["vdd"], where["vddd"])
     saved = ["v(fbp)", "v(fbn)", "v(vm)"] + pair.rail_currents() + [f"v({name})" for name in pair.TAPS_P + pair.TAPS_N]
     columns = pair.run_deck(text, saved, folder, "response", stop, RESPONSE_STEP)
     moment, fbp, fbn, vm = columns[:4]
@@ -144,13 +197,15 @@ def response(where, folder, code):
         if any(len(times) != 1 for times in near):
             raise spice.SimulationError(f"the feedback drivers did not follow the comparator input's step at {edge * 1e9:.1f} ns")
         switched.append(float(numpy.mean([times[0] for times in near])))
-    ends = edges[2:] + [moment[-1]]
+    ends = edges[2:] + [steps_stop]
+    rises, falls = pwm_edges(moment, fbp, fbn, half, steps_stop)
 
     found = {}
+    crossings = {}
     for k, name in enumerate("pn"):
         current = ring.supply_current(columns[4 + 2 * k], columns[5 + 2 * k])
         taps = columns[8 + 15 * k:23 + 15 * k]
-        crossings = ring.state_crossings(moment, taps, vm)
+        crossings[name] = ring.state_crossings(moment, taps, vm)
         after = [ring.tap_frequency(moment, taps, vm, end - 30e-9, end) for end in [edges[1]] + ends]
         low, high = (after[1], after[2]) if name == "p" else (after[2], after[1])
         slow = {}
@@ -162,17 +217,101 @@ def response(where, folder, code):
         for index, (edge, end) in enumerate(zip(switched, ends)):
             pwm_rising = index % 2 == 1
             direction = "up" if pwm_rising == (name == "p") else "down"
-            areas[direction].append(ring.phase_lag(crossings, edge, end, share, tau_slow))
+            areas[direction].append(ring.phase_lag(crossings[name], edge, end, share, tau_slow))
         for direction in ("up", "down"):
             found[(name, direction)] = {"area": float(numpy.mean(areas[direction])), "spread": float(numpy.ptp(areas[direction])),
                                         "share": share, "tau_slow": tau_slow}
         found[(name, "levels")] = (low, high)
+
+    rates, duties, periods = [], [], []
+    for (start, end), (_, count) in zip(windows, LAG_SCHEDULE):
+        inside = rises[rises >= start][:count + 1]
+        if len(inside) < count + 1 or inside[-1] > end:
+            raise spice.SimulationError(f"the feedback drivers gave fewer than {count} PWM periods from {start * 1e9:.4g} ns")
+        rates.append((len(inside) - 1) / (inside[-1] - inside[0]))
+        duties.append(loop.duty(rises, falls, inside[0], inside[-1]))
+        periods.append((inside[0] - 1e-12, inside[-1] + 1e-12))
+
+    # windows at one rate are averaged, with each jackknife replicate
+    labels = sorted(set(rate for rate, _ in LAG_SCHEDULE))
+    groups = [labels.index(rate) for rate, _ in LAG_SCHEDULE]
+    share = numpy.array([[float(group == label) for label in range(len(labels))] for group in groups])
+    share /= share.sum(axis=0)
+    frequencies = {}
+    for name in "pn":
+        means, replicates = ring.pwm_mean_frequencies(crossings[name], rises, falls, periods, groups)
+        frequencies[name] = (means @ share, replicates @ share)
+    rates, duties = list(numpy.array(rates) @ share), list(numpy.array(duties) @ share)
+    swings = {name: found[(name, "levels")][1] - found[(name, "levels")][0] for name in "pn"}
+    found["lags"] = lag_asymmetry(rates, duties, frequencies, swings)
+    found["step_lags"] = step_asymmetry(found)
+    found["lag_runs"] = {"rates": rates, "duties": duties, "frequencies": frequencies}
     return found
+
+
+def pwm_edges(moment, fbp, fbn, half, start):
+    """Rising and falling PWM edges after start, each the mean of the two feedback drivers' crossings."""
+    edges = []
+    for direction in (+1, -1):
+        found = [loop.crossings(moment, fbn, half, direction), loop.crossings(moment, fbp, half, -direction)]
+        found = [times[times > start] for times in found]
+        if len(found[0]) != len(found[1]) or not len(found[0]) or numpy.any(numpy.abs(found[0] - found[1]) > 2e-9):
+            raise spice.SimulationError("the feedback drivers do not switch together in the PWM runs")
+        edges.append((found[0] + found[1]) / 2)
+    return edges[0], edges[1]
+
+
+def lag_asymmetry(rates, duties, frequencies, swings):
+    """Each ring's tau_down - tau_up and the pair's asymmetry from its mean frequencies at two PWM rates.
+
+    A ring's mean over whole PWM periods is f_low + swing (share + (tau_down - tau_up) rate), where share is the
+    duty for ring P and one minus it for ring N. frequencies maps each ring to its two means and their jackknife
+    replicates (ring.pwm_mean_frequencies), both rings read over the same PWM periods, and swings each ring to its
+    high minus low level. Returns {ring: (difference, error)} and "delta": (ring P's difference minus ring N's,
+    error), each error the jackknife's over the PWM periods.
+    """
+    if len(rates) != 2 or len(duties) != 2:
+        raise ValueError(f"two PWM rates and duties needed, {len(rates)} and {len(duties)} given")
+    spread = rates[1] - rates[0]
+    if not abs(spread) > 0.1 * max(rates):
+        raise ValueError(f"PWM rates of {rates[0] / 1e6:.4g} and {rates[1] / 1e6:.4g} MHz are too close")
+    differences = {}
+    for name in "pn":
+        if not swings[name] > 0:
+            raise ValueError(f"ring {name}'s swing is not positive")
+        means, replicates = numpy.asarray(frequencies[name][0], float), numpy.asarray(frequencies[name][1], float)
+        if means.shape != (2,) or replicates.ndim != 2 or replicates.shape[1] != 2 or len(replicates) < 4:
+            raise ValueError(f"ring {name} needs a mean frequency at each rate and at least 4 jackknife replicates")
+        shares = numpy.array([duty if name == "p" else 1 - duty for duty in duties])
+        values = numpy.vstack([means, replicates])
+        differences[name] = ((values[:, 1] - values[:, 0]) / swings[name] - (shares[1] - shares[0])) / spread
+    if len(differences["p"]) != len(differences["n"]):
+        raise ValueError("both rings must be read over the same PWM periods")
+    differences["delta"] = differences["p"] - differences["n"]
+    found = {}
+    for name, values in differences.items():
+        count = len(values) - 1
+        error = math.sqrt((count - 1) / count * numpy.sum((values[1:] - values[1:].mean()) ** 2))
+        found[name] = (float(values[0]), error)
+    return found
+
+
+def step_asymmetry(found):
+    """Each ring's tau_down - tau_up and the pair's asymmetry from the steps' mean areas, with errors from the
+    spread of each direction's areas (half the spread of two)."""
+    result = {}
+    for name in "pn":
+        up, down = found[(name, "up")], found[(name, "down")]
+        result[name] = (down["area"] - up["area"], math.hypot(up["spread"], down["spread"]) / 2)
+    result["delta"] = (result["p"][0] - result["n"][0], math.hypot(result["p"][1], result["n"][1]))
+    return result
 
 
 def settling_parameters(found):
     """The model's settling parameters from the measured responses: one slow part a ring (its mean over both steps),
-    one slow time constant, and a fast time constant a ring and direction that gives the rest of each area."""
+    one slow time constant, and a fast time constant a ring and direction. The steps' areas give each ring's mean,
+    and its tau_down - tau_up from the PWM runs splits it, or the steps' own difference where the PWM reading's
+    error passes LAG_ERROR_LIMIT."""
     parameters, slow_taus = {}, []
     for name in "pn":
         shares = [found[(name, direction)]["share"] for direction in ("up", "down")]
@@ -183,10 +322,17 @@ def settling_parameters(found):
     parameters["tau_slow"] = tau_slow
     for name in "pn":
         share = parameters[f"slow_share_{name}"]
-        for direction in ("up", "down"):
-            fast = (found[(name, direction)]["area"] - share * tau_slow) / (1 - share)
-            parameters[f"tau_fast_{name}_{direction}"] = max(fast, 0.0)
+        area = numpy.mean([found[(name, direction)]["area"] for direction in ("up", "down")])
+        fast = (area - share * tau_slow) / (1 - share)
+        difference = lag_source(found)[name][0] / (1 - share)
+        parameters[f"tau_fast_{name}_up"] = max(fast - difference / 2, 0.0)
+        parameters[f"tau_fast_{name}_down"] = max(fast + difference / 2, 0.0)
     return parameters
+
+
+def lag_source(found):
+    """The asymmetry reading that the model takes: the PWM runs', or the steps' where the former is too uncertain."""
+    return found["lags"] if found["lags"]["delta"][1] <= LAG_ERROR_LIMIT else found["step_lags"]
 
 
 def integrator_slope(vdd, r_fb, c_int):
@@ -244,10 +390,13 @@ def characterise(where, folder, pool, log=print):
     trim_lc, trim_vco, f_lc, runs = trims_job.result()
     log(f"model parameters: TRIM_LC {trim_lc}, TRIM_VCO {trim_vco} from {len(runs)} loop runs, limit cycle "
         f"{f_lc / 1e6:.2f} MHz; ring responses, starve noise and sampler apertures started")
-    response_job = pool.submit(response, where, folder / "response", trim_vco)
+    amplifier, thresholds = opamp_job.result(), comparator_job.result()
+    mean_frequency = numpy.mean(loop.mean_frequencies(runs[(trim_lc, trim_vco)]["levels"], 0.5))
+    response_job = pool.submit(response, where, folder / "response", trim_vco, slope, thresholds["vth_high"],
+                               thresholds["vth_low"], mean_frequency)
     aperture_job = pool.submit(sampler.aperture, where, folder / "aperture", trim_vco)
     starve_job = pool.submit(starve_noise, where, folder / "starve", trim_vco)
-    amplifier, thresholds, frontend = opamp_job.result(), comparator_job.result(), noise_job.result()
+    frontend = noise_job.result()
     responses, relative, apertures = response_job.result(), starve_job.result(), aperture_job.result()
 
     levels = {name: responses[(name, "levels")] for name in "pn"}
@@ -255,7 +404,7 @@ def characterise(where, folder, pool, log=print):
         f"target {ring.SUM_TARGET}")
     f_low = numpy.mean([levels[name][0] for name in "pn"])
     f_high = numpy.mean([levels[name][1] for name in "pn"])
-    fm_own, fm_common = ring_noise(relative, f_low, f_high)
+    fm_own, fm_common = ring_noise(relative, f_low, f_high, relative["corner"])
     c_int = c_int_for(1 / f_lc, thresholds, vdd, amplifier["r_fb"])
     scale_vco, scale_lc = model.trim_scale(trim_vco), model.trim_scale(trim_lc)
     parameters = {
@@ -272,7 +421,9 @@ def characterise(where, folder, pool, log=print):
     }
     figures = {"trim_vco": trim_vco, "trim_lc": trim_lc, "f_lc": f_lc, "frontend_noise": frontend,
                "noise": noise_referred(frontend, fm_own, f_low, f_high, vdd),
-               "common_noise_rms": fm_common * math.sqrt(BAND - NOISE_START)}
+               "common_noise_rms": common_in_band(relative), "lags": responses["lags"],
+               "step_lags": responses["step_lags"], "lags_used": lag_source(responses),
+               "common_noise_carried": fm_common * math.sqrt((BAND - NOISE_START) * common_band_share(relative["corner"]))}
     return parameters, figures
 
 

@@ -338,3 +338,131 @@ def phase_lag(crossings, edge, stop, share=0.0, tau_slow=0.0):
     start = numpy.mean(early / count + old * (edge - crossings[early]))
     final = numpy.mean(late / count - step * share * tau_slow * decay(since) - new * since)
     return (start - final) / step
+
+
+PWM_HARMONICS = 25  # 15 to 40 read the same asymmetry within 1 ps at tt, more only add to its error
+LANDING_HARMONICS = 2
+LEAST_PWM_PERIODS = 6
+LANDING_SPREAD = 0.8  # largest resultant of the landing phases, 1 where every edge lands at one phase
+FAST_GUESS = 0.5e-9  # time shape of a landing phase's extra lag, only its first ns matter
+
+
+def landing_phases(crossings, edges, offsets=None):
+    """Where each edge lands in the ring's two-state cycle (one rising and one falling tap crossing), 0 to 1.
+
+    offsets, where given, are the 30 states' own phase offsets in cycles, taken off each crossing first.
+    """
+    after = numpy.searchsorted(crossings, edges)
+    if numpy.any(after < 1) or numpy.any(after >= len(crossings)):
+        raise ValueError("an edge lies outside the ring's state crossings")
+    count = 2 * STAGES
+    states = numpy.arange(len(crossings), dtype=float)
+    if offsets is not None:
+        states -= count * numpy.asarray(offsets)[numpy.arange(len(crossings)) % count]
+    position = numpy.interp(edges, crossings, states)
+    return position % 2 / 2
+
+
+def pwm_mean_frequencies(crossings, rises, falls, windows, groups=None, harmonics=PWM_HARMONICS,
+                         landing=LANDING_HARMONICS, least_periods=LEAST_PWM_PERIODS):
+    """A ring's mean frequency over the whole PWM periods of each window, and its jackknife replicates.
+
+    Each window takes the rising PWM edges within it, and every state crossing between its first and last is one
+    thirtieth of a cycle further on. The phase is fitted as a line in time for each window, a periodic part (a
+    Fourier series of the PWM period) for each group of windows at one rate (groups, one label a window, each
+    window its own group where None), one offset for each of the 30 states, and, after every PWM edge, an extra lag
+    that depends on where the edge lands in the ring's two-state cycle. That lag moves one step's area by tens of
+    ps, and its mean over landing phases is kept in the slope. Each group needs least_periods in all. Returns the
+    frequencies and, for the error, the same fit with each PWM period left out in turn (one row each, in the order
+    of the windows and their periods), because the residuals within a period are not independent and neighbouring
+    windows disagree by more than the residuals alone would give.
+    """
+    crossings = numpy.asarray(crossings, float)
+    rises, falls = numpy.asarray(rises, float), numpy.asarray(falls, float)
+    if crossings.ndim != 1 or len(crossings) < 2 or numpy.any(numpy.diff(crossings) <= 0) \
+            or not numpy.all(numpy.isfinite(crossings)):
+        raise ValueError("state crossings must be finite and rising")
+    groups = list(range(len(windows))) if groups is None else list(groups)
+    if len(groups) != len(windows) or not windows:
+        raise ValueError(f"{len(groups)} group labels for {len(windows)} windows")
+    count = 2 * STAGES
+    periods, indices, clusters, positions, wholes = [], [], [], [], []
+    for number, (start, stop) in enumerate(windows):
+        inside = rises[(rises >= start) & (rises <= stop)]
+        if len(inside) < 3:
+            raise ValueError(f"{max(len(inside) - 1, 0)} whole PWM periods between {start * 1e9:.4g} and "
+                             f"{stop * 1e9:.4g} ns, 2 needed in each window")
+        if crossings[0] >= inside[0] or crossings[-1] <= inside[-1]:
+            raise ValueError(f"the ring's state crossings do not span the PWM periods from {inside[0] * 1e9:.4g} ns")
+        periods.append((inside[-1] - inside[0]) / (len(inside) - 1))
+        wholes.append(len(inside) - 1)
+        index = numpy.nonzero((crossings >= inside[0]) & (crossings < inside[-1]))[0]
+        positions.append((crossings[index] - inside[0]) / periods[-1])
+        indices.append(index)
+        clusters.append(number * 100000 + numpy.floor(positions[-1]).astype(int))
+    for label in set(groups):
+        whole = sum(wholes[k] for k in range(len(windows)) if groups[k] == label)
+        if whole < least_periods:
+            raise ValueError(f"{whole} whole PWM periods at one rate, {least_periods} needed")
+    index, cluster, position = numpy.concatenate(indices), numpy.concatenate(clusters), numpy.concatenate(positions)
+    time = crossings[index]
+    periods = numpy.array(periods)
+
+    # LINES AND PERIODIC PARTS
+    rows = numpy.repeat(numpy.arange(len(windows)), [len(part) for part in indices])
+    columns = []
+    for number in range(len(windows)):
+        inside = rows == number
+        columns += [inside.astype(float), inside * position]
+    for label in sorted(set(groups)):
+        inside = numpy.isin(rows, [k for k in range(len(windows)) if groups[k] == label])
+        for harmonic in range(1, harmonics + 1):
+            columns += [inside * numpy.cos(2 * numpy.pi * harmonic * position),
+                        inside * numpy.sin(2 * numpy.pi * harmonic * position)]
+    width = len(columns)
+    slopes = [2 * number + 1 for number in range(len(windows))]
+
+    # LANDING PHASES AND STATES
+    first = min(start for start, _ in windows) - 2 * periods.max()
+    edges = [edges[(edges > first) & (edges < time[-1])] for edges in (rises, falls)]
+    shapes = []
+    for moments in edges:
+        since = time[:, None] - moments[None, :]
+        shapes.append(numpy.where(since > 0, -numpy.expm1(-numpy.clip(since, 0, None) / FAST_GUESS), 0.0))
+    # A state's offset moves with the level, because the rising and falling transitions do not scale alike with
+    # the starve current, so each state has one offset and one more in proportion to the PWM level.
+    level = shapes[0].sum(axis=1) - shapes[1].sum(axis=1)
+    level -= numpy.floor(level.min())
+    state = index % count
+    columns += [(state == k).astype(float) for k in range(1, count)]
+    columns += [(state == k) * level for k in range(1, count)]
+    phase = index / count
+
+    # The landing phases come from the crossings, whose unequal states bend them, so a second pass takes them
+    # with the states' offsets from the first.
+    offsets = None
+    for _ in range(2):
+        extra = []
+        for moments, shape in zip(edges, shapes):
+            phases = landing_phases(crossings, moments, offsets)
+            for harmonic in range(1, landing + 1):
+                if abs(numpy.mean(numpy.exp(2j * numpy.pi * harmonic * phases))) > LANDING_SPREAD:
+                    raise ValueError("the PWM edges land at nearly one phase of the ring (or two opposite ones), so "
+                                     "their lag is that phase's")
+            for harmonic in range(1, landing + 1):
+                extra += [shape @ numpy.cos(2 * numpy.pi * harmonic * phases), shape @ numpy.sin(2 * numpy.pi * harmonic * phases)]
+        matrix = numpy.column_stack(columns + extra)
+        if len(index) < 2 * matrix.shape[1]:
+            raise ValueError(f"{len(index)} state crossings in the PWM periods, too few for the fit")
+        solution, _, rank, _ = numpy.linalg.lstsq(matrix, phase, rcond=None)
+        if rank < matrix.shape[1]:
+            raise ValueError("the state crossings do not fill the PWM periods, so the fit has no single solution")
+        offsets = numpy.concatenate(([0.0], solution[width:width + count - 1]))
+
+    # ERROR, ONE PWM PERIOD LEFT OUT AT A TIME
+    replicates = []
+    for label in numpy.unique(cluster):
+        kept = cluster != label
+        partial, *_ = numpy.linalg.lstsq(matrix[kept], phase[kept], rcond=None)
+        replicates.append(partial[slopes] / periods)
+    return solution[slopes] / periods, numpy.array(replicates)
