@@ -4,9 +4,9 @@ Simulated besides the three DC runs (about 8 CPU-min each at tt, run side by sid
 - the PWM loop at zero input for TRIM_LC and TRIM_VCO (dowsa.limit_cycle.trims), two runs of about 0.8 CPU-min
 - the settling run, 12 clocks from the start conditions at the confirming run's codes and side by side with it,
   about 1 CPU-min
-- the ring pair held at each level and stepped between them (blocks.response) at the confirming run's TRIM_VCO,
-  beside the settling run, about 1.6 CPU-min; where a third trims run moves the codes, the settling run and the
-  response run are made again at the kept ones, after the trims
+- the ring pair held at each level, stepped between them and run at two PWM rates (blocks.response) at the kept
+  TRIM_VCO, after the trims and beside the settling run, about 2.7 CPU-min; where a third trims run moves the
+  codes, the settling run is made again at the kept ones
 - the op-amp (blocks.opamp: a0, GBW, R_in, R_fb) and the comparator (blocks.comparator: thresholds and delays),
   0.2 CPU-min together, side by side with the trims
 - the model in Icarus: one short run for C_int and six DC runs of 40 words, a few CPU-seconds in all
@@ -102,9 +102,10 @@ def convert(where, folder, share, trim_vco, trim_lc, settled):
             "feedback": feedback, "phase": reading}
 
 
-def ring_response(where, folder, trim_vco):
-    """Each ring's held levels and the model's settling parameters from the ring pair held and stepped."""
-    found = blocks.response(where, folder, trim_vco)
+def ring_response(where, folder, trim_vco, slope, thresholds, mean_frequency):
+    """Each ring's held levels and the model's settling parameters from the ring pair held, stepped and run at two
+    PWM rates, as the model bench takes them."""
+    found = blocks.response(where, folder, trim_vco, slope, thresholds["vth_high"], thresholds["vth_low"], mean_frequency)
     return {name: found[(name, "levels")] for name in "pn"}, blocks.settling_parameters(found)
 
 
@@ -178,20 +179,17 @@ def phase_figures(prefix, readings):
 
 def prepare(where, folder, log=progress):
     """Trims, op-amp, comparator, the settling run and the ring pair's response, as every DC run and model here
-    needs them. The settling run and the response run start with the trims' confirming run, at its codes, because
-    those are nearly always the codes kept. A third trims run starts nothing: its codes are run after it, so that
-    no more than three simulations run at once."""
+    needs them. The settling run starts with the trims' confirming run, at its codes, because those are nearly
+    always the codes kept. A third trims run starts nothing: its codes are run after it, so that no more than three
+    simulations run at once. The response run needs the kept loop run's ring levels, so it starts after the trims."""
     with ThreadPoolExecutor(3) as pool:
-        settling, responses = {}, {}
+        settling = {}
 
         def start(trim_lc, trim_vco):
             if (trim_lc, trim_vco) not in settling:
                 log(f"convert: settling run started at TRIM_LC {trim_lc}, TRIM_VCO {trim_vco}")
                 settling[(trim_lc, trim_vco)] = pool.submit(settle, where, folder / "settle" / f"lc{trim_lc}_vco{trim_vco}",
                                                             trim_vco, trim_lc)
-            if trim_vco not in responses:
-                log(f"convert: ring pair response started at TRIM_VCO {trim_vco}")
-                responses[trim_vco] = pool.submit(ring_response, where, folder / "response" / f"vco{trim_vco}", trim_vco)
 
         def started(codes):
             if codes != limit_cycle.START and not settling:
@@ -204,11 +202,16 @@ def prepare(where, folder, log=progress):
         if codes is None:
             raise spice.SimulationError("the PWM loop does not run at TRIM_LC and TRIM_VCO code 11, so no trim can be found")
         trim_lc, trim_vco = codes
-        log(f"convert: trims done (TRIM_VCO {trim_vco}, TRIM_LC {trim_lc})")
+        log(f"convert: trims done (TRIM_VCO {trim_vco}, TRIM_LC {trim_lc}); ring pair response started")
         start(trim_lc, trim_vco)
-        levels, lags = responses[trim_vco].result()
+
+        # The lag runs' PWM rates are set from the rings' mean at half duty in the kept loop run
+        thresholds = comparator_job.result()
+        mean_frequency = numpy.mean(loop.mean_frequencies(loop_runs[codes]["levels"], 0.5))
+        levels, lags = pool.submit(ring_response, where, folder / "response" / f"vco{trim_vco}", trim_vco, slope, thresholds,
+                                   mean_frequency).result()
         return {"trim_lc": trim_lc, "trim_vco": trim_vco, "f_lc": loop_runs[codes]["f_lc"], "amplifier": opamp_job.result(),
-                "thresholds": comparator_job.result(), "settled": settling[codes].result(), "levels": levels, "lags": lags}
+                "thresholds": thresholds, "settled": settling[codes].result(), "levels": levels, "lags": lags}
 
 
 def models(where, setup, folder, runs=None, shares=INPUTS):
