@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup tables convert test check signoff pending clean crossed layout even-order linearity model rtl flow record sweeps datasheet
+.PHONY: all setup tables convert test check signoff pending clean crossed layout loads even-order linearity model rtl flow record sweeps datasheet
 
 all: tables layout model rtl
 
@@ -20,6 +20,11 @@ tables: build/tables/gm_id.csv
 # Drawn ring pair, checked by signoff/dowsa_vco_pair.toml
 layout: setup
 	$(PYTHON) layout/dowsa_vco_pair.py build/layout/dowsa_vco_pair.gds
+
+# Each tap's extracted load in both rings, which must match within 0.2 fF at tt
+loads: layout
+	signoff extract signoff/dowsa_vco_pair.toml > build/extract.log 2>&1 || { cat build/extract.log; exit 1; }
+	$(PYTHON) layout/dowsa_vco_pair.py --loads
 
 # Real-number model of the converter, compiled on its own
 model: setup
@@ -81,7 +86,7 @@ signoff: setup
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-check: setup all test pending signoff
+check: setup all loads test pending signoff
 
 clean:
 	rm -rf build
