@@ -58,8 +58,24 @@ def harmonics(coefficients, peak=PEAK):
     return dbc(0.5 * a2 * peak ** 2), None if a3 is None else dbc(0.25 * a3 * peak ** 3)
 
 
+def floors(shares, scatter, peak=PEAK, slope=None):
+    """HD2 and HD3 in dBc that one standard error of the fitted coefficients amounts to, for P - N points that each
+    scatter by scatter states a clock. A reading whose figure lies near its floor does not resolve that harmonic."""
+    shares = numpy.asarray(shares, float)
+    if len(shares) < ORDER + 1 or not scatter > 0 or not slope:
+        raise ValueError("the floors need four inputs or more, a positive scatter and the transfer's slope")
+    design = numpy.vander(shares, ORDER + 1, increasing=True)
+    errors = scatter * numpy.sqrt(numpy.diag(numpy.linalg.inv(design.T @ design)))
+    fundamental = abs(slope) * peak
+    return (20 * math.log10(0.5 * errors[2] * peak ** 2 / fundamental),
+            20 * math.log10(0.25 * errors[3] * peak ** 3 / fundamental))
+
+
 def figures(readings):
-    """HD2, HD3, the fit's worst residual and the common change at each input, from {share: reading}."""
+    """HD2, HD3, the fit's worst residual and the common change at each input, from {share: reading}.
+
+    Where the readings carry their halves, each point's scatter is taken as the rms of the halves' difference of
+    P - N over two (a whole run against its two halves), and the floors of HD2 and HD3 come with the figures."""
     shares = sorted(readings)
     if 0.0 not in readings:
         raise ValueError("the common change needs the run at zero input")
@@ -68,9 +84,14 @@ def figures(readings):
     residual = numpy.asarray(differences) - numpy.polynomial.polynomial.polyval(shares, coefficients)
     hd2, hd3 = harmonics(coefficients)
     zero = readings[0.0]["sum"]
-    return {"coefficients": [float(value) for value in coefficients], "hd2": hd2, "hd3": hd3,
-            "residual": float(numpy.abs(residual).max()),
-            "common": {share: (readings[share]["sum"] - zero) / zero * 100 for share in shares}}
+    found = {"coefficients": [float(value) for value in coefficients], "hd2": hd2, "hd3": hd3,
+             "residual": float(numpy.abs(residual).max()), "hd2_floor": None, "hd3_floor": None,
+             "common": {share: (readings[share]["sum"] - zero) / zero * 100 for share in shares}}
+    halves = [readings[share].get("difference_halves") for share in shares]
+    if len(shares) > ORDER and all(value is not None for value in halves) and any(halves):
+        scatter = math.sqrt(numpy.mean(numpy.square(halves))) / 2
+        found["hd2_floor"], found["hd3_floor"] = floors(shares, scatter, slope=coefficients[1])
+    return found
 
 
 # ONE CORNER, UNDER SIGNOFF
@@ -187,15 +208,18 @@ def corner_section(result):
         except ValueError as error:
             found[name] = {"failure": str(error)}
 
-    def cell(name, key, form):
+    def cell(name, key, form, missing="not fitted"):
         entry = found[name]
         if "failure" in entry:
             return f"no fit: {entry['failure']}"
         value = entry[key]
-        return "not fitted" if value is None else form.format(value)
+        return missing if value is None else form.format(value)
 
     lines.append(f"| HD2 at -3 dBFS (dBc) | {cell('transistors', 'hd2', '{:.1f}')} | {cell('model', 'hd2', '{:.1f}')} |")
     lines.append(f"| HD3 at -3 dBFS (dBc) | {cell('transistors', 'hd3', '{:.1f}')} | {cell('model', 'hd3', '{:.1f}')} |")
+    lines.append(f"| HD2 and HD3 that one standard error of the fit amounts to (dBc) | "
+                 f"{cell('transistors', 'hd2_floor', '{:.1f}', 'no halves')} and {cell('transistors', 'hd3_floor', '{:.1f}', 'no halves')} | "
+                 f"{cell('model', 'hd2_floor', '{:.1f}', 'no halves')} and {cell('model', 'hd3_floor', '{:.1f}', 'no halves')} |")
     lines.append(f"| Worst fit residual (states a clock) | {cell('transistors', 'residual', '{:.5f}')} | "
                  f"{cell('model', 'residual', '{:.5f}')} |")
     for share in sorted(result["model"], key=float):
@@ -223,7 +247,9 @@ def report(results, shares):
              "full scale peak (share 1 is 0.5 V differential, the peak of the 1 Vpp full scale). The static fit leaves "
              "out every dynamic effect. The model runs at the same corner with each ring's levels and lags from the "
              "ring pair's own held and stepped run, the feedback at the rails, and C_int matched to the trims' loop run. "
-             "The common change is P + N at each input against zero input.", ""]
+             "The common change is P + N at each input against zero input. Each run's P - N scatters by about half the "
+             "difference of its halves, and the fit turns that scatter into the floor of HD2 and HD3 given with them: "
+             "a figure near its floor is not resolved.", ""]
     for result in results:
         lines += corner_section(result)
     return "\n".join(lines)

@@ -84,3 +84,24 @@ def test_stored_results_are_read_back_or_named_missing(tmp_path, monkeypatch):
     (tmp_path / "ff_1v89_85C.json").write_text('{"corner": ')
     with pytest.raises(ValueError):
         linearity.stored("ff_1v89_85C")
+
+
+def test_floors_follow_the_scatter_and_order():
+    second, third = linearity.floors(SHARES, 0.01, slope=10.8)
+    assert linearity.floors(SHARES, 0.02, slope=10.8)[0] == pytest.approx(second + 20 * math.log10(2), abs=1e-9)
+    assert linearity.floors(SHARES, 0.01, slope=-10.8) == pytest.approx((second, third))
+    assert -70 < second < -60 and -70 < third < -60
+    with pytest.raises(ValueError):
+        linearity.floors(SHARES[:3], 0.01, slope=10.8)
+    with pytest.raises(ValueError):
+        linearity.floors(SHARES, 0.0, slope=10.8)
+
+
+def test_figures_give_floors_only_with_halves():
+    plain = linearity.figures(readings([0.0, 10.8, 0.0, 0.0]))
+    assert plain["hd2_floor"] is None and plain["hd3_floor"] is None
+    with_halves = readings([0.0, 10.8, 0.0, 0.0])
+    for share in with_halves:
+        with_halves[share]["difference_halves"] = 0.02
+    found = linearity.figures(with_halves)
+    assert found["hd2_floor"] == pytest.approx(linearity.floors(SHARES, 0.01, slope=10.8)[0])
