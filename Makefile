@@ -2,6 +2,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)
+# One BLAS thread a process: pytest and the benches already run one process a core
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
 
 .PHONY: all setup tables convert test check signoff pending clean crossed layout loads even-order linearity model rtl flow record sweeps datasheet
 

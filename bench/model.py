@@ -92,13 +92,12 @@ def main():
     print(f"sfdr_delta_plus_2se_db = {bounds[1]:.2f}")
     if idle_tone is not None:
         print(f"idle_tone_dbfs = {idle_tone:.2f}")
-    for source, lags in (("", figures["lags"]), ("_steps", figures["step_lags"])):
+    # The model takes the combined reading; each reading alone is printed beside it
+    for source, lags in (("", figures["lags_used"]), ("_rates", figures["lags"]), ("_steps", figures["step_lags"])):
         for name in "pn":
             print(f"lag_difference_{name}{source}_ps = {lags[name][0] * 1e12:.2f}\n"
                   f"lag_difference_{name}{source}_se_ps = {lags[name][1] * 1e12:.2f}")
         print(f"delta{source}_ps = {lags['delta'][0] * 1e12:.2f}\ndelta{source}_se_ps = {lags['delta'][1] * 1e12:.2f}")
-    # 1 where the PWM reading's error left the model with the steps' asymmetry
-    print(f"lag_from_steps = {int(figures['lags_used'] is figures['step_lags'])}")
     print(f"frontend_noise_uvrms = {figures['frontend_noise'] * 1e6:.3f}")
     print(f"noise_uvrms = {figures['noise'] * 1e6:.3f}")
     print(f"common_fm_noise_ppm = {figures['common_noise_rms'] * 1e6:.1f}")

@@ -13,7 +13,7 @@ CMP_SLOW = 200e-9  # ramp time across the swing for the static thresholds, 3 mV/
 CMP_SETTLE = 20e-9
 WARM_UP = 10e-9
 HOLD = 80e-9  # 3 of the slowest time constants of the bias lines that the slow part can tell
-SHORT_HOLDS = 2
+SHORT_HOLDS = 6
 SHORT_HOLD = 46e-9  # two cycles of the slowest ring and its fast part
 SHORT_HOLD_STEP = 0.77e-9  # moves each edge to another phase of the rings
 RESPONSE_STEP = "50p"
@@ -26,7 +26,6 @@ LAG_TAIL = 2e-9
 # PWM period, because at a whole number every edge lands at one phase, and the lag of that one phase is read.
 LANDING_STEP = 0.3
 # A PWM reading less certain than this leaves the split to the steps' own areas, whose scatter gives their error
-LAG_ERROR_LIMIT = 10e-12
 STARVE_DEVICES = 30  # 15 pull-up and 15 pull-down starve devices a ring, each alone in its transition
 
 
@@ -220,6 +219,7 @@ def response(where, folder, code, slope, vth_high, vth_low, mean_frequency, load
             areas[direction].append(ring.phase_lag(crossings[name], edge, end, share, tau_slow))
         for direction in ("up", "down"):
             found[(name, direction)] = {"area": float(numpy.mean(areas[direction])), "spread": float(numpy.ptp(areas[direction])),
+                                        "error": float(numpy.std(areas[direction], ddof=1) / math.sqrt(len(areas[direction]))),
                                         "share": share, "tau_slow": tau_slow}
         found[(name, "levels")] = (low, high)
 
@@ -297,12 +297,32 @@ def lag_asymmetry(rates, duties, frequencies, swings):
 
 
 def step_asymmetry(found):
-    """Each ring's tau_down - tau_up and the pair's asymmetry from the steps' mean areas, with errors from the
-    spread of each direction's areas (half the spread of two)."""
+    """Each ring's tau_down - tau_up and the pair's asymmetry from the steps' mean areas, with the standard errors
+    of those means."""
     result = {}
     for name in "pn":
         up, down = found[(name, "up")], found[(name, "down")]
-        result[name] = (down["area"] - up["area"], math.hypot(up["spread"], down["spread"]) / 2)
+        result[name] = (down["area"] - up["area"], math.hypot(up["error"], down["error"]))
+    result["delta"] = (result["p"][0] - result["n"][0], math.hypot(result["p"][1], result["n"][1]))
+    return result
+
+
+def combined_asymmetry(readings):
+    """Each ring's tau_down - tau_up as the inverse-variance mean of independent readings {ring: (value, error)},
+    and the pair's asymmetry from them. A reading with no error stands alone."""
+    if not readings:
+        raise ValueError("no lag reading to combine")
+    result = {}
+    for name in "pn":
+        pairs = [reading[name] for reading in readings]
+        if any(not (math.isfinite(value) and math.isfinite(error) and error >= 0) for value, error in pairs):
+            raise ValueError(f"ring {name}'s lag readings are not finite values with errors: {pairs}")
+        exact = [value for value, error in pairs if error == 0]
+        if exact:
+            result[name] = (float(numpy.mean(exact)), 0.0)
+            continue
+        weights = numpy.array([1 / error ** 2 for _, error in pairs])
+        result[name] = (float(weights @ [value for value, _ in pairs] / weights.sum()), float(1 / math.sqrt(weights.sum())))
     result["delta"] = (result["p"][0] - result["n"][0], math.hypot(result["p"][1], result["n"][1]))
     return result
 
@@ -310,8 +330,7 @@ def step_asymmetry(found):
 def settling_parameters(found):
     """The model's settling parameters from the measured responses: one slow part a ring (its mean over both steps),
     one slow time constant, and a fast time constant a ring and direction. The steps' areas give each ring's mean,
-    and its tau_down - tau_up from the PWM runs splits it, or the steps' own difference where the PWM reading's
-    error passes LAG_ERROR_LIMIT."""
+    and its tau_down - tau_up, the PWM runs' and the steps' readings combined (lag_source), splits it."""
     parameters, slow_taus = {}, []
     for name in "pn":
         shares = [found[(name, direction)]["share"] for direction in ("up", "down")]
@@ -331,8 +350,9 @@ def settling_parameters(found):
 
 
 def lag_source(found):
-    """The asymmetry reading that the model takes: the PWM runs', or the steps' where the former is too uncertain."""
-    return found["lags"] if found["lags"]["delta"][1] <= LAG_ERROR_LIMIT else found["step_lags"]
+    """The asymmetry that the model takes: the PWM runs' and the steps' readings combined by their errors, because
+    either can be the better one (the PWM runs' where the edges land at spread ring phases, the steps' elsewhere)."""
+    return combined_asymmetry([found["lags"], found["step_lags"]])
 
 
 def integrator_slope(vdd, r_fb, c_int):

@@ -227,17 +227,30 @@ def test_pwm_input_ramps_through_each_threshold_on_schedule():
         pair.differential_source([(0.0, 0.0), (1e-9, 0.1), (1e-9, 0.2)], 1.8)
 
 
-def test_uncertain_pwm_reading_leaves_the_split_to_the_steps():
-    areas = {("p", "up"): {"area": 0.40e-9, "spread": 60e-12, "share": 0.0, "tau_slow": 0.0},
-             ("p", "down"): {"area": 0.46e-9, "spread": 20e-12, "share": 0.0, "tau_slow": 0.0},
-             ("n", "up"): {"area": 0.50e-9, "spread": 0.0, "share": 0.0, "tau_slow": 0.0},
-             ("n", "down"): {"area": 0.48e-9, "spread": 0.0, "share": 0.0, "tau_slow": 0.0}}
+def test_readings_combine_by_their_errors():
+    areas = {("p", "up"): {"area": 0.40e-9, "spread": 60e-12, "error": 30e-12, "share": 0.0, "tau_slow": 0.0},
+             ("p", "down"): {"area": 0.46e-9, "spread": 20e-12, "error": 40e-12, "share": 0.0, "tau_slow": 0.0},
+             ("n", "up"): {"area": 0.50e-9, "spread": 0.0, "error": 3e-12, "share": 0.0, "tau_slow": 0.0},
+             ("n", "down"): {"area": 0.48e-9, "spread": 0.0, "error": 4e-12, "share": 0.0, "tau_slow": 0.0}}
     steps = blocks.step_asymmetry(areas)
-    assert steps["p"][0] == pytest.approx(60e-12) and steps["n"][0] == pytest.approx(-20e-12)
-    assert steps["delta"][0] == pytest.approx(80e-12)
-    assert steps["p"][1] == pytest.approx(math.hypot(60e-12, 20e-12) / 2) and steps["n"][1] == 0.0
-    for error, used in ((2e-12, 10e-12), (blocks.LAG_ERROR_LIMIT * 1.5, 60e-12)):
-        found = dict(areas, step_lags=steps, lags={"p": (10e-12, error), "n": (0.0, error), "delta": (10e-12, error)})
-        parameters = blocks.settling_parameters(found)
-        assert parameters["tau_fast_p_down"] - parameters["tau_fast_p_up"] == pytest.approx(used)
-        assert parameters["tau_fast_p_down"] + parameters["tau_fast_p_up"] == pytest.approx(0.86e-9)
+    assert steps["p"] == pytest.approx((60e-12, 50e-12)) and steps["n"] == pytest.approx((-20e-12, 5e-12))
+    assert steps["delta"] == pytest.approx((80e-12, math.hypot(50e-12, 5e-12)))
+    # ring P: 10 ps at 5 ps against 60 ps at 50 ps; ring N: 0 at 5 ps against -20 ps at 5 ps
+    rates = {"p": (10e-12, 5e-12), "n": (0.0, 5e-12), "delta": (10e-12, 7e-12)}
+    combined = blocks.combined_asymmetry([rates, steps])
+    assert combined["p"][0] == pytest.approx((10e-12 / 25 + 60e-12 / 2500) / (1 / 25 + 1 / 2500))
+    assert combined["p"][1] == pytest.approx(1 / math.sqrt(1 / 25e-24 + 1 / 2500e-24))
+    assert combined["n"] == pytest.approx((-10e-12, 5e-12 / math.sqrt(2)))
+    assert combined["delta"][0] == pytest.approx(combined["p"][0] - combined["n"][0])
+    # the same readings in the other order, and a reading with no error standing alone
+    swapped = blocks.combined_asymmetry([steps, rates])
+    assert all(swapped[name] == pytest.approx(combined[name]) for name in ("p", "n", "delta"))
+    exact = dict(rates, p=(12e-12, 0.0))
+    assert blocks.combined_asymmetry([exact, steps])["p"] == (12e-12, 0.0)
+    found = dict(areas, step_lags=steps, lags=rates)
+    parameters = blocks.settling_parameters(found)
+    assert parameters["tau_fast_p_down"] - parameters["tau_fast_p_up"] == pytest.approx(combined["p"][0])
+    assert parameters["tau_fast_p_down"] + parameters["tau_fast_p_up"] == pytest.approx(0.86e-9)
+    for garbled in ([], [dict(rates, n=(float("nan"), 1e-12))], [dict(rates, n=(0.0, -1e-12))]):
+        with pytest.raises(ValueError):
+            blocks.combined_asymmetry(garbled)

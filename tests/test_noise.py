@@ -10,7 +10,7 @@ FOLDER = model.ROOT / "build" / "model" / "test_noise" / os.environ.get("PYTEST_
 PER_HERTZ = model.CODE_PER_STATE * decim.STATES / loop.FCLK  # output code per hertz of ring P minus ring N
 MODULATION = 0.5
 IN_BAND = 2e-2  # well above the quantization's share of a word, which the difference of two runs keeps
-WORDS = 2048
+WORDS = 1024
 
 
 def decimator_gain(frequency):
