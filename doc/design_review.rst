@@ -220,6 +220,89 @@ and short single-cell runs. Each case below names the test or run that covers it
      - ``make sweeps`` (model, tt parameters, 0.1 to 1.9 MHz) and the datasheet's plot;
        ``tests/test_decim.py`` reads the droop back (4.27 dB at 1.5 MHz, 7.93 dB at 2 MHz).
 
+Review of the model and logic
+-----------------------------
+
+With the model, the logic and the datasheet built, the whole was read again: every cell and bench, the
+model's noise and settling paths, the RTL's capture and decode, the layout script and the records of a
+clean-clone run, with runs of the model at other seeds, tones and levels beside it. Rows 25 and 26 come from
+a reading of the CI budget work and of the DC runs decoded clock by clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The model's SFDR is set by the lag asymmetry
+       Δ = (τ_down,P - τ_up,P) - (τ_down,N - τ_up,N), read from four steps whose single readings scatter by
+       60 to 100 ps with the ring phase at which the edge lands, so the row passed or failed on the reading.
+     - major
+     - The ring pair's response run continues with the comparator ramped through its thresholds at the
+       integrator's slope at two PWM rates (near 31 and 46 MHz). Each ring's mean frequency over whole PWM
+       periods comes from a fit of its state crossings with the landing phase's own lag and the states'
+       offsets, and its slope against the rate gives τ_down - τ_up. The error is a jackknife over PWM
+       periods. Where it exceeds 10 ps the model takes the steps' asymmetry and says so.
+     - ``tests/test_lags.py`` (synthetic rings whose poles differ by 5 ps in both signs read back within
+       2 ps, too few periods and a single landing phase refused); model bench (delta_ps, delta_se_ps and
+       the SFDR at Δ plus and minus two errors, every corner and sample). The 3 ps error is reached at ff
+       only, and the reading fails at ss, which the pending list says.
+   * - 21
+     - The model carried 83 % of the bias-line noise power that .noise gave, and model_starve.sp loaded
+       vbn and vbp with the decoupling alone.
+     - major
+     - The common noise density is sized so that the model's filtered in-band rms (its held samples and
+       first-order corner) equals the .noise figure. The starve deck loads each line with every starve
+       gate of both rings and the replica, which moves the corner from 2.4 to 1.7 MHz.
+     - ``tests/test_noise.py`` (the model with only that noise gives back a known in-band rms within 5 %
+       at corners of 1, 2.4 and 10 MHz); model bench (model_sndr, common_fm_noise_carried_ppm).
+   * - 22
+     - The transistor runs showed a common ring-speed change with input that the model cannot have, read
+       from a window that is not a whole number of PWM periods.
+     - blocker
+     - Each DC run reads each ring's phase at every rising PWM edge from interpolated tap crossings, so
+       P + N and P - N come over whole PWM periods, with the difference between the run's halves as its
+       resolution. ``make linearity`` runs seven inputs at three corners and fits HD2 and HD3 on transistors
+       and model, with the floor that the halves' scatter sets.
+     - ``tests/test_phase.py`` (known phase ramps and PWM edges in both step directions to 1e-4, fewer
+       than two periods refused); convert bench (pn_sum, pn_difference, common_change and even_order_pct,
+       transistors and model side by side); doc/linearity.md. The common change is within the reading's
+       scatter (about 0.1 to 0.2 % between halves), so no common term was added to the model.
+   * - 23
+     - Ring P's tap 7 carried 1.4 fF less than every other tap, which the extracted settling measured
+       instead of the level change, and the rings' neighbours and switch buses differed.
+     - major
+     - A met1 plate on each ring's fold wire, a second live replica in ring N's rows beside the first, and
+       ring N's switch buses run over ring P's rows to the same length. The layout script prints each tap's
+       extracted load.
+     - ``make loads`` in CI (every tap within 0.2 fF at tt, 0.13 fF drawn) and ``tests/test_layout.py``;
+       vco bench (each ring's settling on the extraction); layout fault still caught by LVS.
+   * - 24
+     - The calibration waited for 64 valid words without limit, so a stopped ring kept cal_busy high.
+     - minor
+     - dowsa_cal ends with cal_error and the reset codes when no lock arrives within 1024 clocks of a
+       settling wait.
+     - decim bench, run cal_still (ring P's taps held low after the start: error at clock 1357 of a start
+       at 300, codes 11 and 11) and ``tests/test_tb.py``.
+   * - 25
+     - convert_gain compared the transistors with a model whose ring levels were fitted to the same DC
+       runs.
+     - major
+     - The convert bench's model takes its levels and lags from its own run of the ring pair, as the model
+       bench does, and C_int from the trims' loop run. The fitted model is printed beside it and gates
+       nothing.
+     - convert bench (gain_error_pct, model codes and fit_* figures side by side).
+   * - 26
+     - A window reading of P + N scattered by about 0.2 % between the halves of one run, so the common
+       change was neither shown nor excluded.
+     - major
+     - As row 22, with the halves' difference printed beside each figure.
+     - convert bench and doc/linearity.md (halves columns).
+
 Crossed corners
 ---------------
 

@@ -124,6 +124,8 @@ that covers it. It exits 0 when the converter ran, and fails only when a run fai
 | `make tables` | The gm/ID and inverter delay tables (build/tables) that the size comments in `cir/` cite |
 | `make crossed` | Each block's shortest bench at the eleven crossed corners, into doc/crossed_corners.md (outside CI) |
 | `make even-order` | The converter at ss from -75 to +75 % of full scale, into doc/even_order_ss.md (outside CI) |
+| `make linearity` | The converter at -75 to +75 % of full scale in 25 % steps at tt, ss and ff, each ring's phase over whole PWM periods, HD2 and HD3 at -3 dBFS from the static transfer on transistors and model, into doc/linearity.md (outside CI, about 65 CPU-minutes a corner) |
+| `make loads` | Each tap's extracted load in both rings, after the pair's extraction (part of `make check`) |
 | `make model` | Compiles the real-number model in Icarus |
 | `make rtl` | Compiles the logic with its testbench, lints it in Verilator and synthesises it in Yosys (no latch allowed) |
 | `make flow` | The logic through the stock OpenROAD flow, timed at the slow and fast Liberty |
@@ -149,9 +151,9 @@ The logic is synthesisable SystemVerilog in `rtl/`, for sky130_fd_sc_hd at 160 M
 | Module | Ports | Design |
 |---|---|---|
 | dowsa_decim | clk rst_n tapq[29:0] data[19:0] data_valid invalid_count[15:0] advance_sum[5:0] locked | Captures ring P's word on the next rising edge and ring N's on the next falling edge (then retimed), checks each word for one edge, decodes it, holds an invalid word's state at the last advance, the modulo-30 advance, the 4-tap and 5-tap comb, P minus N, sinc2 by 40 with integrators split into 7-bit parts |
-| dowsa_cal | clk rst_n start pwm advance_sum locked trim_lc[4:0] trim_vco[4:0] busy done | After 64 valid words in a row: TRIM_VCO upward from code 0 to the first code whose two rings advance 33 states a clock or the one below, 32 clocks of wait and 64 of count a code; TRIM_LC by successive approximation on the rising edges of the synchronised PWM divided by two over 1024 clocks, nearest fclk / 3.5. The input must be idle from start to done |
+| dowsa_cal | clk rst_n start pwm advance_sum locked trim_lc[4:0] trim_vco[4:0] busy done error | After 64 valid words in a row: TRIM_VCO upward from code 0 to the first code whose two rings advance 33 states a clock or the one below, 32 clocks of wait and 64 of count a code; TRIM_LC by successive approximation on the rising edges of the synchronised PWM divided by two over 1024 clocks, nearest fclk / 3.5. The input must be idle from start to done. Where no lock arrives within 1024 clocks of a wait (a stopped ring, a supply out of range), done rises with error and both trims keep their reset code 11 |
 | dowsa_sync | clk rst_n in out | Two-flop synchroniser |
-| dowsa_logic | clk rst_n tapq[29:0] pwm cal_start data[19:0] data_valid invalid_count[15:0] trim_lc[4:0] trim_vco[4:0] cal_busy cal_done | Top of the logic, joined to the analog top's pins |
+| dowsa_logic | clk rst_n tapq[29:0] pwm cal_start data[19:0] data_valid invalid_count[15:0] trim_lc[4:0] trim_vco[4:0] cal_busy cal_done cal_error | Top of the logic, joined to the analog top's pins |
 
 The real-number model in `model/` (Icarus, `iverilog -g2012`) carries the converter as its equations: the
 input network, the active-RC integrator with the op-amp's DC gain and GBW, the comparator's two thresholds
@@ -173,24 +175,28 @@ so a testbench can read each ring's current; the top ties them to vdda and vssa.
 `layout/dowsa_vco_pair.py` draws the pair with gdstk, taking every device size from
 `cir/dowsa_vco_pair.sp`. Each column reads dummy, P, N, N, P, dummy from the bottom, the rows flip so
 n-wells and p-taps are shared, the drivers sit at the right, the bias and vm capacitors above the array,
-and one p-tap guard ring on vssa surrounds it all. The pair measures 182.9 x 203.3 um (37284 um2) and
-carries 3.3 pF of wiring. Taps 7 and 14 carry the fold and wrap wires, so they have no tap capacitor and the
-others' are sized to match them (18.7 fF on every tap but ring P's tap 7, 17.3 fF). The planted fault
+and one p-tap guard ring on vssa surrounds it all. The pair measures 182.9 x 203.3 um (37187 um2). Taps 7
+and 14 carry the fold and wrap wires, so they have no tap capacitor and the others' are sized to match them;
+a met1 plate on each fold wire evens tap 7, so every tap of both rings carries 18.70 to 18.83 fF at tt
+(`make loads` prints them from the extraction). A second live replica in ring N's rows mirrors the one beside
+ring P, and ring N's switch buses run over ring P's rows, so both rings' switch nets carry about 131 fF. The
+MIM on the other taps follows the R and C corner where the wire does not, so taps 7 and 14 differ from the
+others by about 2 fF at ss and ff. The planted fault
 `tests/faults/layout_wrap_crossed.patch` joins the two rings into one of 30 stages, which LVS catches.
 
 ## Benches
 
 | Bench | Form | Prints |
 |---|---|---|
-| convert | `bench/convert.py`: both trims from the PWM loop at zero input (`dowsa.limit_cycle.trims`), a 12-clock settling run started beside the trims' confirming run, three DC runs (-50 %, 0, +50 % of 1 Vpp differential) of 10 warm-up and 120 converted clocks seeded from its end state, each ring's word read one clock after its sampling edge as the decimator captures it, the decimator arithmetic, and the model on the same three inputs with each ring's levels, the feedback levels and the limit cycle from the DC runs, and the op-amp and comparator from their decks | code_step_min, gain_error_pct, power_mw, tapq_delay_min_ns, tapq_delay_max_ns, invalid_words, even_order_pct |
+| convert | `bench/convert.py`: both trims from the PWM loop at zero input (`dowsa.limit_cycle.trims`), a 12-clock settling run started beside the trims' confirming run, the ring pair's own run as the model bench makes it, three DC runs (-50 %, 0, +50 % of 1 Vpp differential) of 10 warm-up and 120 converted clocks seeded from the settling run's end state, each ring's word read one clock after its sampling edge as the decimator captures it, the decimator arithmetic, each ring's phase at every rising PWM edge from its interpolated tap crossings (`dowsa/phase.py`), and the model on the same three inputs with its ring levels and lags from the ring pair's run, the feedback at the rails and C_int from the trims' loop run; a second model with the levels fitted to the DC runs is printed beside it and gates nothing | code_step_min, gain_error_pct, power_mw, tapq_delay_min_ns, tapq_delay_max_ns, invalid_words, even_order_pct (P - N over whole PWM periods), P + N and P - N at each input with their halves' difference, common_change_*_pct, the same from the model, fit_* |
 | pwm | `bench/pwm.py`: TRIM_LC (with TRIM_VCO) from the loop at code 11 and a confirming run, zero input from a latched state, loaded by the ring pair, then the two drift runs at the kept codes | lc_freq_mhz, lc_ratio_distance, offset_mv, the drift figures |
 | vco | `bench/vco.py`: TRIM_VCO from held runs at code 11 and at the code that the rule gives, level steps from the comparator read at each ring's own rail pins with 100 ns holds, a three-edge start under the PWM (100 clocks, 170 where those do not decide), clocked SAFFs, the samplers' aperture | f_low_ratio, f_high_ratio, settle_ns, settle_former_ns, clocks_to_valid, SAFF decision counts, aperture_rising_ps, aperture_falling_ps, the drift figures |
 | mismatch | `bench/mismatch.py`: both rings at both levels at code 11 and 14 clocked words, run on six mismatch samples at tt | f_low_ratio, f_high_ratio, ring_mismatch_low_pct, ring_mismatch_high_pct, invalid_words |
 | trim | `bench/trim.sp`: all 32 TRIM_VCO codes in one transient | trim_vco_dev_pct, trim_vco_monotonic |
 | integ | `bench/integ.sp`: loop gain by Tian's method in the integrator with the front end's own C_int at TRIM_LC codes 0 and 31, DM and CM | pm_dm_deg, pm_cm_deg |
 | bias | `bench/bias.sp`: supply ramp from zero | start_us |
-| model | `bench/model.py`: both trims from the PWM loop at zero input, the ring levels and each ring's response to four level steps of each direction from the comparator's drivers (`dowsa/blocks.py`), op-amp gain and GBW and the poly resistors by .ac and .op (`bench/model_opamp.sp`), the comparator's thresholds and delays on ramps at the integrator's slope (`bench/model_cmp.sp`), the samplers' apertures, .noise of the front end (`bench/model_noise.sp`) and of the starve devices with and without the bias lines (`bench/model_starve.sp`); C_int set so the model's limit cycle matches the measured one; then the model at -3 dBFS with tones near 0.67 and 0.3 MHz, 4096 words, and an idle record | sfdr_db, sndr_db (the worse tone), each tone's figures, idle_tone_dbfs, noise_uvrms, every model parameter |
-| decim | `bench/decim.py`, no corners: dowsa_logic against the model's decimator word for word on a tone (1958 words), the calibration to both ends of each trim and with a tone applied until start, a three-edge start of 200 clocks, the reset test | failures, unknown_outputs, the codes found, invalid_words |
+| model | `bench/model.py`: both trims from the PWM loop at zero input, then one run of the ring pair from the comparator's drivers (`dowsa/blocks.py`): two 80 ns holds for the levels and the bias lines' slow part, four level steps of each direction for the mean lag, and the comparator ramped through its thresholds at about 31 and 46 MHz, whose whole-period ring frequencies give each ring's tau_down - tau_up (combined with the steps' by their errors); op-amp gain and GBW and the poly resistors by .ac and .op (`bench/model_opamp.sp`), the comparator's thresholds and delays on ramps at the integrator's slope (`bench/model_cmp.sp`), the samplers' apertures, .noise of the front end (`bench/model_noise.sp`) and of the starve devices with both rings' starve gates on the bias lines (`bench/model_starve.sp`); C_int set so the model's limit cycle matches the measured one; then the model at -3 dBFS with tones near 0.67 and 0.3 MHz, 4096 words, the worse tone again at the asymmetry's two-error bounds (2048 words), and an idle record (left out in mismatch samples) | sfdr_db, sndr_db (the worse tone), each tone's figures, sfdr_delta_minus_2se_db, sfdr_delta_plus_2se_db, delta_ps and delta_se_ps (also from each reading alone), idle_tone_dbfs, noise_uvrms, common_fm_noise_ppm, every model parameter |
+| decim | `bench/decim.py`, no corners: dowsa_logic against the model's decimator word for word on a tone, the calibration to both ends of each trim and with a tone applied until start, a calibration with ring P stopped after its start (cal_error and the reset codes), a three-edge start of 200 clocks, the reset test | failures, unknown_outputs, the codes found, invalid_words |
 | flow | `flow/run.py`, no corners: the stock ORFS flow on sky130hd to the routed design (`flow/config.mk`, `flow/constraint.sdc`), then OpenSTA at ss 1.60 V -40 C and ff 1.95 V -40 C separately, each with a 5 % derate and parasitics extracted from the routed design | setup_slack_ns, hold_slack_ns, drc_violations |
 | ring | `bench/ring.sp`, in `signoff/dowsa_vco_pair.toml`: the extracted pair alone on a fixture of kit diodes, its current searched to 33 states a clock | f_high_ratio, f_low_ratio, trim_code |
 
@@ -242,4 +248,4 @@ doc/records/cpu.csv): the CPU of a bench depends on the load on the machine as w
 | layout/ | The gdstk script of the ring pair and its picture |
 | signoff/ | dowsa.toml, dowsa_vco_pair.toml, the copies of the locked limits, the pending list |
 | tests/ | pytest cases, and tests/faults/ with the deliberate test-bug patches |
-| doc/ | datasheet.md and its plots, design_review.rst, design_notes.md, the crossed-corner and ss sweep results, the layout picture, records/ with the figures of the run that the datasheet cites |
+| doc/ | datasheet.md and its plots, design_review.rst, design_notes.md, the crossed-corner, ss sweep and linearity results, the layout picture, records/ with the figures of the run that the datasheet cites |

@@ -42,7 +42,10 @@ Design failures met on the way, with their cause and fix. Figures are from schem
 - **The other ring's ripple on the rails.** Each ring's transitions kick vbp through the starve devices' gate-drain capacitance, and the other ring's starve gates return it as rail current (3.3 uA at 765 MHz, tt). At ff this held the high level at plus and minus 1.2 % (30.4 ns). Decoupling of 7.2 pF on vbn and on vbp halves it (2.24 ns at ff).
 - **Settling attempts 4 to 6,** with the two-rail measurement, worst of the four steps at tt, ss and ff (vco bench settling run, 50 ns holds, schematic): as found 1.60, 1.51 and 30.4 ns; with 7.2 pF on vbn and vbp 1.59, 1.57 and 2.24 ns (kept); driver PMOS narrowed from 8 to 6 and 5 um so both rings' switch edges line up, which halved the vbp kick at tt (8 to 4 mV) and gave 1.65 and 1.58 ns at tt and ss (not kept); starve devices at L = 0.5 um with W halved, 2.06 ns at tt (not kept). The whole bench gives 1.69, 1.57 and 2.29 ns. What is left is the stage transition already under way at the control edge, whose supply pulse lasts one to two stage intervals and ends at the new level up to about 2 ns later at ff, plus the window's own stage interval (0.66 ns at the low level, tt). That floor follows from the low ring frequency whatever the drivers, clamps or bias lines do, so the row is out of reach with this measurement and ring.
 - **Unequal taps on the extraction.** The drawn pair's taps 7 and 14 carried 18 to 19 fF of fold and wrap wire against 8.4 fF on the others. The ring current then ripples at the ring frequency and its low harmonics by about 3 %, which no window of stage intervals removes, so the current never read settled (103.7 ns at tt, the whole record). Even 1 fF of imbalance on one tap gave 26 to 42 ns on the schematic. Taps 7 and 14 now take no capacitor and the others' grow from 2 to 2.12 um, which leaves every tap at 18.7 fF within 0.5 fF except ring P's tap 7 (17.3 fF). Ring N now reads 1.45 and 1.66 ns on the extraction at tt, and ring P still reads 67 and 103 ns.
-- **Ring reference raised for the drawn pair.** The extraction needs about a third more current than the schematic for the same frequencies, which left ss at code 28 of 31. The Vgs/R resistor is now 167 kOhm (was 205), so the codes are 11, 20 and 9 at tt, ss and ff in the ring deck.
+- **Tap 7 light and unequal neighbours.** Ring P's tap 7 carried 17.3 fF against 18.7 fF on the others, its rows sat beside the live replica while ring N's sat beside a dummy, and ring P's switch buses spanned four rows against ring N's two. A 1 um met1 plate on each ring's fold wire, a second live replica in ring N's rows (both drive vm, 31 uA more at tt), and ring N's buses run over ring P's rows bring every tap to 18.70 to 18.83 fF at tt and the switch nets to 131 fF. The extracted settling at tt now reads 1.51 to 1.82 ns for both rings (ring P read 98 and 100 ns).
+- **Tap loads that match only at tt.** Taps 7 and 14 carry wire only, while the other taps carry 8.4 fF of wire and a 10.4 fF MIM, and the MIM follows the R and C corner (12.24 fF at ss, 8.40 fF at ff) where the extracted wire does not. Taps 7 and 14 are therefore 1.9 to 2.1 fF off at ss and ff, and the ring current there still ripples by 1 to 1.5 % at the ring frequency's harmonics for the whole hold (vco bench, 55 to 102 ns). Every tap needs the same MIM and the same wire (a MIM on taps 7 and 14 as well, or matched wire with no MIM), which changes the pair's schematic and was not done.
+- **Even-order error from the unmatched pair.** On the former layout the DC runs at tt, read over whole PWM periods, gave an even part of P - N of 0.054 states a clock at plus and minus 75 % (HD2 of -50 dBc from three points, even_order 0.78 % at 50 %), with ring N about 0.09 states a clock under its line at zero input. With the matched pair the seven-point sweep at tt gives 0.013 states a clock and HD2 of -64.9 dBc, at the reading's own floor. The two layouts were not run side by side at ss and ff.
+- **Ring reference raised for the drawn pair.** The extraction needs about a third more current than the schematic for the same frequencies, which left ss at code 28 of 31. The Vgs/R resistor is now 167 kOhm (was 205), so the ring deck keeps codes 13, 25 and 11 at tt, ss and ff.
 - **Ring modes.** A three-edge start always fell to one edge within 17 to 93 clocks on the schematic (93 at ss, against 100 allowed) and within 6 clocks on the extraction at tt, so no device forcing a single edge was added.
 - **Settling read with 0.1 ns steps.** The windowed ring current rippled by 5 %. The settling run uses 20 ps steps.
 - **Short frequency runs at ss.** f_low at code 11 was lower than assumed, so a run caught fewer than 8 periods. The run now repeats once with a length set by the rate it saw.
@@ -88,6 +91,10 @@ Design failures met on the way, with their cause and fix. Figures are from schem
 - **A single step misjudged the rings' asymmetry.** The first model bench timed one up step and one down step of each ring from the feedback edge. Ring N read 0.08 ns more lag on its down step than its up step and ring P 0.01 ns, which the model turned into an even-order tone near -60 dBc (SFDR 62.5 and 60.4 dB at tt). The lag of a single step moves by 0.06 to 0.1 ns with the point of the stage transition at which the edge lands, and the comparator's ctlp and ctln edges are equally late on both steps (219 and 166 ps after the feedback at tt), so the difference was the reading's, not the rings'. The bench now averages four steps of each direction, at edges that land at different ring phases, and the same tt run gives 73.4 dB SFDR.
 - **The lag is read from the phase, not the current.** The ring current comes in pulses a stage interval apart, and the deficit of a window-averaged current after a step read 0.37 to 0.49 ns for a 0.3 ns pole in the synthetic tests. The bench now compares lines through the ring's state crossings before and after the edge (each crossing is one of 30 states), which reads a known pole to 0.02 ns. The current still gives the slow part, from its moments after 4 ns. A slow part longer than a third of the record is taken as none, because a drift of the whole record had read as a 222 ns tail.
 - **Bias-line noise multiplies the signal.** The starve devices of both rings mirror the same vbn and vbp, so the noise of the ring reference moves both rings' frequencies alike and multiplies P minus N. From .noise at tt it is 1.26e-3 rms in the band (the reference loop's xmnr3 and xmnr4, the master diode's flicker, xmpr1 and xmpo lead), with a corner near 2.4 MHz from the pair's decoupling. The model carries it as one relative noise on both rings with that corner, and it takes SNDR at tt from 61 to 58.7 dB at -3 dBFS. Two attempts to filter the lines were not kept: a 60 kOhm resistor from each master into the pair's 7.2 pF (noise 7e-4 rms) made the rings' bias settle in 10.3 us after the supply ramp at tt, and 40 and 25 kOhm still took 6.0 us at tt and 7.1 us at ss, against 5 us. Four times the current in the reference's output branch (xmnr4, xmpo) alone gave only 1.4 dB and was not kept either. A fix needs a filter that is bypassed while the bias starts, or a reference branch with more current.
+- **Bias-line noise carried in full.** The model turned the in-band rms into a white density and then filtered it with the fitted corner, so it carried 83 % of the power that .noise gave. The density is now sized so that the model's own held and filtered noise gives the .noise figure in the band. The starve deck also loads each line with every starve gate of both rings and the replica (62 gates), which moves the corner from 2.4 to 1.7 MHz and lowers the .noise figure by about 3.5 %. Carried in full, the noise costs about 1.2 dB of SNDR at tt (58.24 dB, model bench).
+- **Lag asymmetry from two PWM rates.** The response run continues with the comparator input ramped through its thresholds at about 31 and 46 MHz, and each ring's mean frequency over whole PWM periods gives its tau_down - tau_up. Each edge's lag moves by about 40 ps with where it lands in the ring's two-state cycle, and the states' offsets move with the level (7.8e-4 and 3.7e-4 cycles at the low and high level), so both are fitted. An error from the fit's residuals read 1 ps while overlapping windows differed by 3 to 7 ps, so the error is a jackknife over PWM periods. At ff the first rates put every edge at one landing phase and read 889 and 634 ps, so the rates are moved by a third of a two-state cycle from whole numbers, and a record whose edges land at one phase fails. Splitting the slow rate around the fast one (13.7 and 31 ps errors) and a quadratic drift term (17 to 55 ps) were tried and not kept. The error is 4.5 ps at tt and 2.2 ps at ff. At ss the rate set from the loop run's mean, 0.6 % high, left ring N's edges at nearly one phase and the error at 118 ps, so the model takes the steps' asymmetry where the error passes 10 ps.
+- **Clocked samplers in the lag runs.** One tt run with the samplers clocked cost 8.9 CPU-minutes against 2.7, and the SAFFs' kicks at 160 MHz broke the fit (errors of 170 to 420 ps), while the rings ran 0.6 % slower than with the 3.9 fF stand-in. The lag runs keep the stand-in.
+- **Third-order error of the rings at ss.** make linearity gives HD3 of -49.3 dBc at -3 dBFS at ss on transistors (floor -70.8 dBc) against -123 dBc in the model. The PWM duty itself has a third order of -81 dBc, so the error is in the rings' response: ring N runs 0.047 states a clock above its line when it dwells long at its high level (-75 % input) and 0.035 below it at -25 %. The mechanism is not found yet, and the model does not carry it.
 - **C_int from the delays alone was 27 % high.** The limit-cycle period T = 2 dv R_fb C / VDD + 2 (td_rise + td_fall) leaves out the op-amp's lag at 205 MHz GBW, so the model ran below the measured limit cycle. The bench now runs the model once at zero input and sets C_int from the slope of T against C_int, so the model's limit cycle matches the transistors' (2.26 pF at code 11 at tt, against 2.87 pF from the formula).
 - **The bias bench loaded the ring lines with 2 pF.** The ring pair carries 7.2 pF on each of vbn and vbp, and the bench had a 2 pF stand-in from before the decoupling was drawn. With the pair's decoupling and starve gates, the rings' bias settles in 3.8 us at ss against 2.4 us with the stand-in.
 
@@ -95,10 +102,12 @@ Design failures met on the way, with their cause and fix. Figures are from schem
 
 - **Half-clock read made the 4.6 % even-order error at ss.** The convert bench read each ring's word half a clock after its sampling edge, exactly when q was still falling at ss. A misread word shifts the decoded state, and at the high level a shift of more than 8 states wraps the advance and loses a cycle. Ring P's clock branch had one more stage, so its words fell later and the loss grew with the time ring P spent high. On the same ss waveforms a full-clock read gives 0.10 %. The bench now reads each word one full clock after its sampling edge, as the decimator captures it, and the ss sweep gives 0.08 to 0.12 % (make even-order).
 
+- **Phase at a PWM edge from a straight line.** The first phase reading drew a line between the state crossings on either side of each PWM edge, which was off by 7.5e-4 of P - N on a synthetic ramp, because the ring changes its rate at the edge. The state interval around the edge is now split between the rates of the intervals on either side, which reads the synthetic ramps exactly.
+- **Whole-period readings still wander.** Read over whole PWM periods, P + N still differs by 0.01 to 0.06 states a clock between the halves of one 120-clock run (up to 0.18 %), so the common change that the plan budgets at 0.05 % is not resolved by these runs (tt +0.15 to +0.19 % at 50 and 75 %, ss and ff within 0.12 %). The same scatter sets the floor of make linearity's HD2 and HD3, about -61 dBc at tt and -70 to -80 dBc at ss and ff.
 - **Settling run forty times too slow.** A transient saved only over its last 0.2 ns shrinks ngspice's default step limit to a fiftieth of that span, 4 ps, so 24 clocks of the whole converter took over 9 CPU-minutes. The settling run now gives the step limit explicitly, and takes about 3 minutes.
 - **PWM bench stopped by a loop that runs slowly.** With the comparator fault planted, the ss drift runs gave too few periods, and picking the worst of no figures ended the bench with an error, which the fault check cannot count as a catch. The bench now reruns a slow loop long enough for 8 periods and leaves out a figure it cannot measure, so that figure's row fails.
 - **vco bench timed out in a CI run.** On the extracted pair the vco bench takes about 15 CPU-minutes a corner (the 325 ns settling run with 30 idle SAFFs alone takes 4), and in a clean-clone CI run with other simulations on the machine it passed signoff's default time-out of 30 minutes at tt, so every row of the bench went unmeasured. The bench now has 40 minutes.
-- **Even-order part at the resolution of the DC runs.** A DC run resolves each ring's mean advance to one state in its 86 clocks, and its single output word also carries a residue of the limit cycle, so the three codes scatter by a few hundred to about 2000 LSB. That is about 0.5 % of the half-scale step, the row's own limit: the CI run read 0.95, 0.05 and 0.20 % at tt, ss and ff, where the mean advances of the same tt runs give 0.54 %. The 4.6 % error at ss is gone, but the 0.5 % row needs longer runs or the mean of several output words to be judged.
+- **Even-order part at the resolution of the DC runs.** A DC run resolves each ring's mean advance to one state in its 86 clocks, and its single output word also carries a residue of the limit cycle, so the three codes scatter by a few hundred to about 2000 LSB, about 0.5 % of the half-scale step. even_order_pct now comes from P - N over whole PWM periods, and the code figure is printed as even_order_codes_pct.
 
 
 ## CPU
