@@ -246,11 +246,12 @@ a reading of the CI budget work and of the DC runs decoded clock by clock.
        integrator's slope at two PWM rates (near 31 and 46 MHz). Each ring's mean frequency over whole PWM
        periods comes from a fit of its state crossings with the landing phase's own lag and the states'
        offsets, and its slope against the rate gives τ_down - τ_up. The error is a jackknife over PWM
-       periods. Where it exceeds 10 ps the model takes the steps' asymmetry and says so.
+       periods. The model takes this reading and the four steps a direction combined by their errors.
      - ``tests/test_lags.py`` (synthetic rings whose poles differ by 5 ps in both signs read back within
        2 ps, too few periods and a single landing phase refused); model bench (delta_ps, delta_se_ps and
-       the SFDR at Δ plus and minus two errors, every corner and sample). The 3 ps error is reached at ff
-       only, and the reading fails at ss, which the pending list says.
+       the SFDR at Δ plus and minus two errors, every corner and sample). The two-rate reading's error is
+       4.8, 8.9 and 5.5 ps at tt, ss and ff, not the 3 ps planned, and larger in mismatch samples, which
+       the pending list says.
    * - 21
      - The model carried 83 % of the bias-line noise power that .noise gave, and model_starve.sp loaded
        vbn and vbp with the decoupling alone.

@@ -92,7 +92,7 @@ Design failures met on the way, with their cause and fix. Figures are from schem
 - **The lag is read from the phase, not the current.** The ring current comes in pulses a stage interval apart, and the deficit of a window-averaged current after a step read 0.37 to 0.49 ns for a 0.3 ns pole in the synthetic tests. The bench now compares lines through the ring's state crossings before and after the edge (each crossing is one of 30 states), which reads a known pole to 0.02 ns. The current still gives the slow part, from its moments after 4 ns. A slow part longer than a third of the record is taken as none, because a drift of the whole record had read as a 222 ns tail.
 - **Bias-line noise multiplies the signal.** The starve devices of both rings mirror the same vbn and vbp, so the noise of the ring reference moves both rings' frequencies alike and multiplies P minus N. From .noise at tt it is 1.26e-3 rms in the band (the reference loop's xmnr3 and xmnr4, the master diode's flicker, xmpr1 and xmpo lead), with a corner near 2.4 MHz from the pair's decoupling. The model carries it as one relative noise on both rings with that corner, and it takes SNDR at tt from 61 to 58.7 dB at -3 dBFS. Two attempts to filter the lines were not kept: a 60 kOhm resistor from each master into the pair's 7.2 pF (noise 7e-4 rms) made the rings' bias settle in 10.3 us after the supply ramp at tt, and 40 and 25 kOhm still took 6.0 us at tt and 7.1 us at ss, against 5 us. Four times the current in the reference's output branch (xmnr4, xmpo) alone gave only 1.4 dB and was not kept either. A fix needs a filter that is bypassed while the bias starts, or a reference branch with more current.
 - **Bias-line noise carried in full.** The model turned the in-band rms into a white density and then filtered it with the fitted corner, so it carried 83 % of the power that .noise gave. The density is now sized so that the model's own held and filtered noise gives the .noise figure in the band. The starve deck also loads each line with every starve gate of both rings and the replica (62 gates), which moves the corner from 2.4 to 1.7 MHz and lowers the .noise figure by about 3.5 %. Carried in full, the noise costs about 1.2 dB of SNDR at tt (58.24 dB, model bench).
-- **Lag asymmetry from two PWM rates.** The response run continues with the comparator input ramped through its thresholds at about 31 and 46 MHz, and each ring's mean frequency over whole PWM periods gives its tau_down - tau_up. Each edge's lag moves by about 40 ps with where it lands in the ring's two-state cycle, and the states' offsets move with the level (7.8e-4 and 3.7e-4 cycles at the low and high level), so both are fitted. An error from the fit's residuals read 1 ps while overlapping windows differed by 3 to 7 ps, so the error is a jackknife over PWM periods. At ff the first rates put every edge at one landing phase and read 889 and 634 ps, so the rates are moved by a third of a two-state cycle from whole numbers, and a record whose edges land at one phase fails. Splitting the slow rate around the fast one (13.7 and 31 ps errors) and a quadratic drift term (17 to 55 ps) were tried and not kept. The error is 4.5 ps at tt and 2.2 ps at ff. At ss the rate set from the loop run's mean, 0.6 % high, left ring N's edges at nearly one phase and the error at 118 ps, so the model takes the steps' asymmetry where the error passes 10 ps.
+- **Lag asymmetry from two PWM rates.** The response run continues with the comparator input ramped through its thresholds at about 31 and 46 MHz, and each ring's mean frequency over whole PWM periods gives its tau_down - tau_up. Each edge's lag moves by about 40 ps with where it lands in the ring's two-state cycle, and the states' offsets move with the level (7.8e-4 and 3.7e-4 cycles at the low and high level), so both are fitted. An error from the fit's residuals read 1 ps while overlapping windows differed by 3 to 7 ps, so the error is a jackknife over PWM periods. At ff the first rates put every edge at one landing phase and read 889 and 634 ps, so the rates are moved by a third of a two-state cycle from whole numbers, and a record whose edges land at one phase fails. Splitting the slow rate around the fast one (13.7 and 31 ps errors) and a quadratic drift term (17 to 55 ps) were tried and not kept. At ss the rate set from the loop run's mean, 0.6 % high, left ring N's edges at nearly one phase and the error at 118 ps. A first rule gave the model the steps' asymmetry wherever the two-rate error passed 10 ps, with two steps a direction; in the mismatch samples those steps read 50 to 110 ps of error, and four of six samples fell below 66 dB on that noise alone. The steps are back to four a direction with the standard error of their mean, and the model takes both readings combined by their errors: -9.9 +- 4.2, -3.4 +- 9.1 and -10.9 +- 8.9 ps at tt, ss and ff (two-rate errors 4.8, 8.9 and 5.5 ps). Lengthening the steps moved the two-rate reading at ff from 17.3 +- 2.2 to -10.5 +- 5.5 ps, more than its error, so the jackknife understates the reading's real uncertainty. Mismatch sample 1 reads -54.6 +- 13.2 ps, where both readings agree, and its SFDR is 62.91 dB against the 66 dB row.
 - **Clocked samplers in the lag runs.** One tt run with the samplers clocked cost 8.9 CPU-minutes against 2.7, and the SAFFs' kicks at 160 MHz broke the fit (errors of 170 to 420 ps), while the rings ran 0.6 % slower than with the 3.9 fF stand-in. The lag runs keep the stand-in.
 - **Third-order error of the rings at ss.** make linearity gives HD3 of -49.3 dBc at -3 dBFS at ss on transistors (floor -70.8 dBc) against -123 dBc in the model. The PWM duty itself has a third order of -81 dBc, so the error is in the rings' response: ring N runs 0.047 states a clock above its line when it dwells long at its high level (-75 % input) and 0.035 below it at -25 %. The mechanism is not found yet, and the model does not carry it.
 - **C_int from the delays alone was 27 % high.** The limit-cycle period T = 2 dv R_fb C / VDD + 2 (td_rise + td_fall) leaves out the op-amp's lag at 205 MHz GBW, so the model ran below the measured limit cycle. The bench now runs the model once at zero input and sets C_int from the slope of T against C_int, so the model's limit cycle matches the transistors' (2.26 pF at code 11 at tt, against 2.87 pF from the formula).
@@ -130,3 +130,5 @@ A clean-clone CI run took 511 to 674 CPU-minutes, which a 2-core machine could n
 - **Operating points.** Every deck that holds the bias and front end spends 3 to 13 CPU-seconds in dynamic gmin stepping before its transient. A full set of node voltages from a converged run as .nodeset cut it to 0.4 s, but a set typed from tt did not help at ss, and the bias and comparator nodes alone did not help at tt, so none was kept.
 - **Bypass and step options in the DC runs were not kept.** option bypass=1 saved 11 to 22 % but raised the rings' summed advance by up to 1.1 % and the latest tapq change by 5 %. A 1 ns step limit gave fewer accepted points and more rejected ones at the same cost, 50 ps was slower, and gear integration was slower. About 80 % of a DC run is device evaluation, at about 95 accepted points a clock.
 - **Offset reading scattered.** The untrimmed offset at tt read 13.3 mV at TRIM_VCO 11 and 3.2 mV at 14, and the same waveform moved between -18 and +7 mV with the window it was read over, because each ring's mean frequency was taken over the span of its own edges, which holds no whole number of PWM periods. Its resolution was about 10 mV, close to the 12.2 mV sigma that the mismatch samples print. Each ring's mean is now its two fitted levels weighted by the duty over whole PWM periods (`loop.mean_frequencies`), and the loop run at (8, 14) at tt reads -1.70 and -1.64 mV with 20 and 50 ns skipped, where the former reading gave 6.08 and 3.25 mV. The sigma over the six mismatch samples is now 2.9 mV, against 12.2 mV with the former reading.
+- **A BLAS thread for every core in every Python process.** numpy's OpenBLAS started one thread a core inside each pytest worker and each bench, so the lag fits' least squares took 16.6 CPU-seconds for 1.9 of work, and the whole pytest run took 394 s on 4 workers beside other simulations. OPENBLAS_NUM_THREADS and OMP_NUM_THREADS are 1 in the Makefile and in every command bench of signoff/dowsa.toml, which brings pytest to about 2.5 CPU-minutes on 8 workers. The noise test runs the model for 1024 words instead of 2048 (63 CPU-seconds), and still gives back the in-band rms within 4 %.
+- **The lag runs' cost.** On a quiet machine the model bench at tt took 5.07 CPU-minutes before the two-rate runs and 6.12 after (ring pair run 1.19 to 1.98, Icarus 1.91 to 2.23 with the two runs at the asymmetry's bounds). A mismatch sample leaves out the idle record (about 0.7). The convert bench's own ring pair run adds about 1.8 at each corner (29.26 and 29.69 CPU-minutes at tt, single runs on a shared machine).
