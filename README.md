@@ -19,8 +19,8 @@ distortion. Sense-amplifier flip-flops sample the 30 ring taps, and a sinc2 deci
 
 The ring pair is drawn and every bench simulates its extraction; the bias, op-amp, comparator and SAFF
 are schematics with estimated wire loads. Every figure below comes from one clean-clone `bash .ci/run` of
-commit 4546da3 with HOME empty (exit 0; SIGNOFF OPEN for signoff/dowsa.toml, SIGNOFF PASS for the ring
-pair's own configuration), at the three locked corners: tt 1.80 V 27 C, ss 1.71 V -40 C with high R and C,
+commit 7876690 with HOME empty (exit 0; SIGNOFF OPEN for signoff/dowsa.toml, SIGNOFF PASS for the ring
+pair's own configuration; 47.2 minutes and 293.1 CPU-minutes on 8 cores), at the three locked corners: tt 1.80 V 27 C, ss 1.71 V -40 C with high R and C,
 ff 1.89 V 85 C with low R and C. doc/records holds that run's figures, and doc/datasheet.md is made from
 them. Model figures come from the real-number model with the parameters that the model bench measured on
 the blocks at the same corner; the logic's come from Icarus and from the routed design. Each trim is found
@@ -28,65 +28,77 @@ at its corner by the rule that the calibration logic applies, from a run at code
 
 | Row | Limit | tt | ss | ff | Bench | Source | State |
 |---|---|---|---|---|---|---|---|
-| Convert: least code step, DC at -50 %, 0, +50 % | 1 LSB min | 171070 | 149641 | 194470 | convert | schematic, pair extracted | met |
-| Convert: codes at -50 %, 0, +50 % | | -172466, 1898, 172968 | -149594, 47, 150550 | -194407, 63, 194875 | convert | schematic, pair extracted | |
-| Gain against the model (slope from -50 to +50 %) | 3 % max | 0.10 | -0.17 | -0.05 | convert | transistors against model | met |
-| Limit cycle at zero input, trimmed | 24 MHz min | 45.67 | 45.92 | 45.62 | pwm | schematic, pair extracted | met |
-| Distance of fclk / f_lc from an integer | 0.1 min | 0.497 | 0.484 | 0.493 | pwm | schematic, pair extracted | met |
-| Low ring over fclk | 0.2 min | 0.339 | 0.379 | 0.300 | vco | extracted | met |
-| High ring over fclk | 0.9 max | 0.759 | 0.722 | 0.806 | vco | extracted | met |
-| High ring, ring pair alone (own configuration) | 0.9 max | 0.755 | 0.724 | 0.801 | ring | extracted | met |
-| Ring current within 1 % after a level step | 1 ns max | 100.3 (ring N 1.70) | 102.4 | 100.9 | vco | extracted | open, out of reach |
+| Convert: least code step, DC at -50 %, 0, +50 % | 1 LSB min | 172283 | 149386 | 193884 | convert | schematic, pair extracted | met |
+| Convert: codes at -50 %, 0, +50 % | | -172284, -1, 172677 | -149434, -48, 149649 | -194234, -350, 193722 | convert | schematic, pair extracted | |
+| Gain against the model (slope from -50 to +50 %), the model's rings from the pair's own runs | 3 % max | -0.46 | 0.08 | -1.52 | convert | transistors against model | met |
+| The same against a model with levels fitted to the DC runs (printed) | | 0.85 | 0.47 | 0.66 | convert | transistors against model | printed |
+| Limit cycle at zero input, trimmed | 24 MHz min | 45.68 | 45.85 | 45.62 | pwm | schematic, pair extracted | met |
+| Distance of fclk / f_lc from an integer | 0.1 min | 0.498 | 0.490 | 0.493 | pwm | schematic, pair extracted | met |
+| Low ring over fclk | 0.2 min | 0.338 | 0.378 | 0.299 | vco | extracted | met |
+| High ring over fclk | 0.9 max | 0.757 | 0.720 | 0.803 | vco | extracted | met |
+| High ring, ring pair alone (own configuration) | 0.9 max | 0.754 | 0.723 | 0.800 | ring | extracted | met |
+| Ring current within 1 % after a level step | 1 ns max | 1.82 (both rings 1.51 to 1.82) | 101.1 | 102.0 | vco | extracted | open, out of reach |
 | Phase margin, differential loop, TRIM_LC 0 and 31 | 55 deg min | 70.7 | 86.2 | 60.2 | integ | schematic | met |
 | Phase margin, common-mode loop, TRIM_LC 0 and 31 | 55 deg min | 67.1 | 69.2 | 64.1 | integ | schematic | met |
 | Bias start-up from a supply ramp, ring lines included | 5 us max | 3.12 | 3.83 | 2.63 | bias | schematic | met |
-| Power without the decimator | 4.5 mW max (tt) | 3.60 | 2.70 | 4.89 | convert | schematic, pair extracted | met at tt |
-| SFDR at -3 dBFS, worse of 0.67 and 0.3 MHz | 66 dB min | 73.6 | 67.6 | 81.9 | model | model | met |
-| SNDR at -3 dBFS, worse of 0.67 and 0.3 MHz | 58 dB min | 58.56 | 58.77 | 58.59 | model | model, noise estimated | met |
-| SFDR, 6 mismatch samples at tt | 66 dB min | 66.2 to 71.5 | | | model | model | met |
-| SFDR and SNDR stretch | 72 and 62 dB (stretch) | | | | model | model | SFDR met at tt and ff, SNDR not met |
+| Power without the decimator | 4.5 mW max (tt) | 3.66 | 2.72 | 4.98 | convert | schematic, pair extracted | met at tt |
+| SFDR at -3 dBFS, worse of 0.67 and 0.3 MHz | 66 dB min | 79.0 | 82.0 | 78.3 | model | model | met |
+| SFDR with the lag asymmetry moved by minus and plus two standard errors (printed) | | 73.8 and 78.9 | 73.1 and 75.7 | 69.6 and 78.8 | model | model | printed |
+| Lag asymmetry Δ in the model, with its standard error (printed) | | -9.9 +- 4.2 ps | -3.4 +- 9.1 ps | -10.9 +- 8.9 ps | model | extracted pair | printed |
+| SNDR at -3 dBFS, worse of 0.67 and 0.3 MHz | 58 dB min | 58.33 | 58.69 | 58.23 | model | model, noise estimated | met |
+| SFDR, 6 mismatch samples at tt | 66 dB min | 62.9 to 77.6 | | | model | model | missed at sample 1, pending |
+| SFDR and SNDR stretch | 72 and 62 dB (stretch) | | | | model | model | SFDR met at every corner, SNDR not met |
 | In-band input-referred noise, estimate from .noise | printed | 51.8 uV | 52.3 uV | 48.8 uV | model | .noise | printed |
-| Input offset, untrimmed, sigma of 6 mismatch samples | printed | 2.9 mV | | | pwm | schematic, pair extracted | printed |
+| Input offset, untrimmed, sigma of 6 mismatch samples | printed | 1.8 mV | | | pwm | schematic, pair extracted | printed |
 | Decimator against the model, word for word | 0 failures | 0 of 1958 words | | | decim | RTL | met |
 | Reset test, unknown output bits | 0 | 0 | | | decim | RTL | met |
-| Setup slack at 160 MHz, ss 1.60 V -40 C, 5 % derate | 0 ns min | 0.92 | | | flow | routed logic | met |
-| Hold slack, ff 1.95 V -40 C, 5 % derate | 0 ns min | 0.18 | | | flow | routed logic | met |
+| Setup slack at 160 MHz, ss 1.60 V -40 C, 5 % derate | 0 ns min | 0.43 | | | flow | routed logic | met |
+| Hold slack, ff 1.95 V -40 C, 5 % derate | 0 ns min | 0.17 | | | flow | routed logic | met |
 | Routing violations | 0 | 0 | | | flow | routed logic | met |
 
 The model's SNDR is set by quantization with the comb and stagger (about 61 dB at these parameters) and by
-the estimated noise of the ring bias lines, which moves both rings alike and so multiplies the signal
-(1.2e-3 rms in the band from .noise, corner near 2.4 MHz). The front end adds 34 uV. The tones alone give
-58.56 and 59.21 dB at 0.67 and 0.3 MHz at tt, and the idle record's largest in-band tone is -80.3, -70.0
-and -78.7 dBFS at tt, ss and ff. The SFDR of mismatch sample 4 is 66.19 dB, 0.19 dB over its row, and the
-model's SFDR moves by a few tenths of a dB with a 0.01 % change of the measured limit cycle, so that row has
-no margin yet (design notes, CPU). Two filters on the bias lines were tried and not kept (design notes, Model).
+the estimated noise of the ring bias lines, which moves both rings alike and so multiplies the signal. The
+model now carries that noise in full: 1.22e-3 rms in the band at tt from .noise, with both rings' starve
+gates on the lines and a corner near 1.7 MHz. The front end adds 34 uV. The tones alone give 58.33 and 58.82 dB
+at 0.67 and 0.3 MHz at tt, and the idle record's largest in-band tone is -77.6, -69.8 and -80.7 dBFS at tt, ss
+and ff. The model's SFDR is set by the rings' lag asymmetry, which the model bench reads from the ring pair
+driven at two PWM rates and from four level steps a direction, combined by their errors. Mismatch sample 1
+reads -54.6 +- 13.2 ps, with both readings agreeing, and its SFDR is 62.9 dB against the 66 dB row, which
+stands in the pending list.
+
+Read over whole PWM periods, the transistors' P + N changes by +0.15, -0.01 and -0.05 % from zero to plus and
+minus 50 % at tt, ss and ff, within the 0.01 to 0.04 states a clock that each run's halves differ by, and the
+even-order part of P - N is 0.19, 0.01 and 0.21 % (row met). `make linearity` (doc/linearity.md) fits the
+static transfer from seven inputs at each corner: on transistors it gives HD3 of -49.3 dBc at -3 dBFS at ss,
+well above the -71 dBc that the reading resolves there, while the model gives -123 dBc. The model that the
+SFDR row is judged on therefore lacks a third-order error of the rings at ss, which the pending list states.
 
 The three planted faults are caught: the comparator's cross pair wired as diodes (lc_freq), the ctln
-driver's PMOS drawn with L = 1.5 um (model_sfdr; `signoff sim` of the model bench at tt on a patched copy gave 27.9 dB) and the advance kept modulo 32 in the RTL
+driver's PMOS drawn with L = 1.5 um (model_sfdr; `signoff sim` of the model bench at tt on a patched copy gave 27.97 dB) and the advance kept modulo 32 in the RTL
 (decim_bench). The layout fault of the pair's own configuration is caught by LVS.
 
 The project adds rows of its own, from the reviews of the plan and of the first cut:
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|
-| High ring at the other supply and temperature extreme, code kept | 0.9 max | 0.765 | 0.822 | 0.806 | vco | met |
-| Low ring at the other extreme, code kept | 0.2 min | 0.307 | 0.379 | 0.300 | vco | met |
-| Limit-cycle distance at the other extreme, code kept | 0.1 min | 0.012 | 0.018 | 0.425 | pwm | open, out of reach |
-| Clocks to 64 valid words from a three-edge start | 100 max | 8 | 22 | 4 | vco | met |
-| Latest sampled-tap change after its sampling edge | 2.8 ns max | 1.36 | 3.73 | 0.85 | convert | open at ss |
+| High ring at the other supply and temperature extreme, code kept | 0.9 max | 0.763 | 0.820 | 0.803 | vco | met |
+| Low ring at the other extreme, code kept | 0.2 min | 0.307 | 0.378 | 0.299 | vco | met |
+| Limit-cycle distance at the other extreme, code kept | 0.1 min | 0.012 | 0.017 | 0.425 | pwm | open, out of reach |
+| Clocks to 64 valid words from a three-edge start | 100 max | 10 | 29 | 4 | vco | met |
+| Latest sampled-tap change after its sampling edge | 2.8 ns max | 1.34 | 3.49 | 0.88 | convert | open at ss |
 | Sampled words with more or less than one edge | 0 | 0 | 0 | 0 | convert | met |
-| Even-order part of the three DC codes | 0.5 % max | 0.95 | 0.29 | 0.09 | convert | open, see pending |
-| Wrong SAFF decisions near rising and falling crossings (of about 280) | 0 | 0 and 2 | 6 and 4 | 1 and 1 | vco | open |
+| Even-order part of P - N over whole PWM periods at -50 %, 0, +50 % | 0.5 % max | 0.19 | 0.01 | 0.21 | convert | met |
+| Wrong SAFF decisions near rising and falling crossings (of about 280) | 0 | 2 and 1 | 6 and 3 | 0 and 1 | vco | open |
 | Worst deviation of TRIM_VCO from (16 + code) / 27 | 3 % max | 0.60 | 0.41 | 0.91 | trim | met |
 | TRIM_VCO monotonic | 1 | 1 | 1 | 1 | trim | met |
-| Lower low ring, code 11, 6 mismatch samples | 0.2 min | 0.274 | | | mismatch | met |
-| Higher high ring, code 11, 6 mismatch samples | 0.9 max | 0.758 | | | mismatch | met |
-| Ring P against ring N, sigma of 6 samples, low and high level (printed) | | 0.29 and 0.24 % | | | mismatch | printed |
+| Lower low ring, code 11, 6 mismatch samples | 0.2 min | 0.273 | | | mismatch | met |
+| Higher high ring, code 11, 6 mismatch samples | 0.9 max | 0.756 | | | mismatch | met |
+| Ring P against ring N, sigma of 6 samples, low and high level (printed) | | 0.29 and 0.25 % | | | mismatch | printed |
 | Invalid sampled words, 6 mismatch samples | 0 | 0 | | | mismatch | met |
 
 The samplers' aperture delays for rising and falling tap crossings, which the model takes, are 81 and 84,
 215 and 191, and 43 and 50 ps at tt, ss and ff (model bench, ring P's SAFFs on taps 0 and 2), each known to
-about 25 ps at ss. The sampled taps change 0.74 to 3.73 ns after their sampling edge over the corners
+about 25 ps at ss. The sampled taps change 0.74 to 3.49 ns after their sampling edge over the corners
 (convert bench), and the flow uses 0.74 and 3.74 ns as input delays.
 
 Each block's shortest bench also ran once at eleven crossed corners of process, supply, temperature and
@@ -210,29 +222,30 @@ is near +-410000 LSB at 1.8 V.
 ## CPU
 
 CPU minutes of each bench (ngspice, Icarus and OpenROAD, one thread a run, and the bench's own Python) from the
-clean-clone `bash .ci/run` of 21e74e3, which had the machine to itself. Every command bench prints its own
-cpu_total_min, and `make record` keeps them with the whole run's time in doc/records/cpu.csv. 21e74e3 differs
-from the head in its loop runs, which skipped 20 ns instead of 50 and stopped at 240 ns instead of 270 (about
-12 % more for each loop run, some 3 CPU-minutes in all), in the flow's greatest input delay and in the pending list.
+clean-clone `bash .ci/run` of 7876690 on 8 cores, which took 47.2 minutes and 293.1 CPU-minutes in all (spec
+check 2062 s, faults 556 s). Every command bench prints its own cpu_total_min, and `make record` keeps them with
+the whole run's time in doc/records/cpu.csv. The machine was loaded to 13 to 16 during the spec check, and the CPU
+of a bench rises with the load (the same benches took 35 to 47 % more CPU in a loaded run than in a quiet one),
+so the table compares with single-corner runs at tt on the same machine, before and after the work of this
+version.
 
-| Bench | Runs | CPU a run | CPU in all | Before this version (f2381d0) |
+| Bench | Runs | CPU a run | CPU in all | At tt, same machine, before and after |
 |---|---|---|---|---|
-| convert: trims 1.1 to 1.8, settling 1.0 to 2.0, op-amp and comparator 0.2, three DC runs of 7.7 to 7.9, model 0.02 | 3 corners | 25.3 to 27.4 | 78.1 | 43.8 to 45.9 |
-| model: trims 1.2 to 2.2, ring responses 1.5 to 1.9, apertures 0.8 to 0.9, other decks 0.2, Icarus 2.1 to 2.2 | 3 corners, 6 samples | 5.6 to 7.3 | 58.9 | 16.6 to 19.9 |
-| vco: search 0.9 to 1.2, settling 3.7 to 3.8, three-edge start 1.4, aperture 0.9, sampling 0.9, held and drift runs 1.5 | 3 corners | 8.9 to 9.5 | 27.6 | about 15 |
-| pwm: trims, drift runs (one loop run at code 11 a sample) | 3 corners, 6 samples | 0.6 to 3.4 | 12.0 | 5.6 to 6.8 a corner |
-| mismatch | 6 samples | 1.8 to 2.2 | 12.0 | 4.3 to 5.9 |
-| flow: stock ORFS to the routed design and OpenSTA at two corners | 1 | 8.7 | 8.7 | 12.6 |
-| decim | 1 | 0.6 | 0.6 | 0.6 |
-| faults: the model bench at three corners, pwm at three, decim, and the pair's LVS | | | about 20 | 15 minutes of wall time |
-| pytest (every core), tables, layout, RTL checks, the bias, trim and integ decks, the pair's configuration | | | about 4 | |
-| Whole run | | | 222.3 | 511 |
+| convert: trims, settling, the ring pair's run (new), op-amp and comparator, three DC runs, model | 3 corners | 30.9 to 33.2 | 95.2 | 29.26 and 29.69 |
+| model: trims, the ring pair's run with the two PWM rates, apertures, other decks, Icarus with the two runs at the asymmetry's bounds (idle record left out in samples) | 3 corners, 6 samples | 9.0 to 11.5 | 91.3 | 5.07 and 6.12 (quiet machine) |
+| vco | 3 corners | 8.8 to 9.3 | 27.2 | 9.07 and 8.76 |
+| pwm | 3 corners, 6 samples | 0.7 to 3.6 | 14.4 | |
+| mismatch | 6 samples | 2.5 to 3.1 | 17.0 | |
+| flow | 1 | 12.2 | 12.2 | 12.49 (with cal_error) |
+| decim | 1 | 0.8 | 0.8 | 0.8 |
+| faults: the model bench at three corners, pwm at three, decim, and the pair's LVS | | | about 30 | |
+| pytest (every core, one BLAS thread a process), tables, layout, tap loads, RTL checks, the bias, trim and integ decks, the pair's configuration | | | about 5 | |
+| Whole run | | | 293.1 | |
 
-The whole run took 35.2 minutes of wall time on 8 cores (spec check 1639 s, faults 334 s, the pair's
-configuration 1.5 minutes). `.ci/run` prints the whole run's wall and CPU time as its last line. The clean-clone
-run of 4546da3 behind the results above shared the machine with another CI run for much of its time, so the
-same benches took 35 to 47 % more CPU there (324.4 CPU-minutes and 52.5 minutes in all, kept in
-doc/records/cpu.csv): the CPU of a bench depends on the load on the machine as well as on its work.
+The clean-clone run of 21e74e3 took 222.3 CPU-minutes on another machine with nothing else running, and the
+same code took 293 on a third. From the single-corner runs above, this version adds about 1.05 CPU-minutes to a
+model run at a corner (about 0.4 in a sample, which leaves out the idle record) and about 1.8 to a convert run,
+some 14 CPU-minutes in a whole run with the model fault's three reruns.
 
 ## Folders
 

@@ -8,7 +8,7 @@ Sense-amplifier flip-flops sample the 30 ring taps, and the decimator (comb of 4
 sinc2 by 40) delivers 20-bit words at 4 MS/s. Two 5-bit trims, set by the calibration logic after reset, hold
 the limit cycle near fclk / 3.5 and the rings inside 0.2 to 0.9 fclk.
 
-At -3 dBFS the model gives 58.56 dB SNDR and 73.64 dB SFDR at tt in a 2 MHz band.
+At -3 dBFS the model gives 58.33 dB SNDR and 79.02 dB SFDR at tt in a 2 MHz band.
 
 ## Pins
 
@@ -58,49 +58,49 @@ is untrimmed. In-band noise is an estimate from .noise, because ngspice's transi
 
 | Figure | Limit | Unit | tt | ss | ff | Samples or one run | Source |
 |---|---|---|---|---|---|---|---|
-| Whole ADC on transistors, DC at -50%, 0, +50% FS: least code step (typical) | >= 1 | LSB | 171070 |  |  |  | schematic, ring pair extracted |
-| Whole ADC on transistors, DC at -50%, 0, +50% FS: least code step | >= 1 | LSB | 171070 | 149641 | 194470 |  | schematic, ring pair extracted |
-| Transistor gain against the model at the same corner | <= 3 | % | 0.096 | -0.1675 | -0.0539 |  | schematic, ring pair extracted |
-| PWM limit-cycle frequency at zero input (transistors) | >= 24 | MHz | 45.67 | 45.92 | 45.62 |  | schematic, ring pair extracted |
-| Distance of fclk / f_lc from the nearest integer, so the limit-cycle tone aliases outside 2 MHz | >= 0.1 |  | 0.4967 | 0.484 | 0.4927 |  | schematic, ring pair extracted |
-| Low ring frequency over the clock, extracted | >= 0.2 | x fclk | 0.3388 | 0.3787 | 0.2999 |  | schematic, ring pair extracted |
-| High ring frequency over the clock, extracted | <= 0.9 | x fclk | 0.7592 | 0.7215 | 0.8056 |  | schematic, ring pair extracted |
-| Ring supply current within 1% after a level step, extracted | <= 1 | ns | 100.3 | 102.4 | 100.9 |  | schematic, ring pair extracted |
+| Whole ADC on transistors, DC at -50%, 0, +50% FS: least code step (typical) | >= 1 | LSB | 172283 |  |  |  | schematic, ring pair extracted |
+| Whole ADC on transistors, DC at -50%, 0, +50% FS: least code step | >= 1 | LSB | 172283 | 149386 | 193884 |  | schematic, ring pair extracted |
+| Transistor gain against the model at the same corner | <= 3 | % | -0.4568 | 0.0814 | -1.519 |  | schematic, ring pair extracted |
+| PWM limit-cycle frequency at zero input (transistors) | >= 24 | MHz | 45.68 | 45.85 | 45.62 |  | schematic, ring pair extracted |
+| Distance of fclk / f_lc from the nearest integer, so the limit-cycle tone aliases outside 2 MHz | >= 0.1 |  | 0.4975 | 0.4898 | 0.4931 |  | schematic, ring pair extracted |
+| Low ring frequency over the clock, extracted | >= 0.2 | x fclk | 0.3383 | 0.3782 | 0.2994 |  | schematic, ring pair extracted |
+| High ring frequency over the clock, extracted | <= 0.9 | x fclk | 0.7574 | 0.72 | 0.8034 |  | schematic, ring pair extracted |
+| Ring supply current within 1% after a level step, extracted | <= 1 | ns | 1.817 | 101.1 | 102 |  | schematic, ring pair extracted |
 | Op-amp phase margin in the integrator, differential loop | >= 55 | deg | 70.7 | 86.2 | 60.17 |  | schematic |
 | Op-amp phase margin in the integrator, common-mode loop | >= 55 | deg | 67.08 | 69.2 | 64.08 |  | schematic |
 | Bias current within 1% of final after the supply ramp | <= 5 | us | 3.122 | 3.829 | 2.633 |  | schematic |
-| SFDR of the model with this corner's block parameters | >= 66 | dB | 73.64 | 67.63 | 81.93 |  | model |
-| SNDR of the model with this corner's block parameters, noise estimated from .noise | >= 58 | dB | 58.56 | 58.77 | 58.59 |  | model |
-| SFDR of the model with block parameters from mismatch samples | >= 66 | dB |  |  |  | 66.19 to 71.5 (6) | model |
-| SFDR stretch goal (model) | >= 72 (stretch) | dB | 73.64 | 67.63 | 81.93 |  | model |
-| SNDR stretch goal (model) | >= 62 (stretch) | dB | 58.56 | 58.77 | 58.59 |  | model |
-| In-band input-referred noise, an estimate from .noise | printed (stretch) | uVrms | 51.76 | 52.3 | 48.8 |  | model |
-| Input offset, untrimmed, sigma over mismatch samples | printed (stretch) | mV |  |  |  | 2.949 | schematic, ring pair extracted |
-| Supply power without the decimator (typical) | <= 4.5 | mW | 3.604 |  |  |  | schematic, ring pair extracted |
+| SFDR of the model with this corner's block parameters | >= 66 | dB | 79.02 | 81.97 | 78.34 |  | model |
+| SNDR of the model with this corner's block parameters, noise estimated from .noise | >= 58 | dB | 58.33 | 58.69 | 58.23 |  | model |
+| SFDR of the model with block parameters from mismatch samples | >= 66 | dB |  |  |  | 62.91 to 77.62 (6) | model |
+| SFDR stretch goal (model) | >= 72 (stretch) | dB | 79.02 | 81.97 | 78.34 |  | model |
+| SNDR stretch goal (model) | >= 62 (stretch) | dB | 58.33 | 58.69 | 58.23 |  | model |
+| In-band input-referred noise, an estimate from .noise | printed (stretch) | uVrms | 51.76 | 52.3 | 48.81 |  | model |
+| Input offset, untrimmed, sigma over mismatch samples | printed (stretch) | mV |  |  |  | 1.833 | schematic, ring pair extracted |
+| Supply power without the decimator (typical) | <= 4.5 | mW | 3.659 |  |  |  | schematic, ring pair extracted |
 | Self-checking decimator bench against the model (Icarus) | <= 0 |  | 0 |  |  |  | RTL in Icarus |
 | Reset test: unknown output bits after reset (Icarus) | <= 0 |  | 0 |  |  |  | RTL in Icarus |
-| Worst setup slack at 160 MHz, slow Liberty, 5% derate | >= 0 | ns | 0.9235 |  |  |  | routed logic, OpenROAD and OpenSTA |
-| Worst hold slack, fast Liberty, 5% derate | >= 0 | ns | 0.1766 |  |  |  | routed logic, OpenROAD and OpenSTA |
+| Worst setup slack at 160 MHz, slow Liberty, 5% derate | >= 0 | ns | 0.4333 |  |  |  | routed logic, OpenROAD and OpenSTA |
+| Worst hold slack, fast Liberty, 5% derate | >= 0 | ns | 0.1654 |  |  |  | routed logic, OpenROAD and OpenSTA |
 | Routing violations after the stock OpenROAD flow | <= 0 |  | 0 |  |  |  | routed logic, OpenROAD and OpenSTA |
-| High ring frequency over the clock at the other supply and temperature extreme, code kept | <= 0.9 | x fclk | 0.7653 | 0.8215 | 0.8056 |  | schematic, ring pair extracted |
-| Low ring frequency over the clock at the other supply and temperature extreme, code kept | >= 0.2 | x fclk | 0.3073 | 0.3787 | 0.2999 |  | schematic, ring pair extracted |
-| Distance of fclk / f_lc from an integer at the other supply and temperature extreme, code kept | >= 0.1 |  | 0.0116 | 0.018 | 0.4253 |  | schematic, ring pair extracted |
-| Clocks from a three-edge start of both rings under the PWM until 64 valid words in a row, worse ring | <= 100 |  | 8 | 22 | 4 |  | schematic, ring pair extracted |
-| Latest change of a sampled tap after its sampling edge, whole converter | <= 2.8 | ns | 1.364 | 3.734 | 0.8451 |  | schematic, ring pair extracted |
+| High ring frequency over the clock at the other supply and temperature extreme, code kept | <= 0.9 | x fclk | 0.7634 | 0.8198 | 0.8034 |  | schematic, ring pair extracted |
+| Low ring frequency over the clock at the other supply and temperature extreme, code kept | >= 0.2 | x fclk | 0.3068 | 0.3782 | 0.2994 |  | schematic, ring pair extracted |
+| Distance of fclk / f_lc from an integer at the other supply and temperature extreme, code kept | >= 0.1 |  | 0.0117 | 0.0167 | 0.4252 |  | schematic, ring pair extracted |
+| Clocks from a three-edge start of both rings under the PWM until 64 valid words in a row, worse ring | <= 100 |  | 10 | 29 | 4 |  | schematic, ring pair extracted |
+| Latest change of a sampled tap after its sampling edge, whole converter | <= 2.8 | ns | 1.335 | 3.488 | 0.8808 |  | schematic, ring pair extracted |
 | Sampled words holding more or less than one edge, three DC runs, both rings | <= 0 |  | 0 | 0 | 0 |  | schematic, ring pair extracted |
-| Even-order part \|code(+50%) + code(-50%) - 2 code(0)\| over code(+50%) - code(-50%) | <= 0.5 | % | 0.9536 | 0.2872 | 0.0879 |  | schematic, ring pair extracted |
-| Wrong SAFF decisions near a rising tap crossing, out of about 280 | <= 0 |  | 0 | 6 | 1 |  | schematic, ring pair extracted |
-| Wrong SAFF decisions near a falling tap crossing, out of about 280 | <= 0 |  | 2 | 4 | 1 |  | schematic, ring pair extracted |
+| Even-order part \|code(+50%) + code(-50%) - 2 code(0)\| over code(+50%) - code(-50%) | <= 0.5 | % | 0.1917 | 0.0144 | 0.2054 |  | schematic, ring pair extracted |
+| Wrong SAFF decisions near a rising tap crossing, out of about 280 | <= 0 |  | 2 | 6 | 0 |  | schematic, ring pair extracted |
+| Wrong SAFF decisions near a falling tap crossing, out of about 280 | <= 0 |  | 1 | 3 | 1 |  | schematic, ring pair extracted |
 | Worst deviation of the ring bias current from (16 + code) / 27 over the 32 TRIM_VCO codes | <= 3 | % | 0.6025 | 0.4125 | 0.912 |  | schematic |
 | Ring bias current rises with every TRIM_VCO code (1 when it does) | >= 1 |  | 1 | 1 | 1 |  | schematic |
-| Lower low ring frequency over the clock, code 11, mismatch samples | >= 0.2 | x fclk |  |  |  | 0.2739 to 0.3377 (6) | schematic, ring pair extracted |
-| Higher high ring frequency over the clock, code 11, mismatch samples | <= 0.9 | x fclk |  |  |  | 0.6493 to 0.758 (6) | schematic, ring pair extracted |
-| Ring P against ring N at the low level, sigma over mismatch samples (the model's ring mismatch) | printed (stretch) | % |  |  |  | 0.29 | schematic, ring pair extracted |
-| Ring P against ring N at the high level, sigma over mismatch samples (the model's ring mismatch) | printed (stretch) | % |  |  |  | 0.244 | schematic, ring pair extracted |
+| Lower low ring frequency over the clock, code 11, mismatch samples | >= 0.2 | x fclk |  |  |  | 0.2735 to 0.3371 (6) | schematic, ring pair extracted |
+| Higher high ring frequency over the clock, code 11, mismatch samples | <= 0.9 | x fclk |  |  |  | 0.6478 to 0.7563 (6) | schematic, ring pair extracted |
+| Ring P against ring N at the low level, sigma over mismatch samples (the model's ring mismatch) | printed (stretch) | % |  |  |  | 0.2879 | schematic, ring pair extracted |
+| Ring P against ring N at the high level, sigma over mismatch samples (the model's ring mismatch) | printed (stretch) | % |  |  |  | 0.2456 | schematic, ring pair extracted |
 | Sampled words holding more or less than one edge, both rings clocked, mismatch samples | <= 0 |  |  |  |  | 0 in all 6 | schematic, ring pair extracted |
-| High ring frequency over the clock, extracted ring pair alone, trimmed to 33 states a clock by the bench's own search | <= 0.9 | x fclk | 0.7549 | 0.7238 | 0.8013 |  | extracted |
+| High ring frequency over the clock, extracted ring pair alone, trimmed to 33 states a clock by the bench's own search | <= 0.9 | x fclk | 0.7537 | 0.7227 | 0.7998 |  | extracted |
 
-Every value comes from the signoff run of commit 4546da3 (2026-12-21).
+Every value comes from the signoff run of commit 7876690 (2026-12-21).
 
 ## Plots
 
