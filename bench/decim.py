@@ -193,9 +193,9 @@ def main():
                   f"calibration done at clock {figures['cal_done_clock']}")
         elif calibration == "timeout":
             print(f"{name}_cal_error = {figures['cal_error']}")
-            print(f"note: run {name}: ring P stopped at clock {settings['still_clock']}, calibration started at clock "
-                  f"{settings['cal_clock']} ended at clock {figures['cal_done_clock']} with TRIM_LC {figures['trim_lc']} "
-                  f"and TRIM_VCO {figures['trim_vco']}")
+            print(f"note: run {name}: ring P's taps held all low from clock {settings['still_clock']}, "
+                  f"calibration started at clock {settings['cal_clock']} ended at clock {figures['cal_done_clock']} "
+                  f"with TRIM_LC {figures['trim_lc']} and TRIM_VCO {figures['trim_vco']}")
 
     invalid = results[1]
     print(f"words_compared = {compared}")

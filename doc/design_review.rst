@@ -303,6 +303,12 @@ a reading of the CI budget work and of the DC runs decoded clock by clock.
      - major
      - As row 22, with the halves' difference printed beside each figure.
      - convert bench and doc/linearity.md (halves columns).
+   * - 27
+     - The documents said a stopped ring ends the calibration with error, but a ring stopped on one edge
+       gives valid words and the search ends without it.
+     - minor
+     - README and dowsa_cal say which words end it.
+     - Wording only; no bench holds a ring on one edge.
 
 Crossed corners
 ---------------

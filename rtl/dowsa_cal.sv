@@ -103,7 +103,7 @@ module dowsa_cal (
           end
 
         // The timer counts down to zero, which keeps its own path short. A ring that never gives 64 valid
-        // words in a row (stopped, or its supply out of range) ends the sequence with error and the reset codes.
+        // words in a row ends the sequence with error and the reset codes.
         SETTLE:
           if (timer != 0) begin
             timer  <= timer - 10'd1;

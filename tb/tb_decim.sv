@@ -50,7 +50,8 @@ module tb_decim;
 
   dowsa_model model (.vin, .clk, .trim_lc, .trim_vco, .pwm, .tapq);
 
-  // A stopped ring P, its taps all low: every word then holds 14 edges once the odd taps are inverted
+  // Ring P's taps held all low, which an inverter ring cannot hold: every word then holds 14 edges once the odd
+  // taps are inverted
   assign tapq_held  = (still_clock > 0 && clock >= still_clock) ? {tapq[29:15], 15'd0} : tapq;
   assign tapq_logic = (unknown_clock > 0 && clock == unknown_clock) ? {tapq_held[29:1], 1'bx} : tapq_held;
 

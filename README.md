@@ -85,7 +85,7 @@ The project adds rows of its own, from the reviews of the plan and of the first 
 | Low ring at the other extreme, code kept | 0.2 min | 0.307 | 0.378 | 0.299 | vco | met |
 | Limit-cycle distance at the other extreme, code kept | 0.1 min | 0.012 | 0.017 | 0.425 | pwm | open, out of reach |
 | Clocks to 64 valid words from a three-edge start | 100 max | 10 | 29 | 4 | vco | met |
-| Latest sampled-tap change after its sampling edge | 2.8 ns max | 1.34 | 3.49 | 0.88 | convert | open at ss |
+| Sampled-tap change after its sampling edge, latest seen in the convert bench's three DC runs | 2.8 ns max | 1.34 | 3.49 | 0.88 | convert | open at ss |
 | Sampled words with more or less than one edge | 0 | 0 | 0 | 0 | convert | met |
 | Even-order part of P - N over whole PWM periods at -50 %, 0, +50 % | 0.5 % max | 0.19 | 0.01 | 0.21 | convert | met |
 | Wrong SAFF decisions near rising and falling crossings (of about 280) | 0 | 2 and 1 | 6 and 3 | 0 and 1 | vco | open |
@@ -163,7 +163,7 @@ The logic is synthesisable SystemVerilog in `rtl/`, for sky130_fd_sc_hd at 160 M
 | Module | Ports | Design |
 |---|---|---|
 | dowsa_decim | clk rst_n tapq[29:0] data[19:0] data_valid invalid_count[15:0] advance_sum[5:0] locked | Captures ring P's word on the next rising edge and ring N's on the next falling edge (then retimed), checks each word for one edge, decodes it, holds an invalid word's state at the last advance, the modulo-30 advance, the 4-tap and 5-tap comb, P minus N, sinc2 by 40 with integrators split into 7-bit parts |
-| dowsa_cal | clk rst_n start pwm advance_sum locked trim_lc[4:0] trim_vco[4:0] busy done error | After 64 valid words in a row: TRIM_VCO upward from code 0 to the first code whose two rings advance 33 states a clock or the one below, 32 clocks of wait and 64 of count a code; TRIM_LC by successive approximation on the rising edges of the synchronised PWM divided by two over 1024 clocks, nearest fclk / 3.5. The input must be idle from start to done. Where no lock arrives within 1024 clocks of a wait (a stopped ring, a supply out of range), done rises with error and both trims keep their reset code 11 |
+| dowsa_cal | clk rst_n start pwm advance_sum locked trim_lc[4:0] trim_vco[4:0] busy done error | After 64 valid words in a row: TRIM_VCO upward from code 0 to the first code whose two rings advance 33 states a clock or the one below, 32 clocks of wait and 64 of count a code; TRIM_LC by successive approximation on the rising edges of the synchronised PWM divided by two over 1024 clocks, nearest fclk / 3.5. The input must be idle from start to done. Where no lock arrives within 1024 clocks of a wait (sampled words with other than one edge), done rises with error and both trims keep their reset code 11. A ring that stops with its taps holding one edge still gives valid words, so the search then ends without error, at TRIM_VCO 0 when both rings stop |
 | dowsa_sync | clk rst_n in out | Two-flop synchroniser |
 | dowsa_logic | clk rst_n tapq[29:0] pwm cal_start data[19:0] data_valid invalid_count[15:0] trim_lc[4:0] trim_vco[4:0] cal_busy cal_done cal_error | Top of the logic, joined to the analog top's pins |
 
@@ -208,7 +208,7 @@ others by about 2 fF at ss and ff. The planted fault
 | integ | `bench/integ.sp`: loop gain by Tian's method in the integrator with the front end's own C_int at TRIM_LC codes 0 and 31, DM and CM | pm_dm_deg, pm_cm_deg |
 | bias | `bench/bias.sp`: supply ramp from zero | start_us |
 | model | `bench/model.py`: both trims from the PWM loop at zero input, then one run of the ring pair from the comparator's drivers (`dowsa/blocks.py`): two 80 ns holds for the levels and the bias lines' slow part, four level steps of each direction for the mean lag, and the comparator ramped through its thresholds at about 31 and 46 MHz, whose whole-period ring frequencies give each ring's tau_down - tau_up (combined with the steps' by their errors); op-amp gain and GBW and the poly resistors by .ac and .op (`bench/model_opamp.sp`), the comparator's thresholds and delays on ramps at the integrator's slope (`bench/model_cmp.sp`), the samplers' apertures, .noise of the front end (`bench/model_noise.sp`) and of the starve devices with both rings' starve gates on the bias lines (`bench/model_starve.sp`); C_int set so the model's limit cycle matches the measured one; then the model at -3 dBFS with tones near 0.67 and 0.3 MHz, 4096 words, the worse tone again at the asymmetry's two-error bounds (2048 words), and an idle record (left out in mismatch samples) | sfdr_db, sndr_db (the worse tone), each tone's figures, sfdr_delta_minus_2se_db, sfdr_delta_plus_2se_db, delta_ps and delta_se_ps (also from each reading alone), idle_tone_dbfs, noise_uvrms, common_fm_noise_ppm, every model parameter |
-| decim | `bench/decim.py`, no corners: dowsa_logic against the model's decimator word for word on a tone, the calibration to both ends of each trim and with a tone applied until start, a calibration with ring P stopped after its start (cal_error and the reset codes), a three-edge start of 200 clocks, the reset test | failures, unknown_outputs, the codes found, invalid_words |
+| decim | `bench/decim.py`, no corners: dowsa_logic against the model's decimator word for word on a tone, the calibration to both ends of each trim and with a tone applied until start, a calibration with ring P's taps held all low after its start (cal_error and the reset codes), a three-edge start of 200 clocks, the reset test | failures, unknown_outputs, the codes found, invalid_words |
 | flow | `flow/run.py`, no corners: the stock ORFS flow on sky130hd to the routed design (`flow/config.mk`, `flow/constraint.sdc`), then OpenSTA at ss 1.60 V -40 C and ff 1.95 V -40 C separately, each with a 5 % derate and parasitics extracted from the routed design | setup_slack_ns, hold_slack_ns, drc_violations |
 | ring | `bench/ring.sp`, in `signoff/dowsa_vco_pair.toml`: the extracted pair alone on a fixture of kit diodes, its current searched to 33 states a clock | f_high_ratio, f_low_ratio, trim_code |
 

@@ -54,7 +54,9 @@ Logic top, dowsa_logic (decimator and calibration, sky130_fd_sc_hd):
 
 The table holds every judged figure. The source says whether it comes from the model (with parameters from
 block runs at the same corner), the schematic, the extracted ring pair, the RTL or the routed logic. Input offset
-is untrimmed. In-band noise is an estimate from .noise, because ngspice's transient devices are silent.
+is untrimmed. In-band noise is an estimate from .noise, because ngspice's transient devices are silent. The
+change of a sampled tap after its sampling edge is the latest seen in the convert bench's three DC runs at each
+corner: a sample of a metastable tail, not a bound.
 
 | Figure | Limit | Unit | tt | ss | ff | Samples or one run | Source |
 |---|---|---|---|---|---|---|---|
@@ -86,7 +88,7 @@ is untrimmed. In-band noise is an estimate from .noise, because ngspice's transi
 | Low ring frequency over the clock at the other supply and temperature extreme, code kept | >= 0.2 | x fclk | 0.3068 | 0.3782 | 0.2994 |  | schematic, ring pair extracted |
 | Distance of fclk / f_lc from an integer at the other supply and temperature extreme, code kept | >= 0.1 |  | 0.0117 | 0.0167 | 0.4252 |  | schematic, ring pair extracted |
 | Clocks from a three-edge start of both rings under the PWM until 64 valid words in a row, worse ring | <= 100 |  | 10 | 29 | 4 |  | schematic, ring pair extracted |
-| Latest change of a sampled tap after its sampling edge, whole converter | <= 2.8 | ns | 1.335 | 3.488 | 0.8808 |  | schematic, ring pair extracted |
+| Change of a sampled tap after its sampling edge, whole converter, latest seen in the convert bench's three DC runs | <= 2.8 | ns | 1.335 | 3.488 | 0.8808 |  | schematic, ring pair extracted |
 | Sampled words holding more or less than one edge, three DC runs, both rings | <= 0 |  | 0 | 0 | 0 |  | schematic, ring pair extracted |
 | Even-order part \|code(+50%) + code(-50%) - 2 code(0)\| over code(+50%) - code(-50%) | <= 0.5 | % | 0.1917 | 0.0144 | 0.2054 |  | schematic, ring pair extracted |
 | Wrong SAFF decisions near a rising tap crossing, out of about 280 | <= 0 |  | 2 | 6 | 0 |  | schematic, ring pair extracted |
