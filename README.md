@@ -98,8 +98,9 @@ The project adds rows of its own, from the reviews of the plan and of the first 
 
 The samplers' aperture delays for rising and falling tap crossings, which the model takes, are 81 and 84,
 215 and 191, and 43 and 50 ps at tt, ss and ff (model bench, ring P's SAFFs on taps 0 and 2), each known to
-about 25 ps at ss. The sampled taps change 0.74 to 3.49 ns after their sampling edge over the corners
-(convert bench), and the flow uses 0.74 and 3.74 ns as input delays.
+about 25 ps at ss. In the convert bench's three DC runs the sampled taps changed 0.74 to 3.49 ns after their
+sampling edge over the corners. The latest is a sample of a tail of slow SAFF decisions, not a bound. The flow
+uses 0.74 and 3.74 ns as input delays.
 
 Each block's shortest bench also ran once at eleven crossed corners of process, supply, temperature and
 R and C (`make crossed`, results in doc/crossed_corners.md, on these circuits, with the bias bench's former
