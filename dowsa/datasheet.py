@@ -259,8 +259,7 @@ Logic top, dowsa_logic (decimator and calibration, sky130_fd_sc_hd):
 The table holds every judged figure. The source says whether it comes from the model (with parameters from
 block runs at the same corner), the schematic, the extracted ring pair, the RTL or the routed logic. Input offset
 is untrimmed. In-band noise is an estimate from .noise, because ngspice's transient devices are silent. The
-change of a sampled tap after its sampling edge is the latest seen in the convert bench's three DC runs at each
-corner: a sample of a metastable tail, not a bound.
+latest change of a sampled tap is a sample of a metastable tail, not a bound.
 
 {rows}
 ## Plots
